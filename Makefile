@@ -1,0 +1,45 @@
+PYTHON ?= python3
+VENV := .venv
+VPY := $(VENV)/bin/python
+BENCHES := sparam tone power trim
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all setup typical test pytest signoff gmid oppoint crossings clean
+
+all: typical
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VPY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+setup: $(VENV)/.done
+
+# TYPICAL CHARACTERIZATION
+typical: setup
+	@for bench in $(BENCHES); do \
+	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/lna.toml $$bench --corner typ || exit 1; \
+	done
+
+# TESTS AND SIGN-OFF
+test: pytest signoff
+
+pytest: setup
+	$(VPY) -m pytest -q tests
+
+signoff: setup
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || exit 1; \
+	done
+
+# DESIGN AIDS
+gmid: setup
+	$(VPY) -m omega_lna.gmid build
+
+oppoint: setup
+	$(VPY) -m omega_lna.oppoint --corner typ --code 8
+
+clean:
+	rm -rf build

@@ -1,0 +1,30 @@
+LNA S-parameters, K and S11 over the band at one trim code
+.param code=8
+.include circuits/coil.sp
+.include circuits/lna_match.sp
+.include circuits/lna_core.sp
+.include circuits/lna.sp
+.include benches/fixture.inc
+
+* PORTS
+Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+Vport2 load 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+set num_threads=1
+sp dec 100 0.1G 10G
+
+let s11db = db(s_1_1)
+let s21db = db(s_2_1)
+let s22db = db(s_2_2)
+let delta = s_1_1*s_2_2 - s_1_2*s_2_1
+let delta_mag = mag(delta)
+let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2)/(2*mag(s_1_2*s_2_1))
+
+meas sp s11_max_db max s11db from=0.8G to=2.4G
+meas sp s21_db find s21db at=1.6G
+meas sp s22_max_db max s22db from=0.8G to=2.4G
+meas sp k_min min k from=0.1G to=10G
+meas sp delta_max max delta_mag from=0.1G to=10G
+.endc
+.end

@@ -1,0 +1,155 @@
+#!/usr/bin/env python3
+"""Production trim of one part, then its S21, ripple and noise figure at the corner.
+
+Run by signoff from the project root, once for each corner and mismatch sample, with
+SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_TEMP, SIGNOFF_VDD,
+SIGNOFF_VDDB and SIGNOFF_SEED set. It prints code, s21_db, in_window, nf_max_db,
+s21_ripple_db and s21_trim_db, and exits non-zero when a simulation fails.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from omega_lna import trim  # noqa: E402
+from omega_lna.spice import SpiceError, run_deck  # noqa: E402
+
+UPPER_LEVELS = ("coil.sp", "lna_match.sp", "lna_core.sp", "lna.sp")
+CODES = range(trim.CODE_MIN, trim.CODE_MAX + 1)
+
+TRIM_TEMP = 27.0
+TRIM_SUPPLY = 1.20
+SOURCE_TEMP = 16.85  # 290 K noise reference
+
+READ_HZ = 1.6e9
+BAND_START_HZ = 0.8e9
+BAND_STOP_HZ = 2.4e9
+BAND_POINTS = 33
+READ_INDEX = 16  # 1.6 GHz in the band sweep
+
+BOLTZMANN = 1.380649e-23
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+             "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VDDB")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SpiceError("missing environment: " + ", ".join(missing))
+    return {name: os.environ[name] for name in names}
+
+
+def netlist_lines(env, circuits):
+    lines = ["* trim bench", f".include {Path(env['SIGNOFF_HEADER']).resolve()}",
+             f".include {Path(env['SIGNOFF_NETLIST']).resolve()}"]
+    lines += [f".include {(circuits / name).resolve()}" for name in UPPER_LEVELS]
+    lines += [f".include {ROOT / 'benches' / 'fixture.inc'}", ".param code=0", ""]
+
+    # PORTS AND NOISE SOURCE
+    # Rsource is a 1 mohm stub during sp and becomes the 50 ohm source during noise, while
+    # Vport1 drops its own z0. Port impedances are noiseless in ngspice, so Vport2 is a noiseless load.
+    # The resistor's temp= instance parameter sets a wrong noise temperature in ngspice 45
+    # (temp=16.85 gives 317 K at any circuit temperature), so dtemp against the corner is used.
+    source_dtemp = SOURCE_TEMP - float(env["SIGNOFF_TEMP"])
+    lines += ["Vport1 port1 0 dc 0 ac 1 portnum 1 z0 50",
+              f"Rsource port1 rfin 1m dtemp={source_dtemp:.6g}",
+              "Vport2 load 0 dc 0 ac 0 portnum 2 z0 50", ""]
+    return lines
+
+
+def control_lines(env):
+    # Every read happens in one session, so every read sees the same mismatch sample. A reset after
+    # alterparam re-parses the deck with the header's seed, and a transistor's ids came back to
+    # the same digits after code, supply and temperature changes while seeds 3 and 4 differed.
+    # Reset also restores the header's .temp, so option temp follows every reset.
+    corner_temp = float(env["SIGNOFF_TEMP"])
+    lines = [".control"]
+
+    # PRODUCTION READS
+    lines += [f"alterparam vdd={TRIM_SUPPLY}", f"alterparam vddb={TRIM_SUPPLY}"]
+    for code in CODES:
+        lines += [f"alterparam code={code}", "reset", f"option temp={TRIM_TEMP}",
+                  "destroy all", f"sp lin 1 {READ_HZ:g} {READ_HZ:g}",
+                  f"let trim_s21_{code} = db(s_2_1)", f"print trim_s21_{code}"]
+
+    # CORNER CONDITIONS
+    lines += [f"alterparam vdd={env['SIGNOFF_VDD']}", f"alterparam vddb={env['SIGNOFF_VDDB']}"]
+    noise_floor = 4 * BOLTZMANN * 290 * 50
+    for code in CODES:
+        lines += [f"alterparam code={code}", "reset", f"option temp={corner_temp:g}",
+                  "destroy all",
+                  f"sp lin {BAND_POINTS} {BAND_START_HZ:g} {BAND_STOP_HZ:g}",
+                  "let s21_band = db(s_2_1)",
+                  f"let s21_{code} = s21_band[{READ_INDEX}]",
+                  f"let ripple_{code} = vecmax(s21_band) - vecmin(s21_band)",
+                  f"print s21_{code} ripple_{code}"]
+        if code == CODES[0]:
+            lines += [f"let read_hz = real(frequency[{READ_INDEX}])", "print read_hz"]
+        lines += ["alter vport1 z0=1m", "alter rsource resistance=50", "destroy all",
+                  f"noise v(load) vport1 lin {BAND_POINTS} {BAND_START_HZ:g} {BAND_STOP_HZ:g}",
+                  "setplot noise1",
+                  f"let nf_band = 10*log10(inoise_spectrum^2/{noise_floor:.6e})",
+                  f"let nf_max_{code} = vecmax(nf_band)", f"print nf_max_{code}"]
+    return lines + [".endc", ".end"]
+
+
+def value_names():
+    names = ["read_hz"]
+    for code in CODES:
+        names += [f"trim_s21_{code}", f"s21_{code}", f"ripple_{code}", f"nf_max_{code}"]
+    return names
+
+
+def write_record(folder, result, values):
+    lines = ["production reads (code, S21 dB at 27 C and 1.20 V)"]
+    lines += [f"  {code:2d}  {gain:8.3f}" for code, gain in result.reads]
+    if result.untrimmable_reason:
+        lines.append(f"untrimmable: {result.untrimmable_reason}")
+    lines.append("table at the corner (code, S21 dB, ripple dB, NF max dB)")
+    lines += [f"  {code:2d}  {values[f's21_{code}']:8.3f}  {values[f'ripple_{code}']:6.3f}"
+              f"  {values[f'nf_max_{code}']:6.3f}" for code in CODES]
+    (folder / "trim_record.txt").write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--circuits", type=Path, default=ROOT / "circuits", metavar="DIR",
+                        help="take coil.sp, lna_match.sp, lna_core.sp and lna.sp from DIR "
+                             "instead of the project's circuits/, to try the bench on a stand-in")
+    circuits = parser.parse_args().circuits
+
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    deck = "\n".join(netlist_lines(env, circuits) + control_lines(env)) + "\n"
+    values = run_deck(deck, folder, value_names(), deck_name="trim.sp")
+    if abs(values["read_hz"] - READ_HZ) > 1.0:
+        raise SpiceError(f"band point {READ_INDEX} lies at {values['read_hz']:g} Hz, not 1.6 GHz")
+
+    # TRIM
+    result = trim.trim(lambda code: values[f"trim_s21_{code}"])
+    code = result.code
+    s21_db = values[f"s21_{code}"]
+    # A part counts as in the window only when it trimmed and its gain stays there at the corner
+    in_window = result.trimmable and trim.in_window(s21_db)
+    write_record(folder, result, values)
+
+    print(f"code = {code}")
+    print(f"s21_db = {s21_db:.4f}")
+    print(f"in_window = {int(in_window)}")
+    print(f"nf_max_db = {values[f'nf_max_{code}']:.4f}")
+    print(f"s21_ripple_db = {values[f'ripple_{code}']:.4f}")
+    print(f"s21_trim_db = {result.gain_db:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SpiceError, ValueError, OSError) as error:
+        # signoff reads any line with an equals sign as a figure
+        print("trim bench failed: " + str(error).replace("=", ":"), file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,23 @@
+.subckt lna_match rfin g1 vss
+
+* BANDPASS PROTOTYPE
+* Butterworth, n = 2, g1 = g2 = 1.414, scaled so that 0.8 and 2.4 GHz are the
+* S11 = -10 dB points: Omega_edge^4 = 1/9, so g = 1.414 * 0.577 = 0.816.
+* w0 = 2*pi*1.386 GHz (geometric centre), dw = 2*pi*1.6 GHz, R0 = 50 ohm.
+* Shunt arm:  C1 = g/(R0*dw) = 1.62 pF, L1 = 1/(w0^2*C1) = 8.14 nH.
+* Series arm: L = g*R0/dw = 4.06 nH, C = 1/(w0^2*L) = 3.25 pF.
+* The series arm is Lg + Ls with Ct (Cgs + Cp of M1) behind the DC block,
+* terminated by the real part gm1*Ls/Ct = 50 ohm.
+* Ct was then cut to about 2 pF to raise Gm1 = gm1/(w*Ct*R0), and Lg + Ls grew
+* to keep the arm resonant near 1.386 GHz. L1 and C1 were re-centred with
+* the sparam bench at typ (S11 -13 dB, S21 flat within 0.8 dB at code 6).
+
+* SHUNT ARM
+XL1 rfin vss coil l=8.5n
+XC1 rfin vss cap_cmim w=27u l=27u     ; 1.1 pF, 1.25 pF with pad and ESD
+
+* SERIES ARM
+XLg rfin lg coil l=4.6n
+XCblk lg g1 cap_cmim w=75u l=75u      ; 17 pF DC block in two parts, part of the series arm's C; with the gate feed it sets a 90 ns bias time constant
+XCblk2 lg g1 cap_cmim w=75u l=75u
+.ends lna_match

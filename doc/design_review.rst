@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the
+specification and the plan and worked each case by hand. A second reading of the
+plan added one more case (row 10). The table keeps each failing case, its
+severity, the fix, and what now covers it. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - IIP3 intercepts were referred to rfin through the wrong gain. Stage 2 and
+       the buffer each came out near -8 dBm at rfin, so the cascade sat at
+       -11.8 dBm at typical and about -13.8 dBm at the worst corner.
+     - blocks iip3
+     - Each intercept is referred through the gain ahead of its own input.
+       Stage 2 needs 0.7 V at out1 and the buffer 1.3 V at out2.
+     - iip3 row (model bench, not built yet, listed in signoff/pending)
+   * - 2
+     - A buffer at -5.5 dB needed 0.4 V of overdrive on M4, which its gate
+       bias could not give, and M5 left saturation.
+     - blocks s21, tone rows
+     - M4 runs near gm/ID 10 (gm4 121 mS at 12.3 mA). vbb comes from an M4
+       replica over 2.5 kohm, so rfout sits near 0.3 V and M5 keeps
+       about 0.25 V at the slow corners.
+     - tone bench prints rfout_dc and m5_vds at every corner it runs;
+       trim_reach_high at slow_cold
+   * - 3
+     - The gain chain was about 4 dB off on paper, so a typical part read
+       17 to 18 dB at code 8.
+     - blocks function_typical
+     - Loads re-centred on the transistors. The typical part reads 13.6 dB at
+       code 6 and 14.7 dB at code 8 in the sparam bench.
+     - function_typical, trim_reach_low at fast_cold
+   * - 4
+     - Small supply decoupling resonated with the 1 nH bond wire inside the
+       band.
+     - blocks function_typical
+     - 118 pF of cap_cmim on each of vdd and vddb, half of it behind about
+       3 ohm of rppd, puts the resonance near 0.46 GHz and damps it.
+     - sparam and tone benches with bond wires; stability row
+   * - 5
+     - A linear DAC centred at code 8 could not lift slow parts by 3.5 dB.
+     - blocks trim_yield at slow_hot
+     - I2 = 0.5 mA + code x 0.4 mA with the typical part at code 6.
+     - trim_reach_high and trim_reach_low at every corner; s21 and
+       trim_yield rows
+   * - 6
+     - The slow corner paired slow devices with high rppd, which partly
+       cancels, so the slowest gain was never simulated.
+     - blocks s21 outside CI
+     - The locked corners put the passives at the side that moves gain
+       further out.
+     - the four locked corners; the crossing runs (not made yet, listed)
+   * - 7
+     - A straight-line fit of dB against code picked a code 1 dB off at
+       fast_cold, and the recovery step moved the wrong way.
+     - costs trim_yield margin
+     - The procedure fits S21 in dB against log10(1.25 + code) from codes 3
+       and 12 and steps toward 13.5 dB.
+     - tests/test_trim.py (known gain law, both read orders, recovery
+       steps, untrimmable parts); trim_yield row
+   * - 8
+     - The noise budget under-counted stage 2 and the buffer and left out Lp.
+     - blocks noise_figure at slow_hot
+     - Stage 1 carries 10 mA (gm1 152 mS) and about 14 dB of gain, so the
+       later stages are divided by a larger A1 squared.
+     - noise_figure row at every corner (4.3 dB at slow_hot, schematic)
+   * - 9
+     - S21 is not V(rfout)/V(rfin) once S11 is not zero.
+     - blocks model_agreement
+     - Every gain is taken from the source EMF, 2 |V(rfout)| / |Vs|, or from
+       the two-port S21.
+     - tone bench (source EMF written beside rfout), trim and sparam benches
+   * - 10
+     - The trim bench ran the whole procedure at each corner's own
+       temperature and supply, so a hot part got a fresh code. A part trimmed
+       once at 27 C and 1.20 V loses about 1.8 dB at slow_hot.
+     - blocks s21 and trim_yield at slow_hot
+     - The trim bench picks the code at 27 C and 1.20 V on the corner's
+       process, passives and mismatch, freezes it, and judges S21, NF and
+       ripple at the corner's supply and temperature. The bias is not yet
+       compensated for temperature (see below).
+     - s21, trim_yield and noise_figure rows; the trim bench prints
+       s21_trim_db beside s21_db
+
+Row 10 holds today with little margin. The slow_hot part drops from 13.5 dB at
+trim to about 11.7 to 12.2 dB, about 1 dB of it from the 1.08 V supply, which
+lowers every mirror output through channel-length modulation in the PMOS master
+leg. A cascode on that leg was tried and removed, because it made the bias
+depend on itself and the circuit then stayed off at power-up (see
+doc/failures.rst). Temperature compensation of gm in lna_bias is still open and
+is listed in signoff/pending.
