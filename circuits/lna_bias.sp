@@ -11,31 +11,31 @@ XRw nw vss vss rppd w=1u l=10u                                ; 2.6 kohm sets th
 
 * PMOS MASTER
 * Eight units of 12.5 uA, in the common-centroid array with the DAC.
-XMp1 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u
-XMp2 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u
-XMp3 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u
-XMp4 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u
-XMp5 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u
-XMp6 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u
-XMp7 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u
-XMp8 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u
+XMp1 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMp2 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMp3 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMp4 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMp5 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMp6 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMp7 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMp8 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 
 * INPUT DEVICE BIAS
-XMpb1 vb1 vbp vdd vdd sg13_lv_pmos w=128u l=1u ng=8           ; 100 uA
-XM1r vb1 vb1 vss vss sg13_lv_nmos w=12u l=0.13u ng=1          ; M1 replica, 1:125 by width, 1:100 in current at M1's lower Vds
+XMpb1 vb1 vbp vdd vdd sg13_lv_pmos w=160u l=1u ng=20          ; 125 uA, M1 carries 80 times it at its lower Vds
+XM1r vb1 vb1 vss vss sg13_lv_nmos w=15u l=0.13u ng=2          ; two M1 fingers
 XCvb1 vb1 vss cap_cmim w=40u l=40u                           ; 2.4 pF, filters the replica's noise ahead of the gate feed
 
 * CASCODE BIAS
 * M2 replica over Rcas: vcas = Vgs2 + 0.3 V, so M1 keeps about 0.3 V of Vds.
-XMpcas vcas vbp vdd vdd sg13_lv_pmos w=64u l=1u ng=4         ; 50 uA
+XMpcas vcas vbp vdd vdd sg13_lv_pmos w=64u l=1u ng=8         ; 50 uA
 XM2r vcas vcas ncas vss sg13_lv_nmos w=3.75u l=0.13u ng=1    ; M2 current density at 50 uA
 XRcas ncas vss vss rppd w=0.5u l=11u                         ; 6 kohm
 
 * BUFFER BIAS
-XMpbs vbs vbp vdd vdd sg13_lv_pmos w=128u l=1u ng=8          ; 100 uA
+XMpbs vbs vbp vdd vdd sg13_lv_pmos w=128u l=1u ng=16         ; 100 uA
 XM5r vbs vbs vss vss sg13_lv_nmos w=4.4u l=0.13u ng=1        ; 1:120 in current to M5 at rfout's lower Vds
 XCvbs vbs vss cap_cmim w=30u l=30u
-XMpbb vbb vbp vdd vdd sg13_lv_pmos w=128u l=1u ng=8          ; 100 uA
+XMpbb vbb vbp vdd vdd sg13_lv_pmos w=128u l=1u ng=16         ; 100 uA
 XM4r vbb vbb nbb vss sg13_lv_nmos w=4.4u l=0.13u ng=1        ; M4 replica at M4's current density
 XRbb nbb vss vss rppd w=0.5u l=4.6u                          ; 2.5 kohm, rfout sits near 0.3 V
 
@@ -51,37 +51,37 @@ XMinv2n trim2_n trim2 vss vss sg13_lv_nmos w=1u l=0.13u
 XMinv3p trim3_n trim3 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMinv3n trim3_n trim3 vss vss sg13_lv_nmos w=1u l=0.13u
 
-XMubase ubase vbp vdd vdd sg13_lv_pmos w=20u l=1u            ; base leg, 1.25 units
+XMubase ubase vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=2         ; base leg, 1.25 units
 XMsbase vb2 vss ubase vdd sg13_lv_pmos w=2u l=0.13u          ; always on, matches the switches' drop
-XMu1 u1 vbp vdd vdd sg13_lv_pmos w=16u l=1u
+XMu1 u1 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 XMs1 vb2 trim0_n u1 vdd sg13_lv_pmos w=2u l=0.13u
-XMu2 u2 vbp vdd vdd sg13_lv_pmos w=16u l=1u
+XMu2 u2 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 XMs2 vb2 trim1_n u2 vdd sg13_lv_pmos w=2u l=0.13u
-XMu3 u3 vbp vdd vdd sg13_lv_pmos w=16u l=1u
+XMu3 u3 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 XMs3 vb2 trim1_n u3 vdd sg13_lv_pmos w=2u l=0.13u
-XMu4 u4 vbp vdd vdd sg13_lv_pmos w=16u l=1u
+XMu4 u4 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 XMs4 vb2 trim2_n u4 vdd sg13_lv_pmos w=2u l=0.13u
-XMu5 u5 vbp vdd vdd sg13_lv_pmos w=16u l=1u
+XMu5 u5 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 XMs5 vb2 trim2_n u5 vdd sg13_lv_pmos w=2u l=0.13u
-XMu6 u6 vbp vdd vdd sg13_lv_pmos w=16u l=1u
+XMu6 u6 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 XMs6 vb2 trim2_n u6 vdd sg13_lv_pmos w=2u l=0.13u
-XMu7 u7 vbp vdd vdd sg13_lv_pmos w=16u l=1u
+XMu7 u7 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 XMs7 vb2 trim2_n u7 vdd sg13_lv_pmos w=2u l=0.13u
-XMu8 u8 vbp vdd vdd sg13_lv_pmos w=16u l=1u
+XMu8 u8 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 XMs8 vb2 trim3_n u8 vdd sg13_lv_pmos w=2u l=0.13u
-XMu9 u9 vbp vdd vdd sg13_lv_pmos w=16u l=1u
+XMu9 u9 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 XMs9 vb2 trim3_n u9 vdd sg13_lv_pmos w=2u l=0.13u
-XMu10 u10 vbp vdd vdd sg13_lv_pmos w=16u l=1u
+XMu10 u10 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 XMs10 vb2 trim3_n u10 vdd sg13_lv_pmos w=2u l=0.13u
-XMu11 u11 vbp vdd vdd sg13_lv_pmos w=16u l=1u
+XMu11 u11 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 XMs11 vb2 trim3_n u11 vdd sg13_lv_pmos w=2u l=0.13u
-XMu12 u12 vbp vdd vdd sg13_lv_pmos w=16u l=1u
+XMu12 u12 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 XMs12 vb2 trim3_n u12 vdd sg13_lv_pmos w=2u l=0.13u
-XMu13 u13 vbp vdd vdd sg13_lv_pmos w=16u l=1u
+XMu13 u13 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 XMs13 vb2 trim3_n u13 vdd sg13_lv_pmos w=2u l=0.13u
-XMu14 u14 vbp vdd vdd sg13_lv_pmos w=16u l=1u
+XMu14 u14 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 XMs14 vb2 trim3_n u14 vdd sg13_lv_pmos w=2u l=0.13u
-XMu15 u15 vbp vdd vdd sg13_lv_pmos w=16u l=1u
+XMu15 u15 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 XMs15 vb2 trim3_n u15 vdd sg13_lv_pmos w=2u l=0.13u
 
 * STAGE 2 REPLICA

@@ -27,17 +27,18 @@ severity, the fix, and what now covers it. No limit was eased.
      - A buffer at -5.5 dB needed 0.4 V of overdrive on M4, which its gate
        bias could not give, and M5 left saturation.
      - blocks s21, tone rows
-     - M4 runs near gm/ID 10 (gm4 121 mS at 12.3 mA). vbb comes from an M4
-       replica over 2.5 kohm, so rfout sits near 0.3 V and M5 keeps
-       about 0.25 V at the slow corners.
+     - M4 runs near gm/ID 10 (gm4 about 120 mS at 12.3 mA). vbb comes from an M4
+       replica over 2.5 kohm, so rfout sits at 0.25 to 0.30 V DC. With the
+       tone on at code 15, M5's Vds dips to 0.18 V at slow_cold, below
+       the 0.2 V the plan asks.
      - tone bench prints rfout_dc and m5_vds at every corner it runs;
        trim_reach_high at slow_cold
    * - 3
      - The gain chain was about 4 dB off on paper, so a typical part read
        17 to 18 dB at code 8.
      - blocks function_typical
-     - Loads re-centred on the transistors. The typical part reads 13.6 dB at
-       code 6 and 14.7 dB at code 8 in the sparam bench.
+     - Loads re-centred on the transistors. The typical part reads 13.4 dB at
+       code 6 and 14.5 dB at code 8 in the sparam bench.
      - function_typical, trim_reach_low at fast_cold
    * - 4
      - Small supply decoupling resonated with the 1 nH bond wire inside the
@@ -70,9 +71,9 @@ severity, the fix, and what now covers it. No limit was eased.
    * - 8
      - The noise budget under-counted stage 2 and the buffer and left out Lp.
      - blocks noise_figure at slow_hot
-     - Stage 1 carries 10 mA (gm1 152 mS) and about 14 dB of gain, so the
-       later stages are divided by a larger A1 squared.
-     - noise_figure row at every corner (4.3 dB at slow_hot, schematic)
+     - Stage 1 carries 10 mA (gm1 about 150 mS) into 32 ohm and a 5 nH coil, so
+       the later stages are divided by a larger A1 squared.
+     - noise_figure row at every corner (4.4 dB at slow_hot, schematic)
    * - 9
      - S21 is not V(rfout)/V(rfin) once S11 is not zero.
      - blocks model_agreement
@@ -86,15 +87,16 @@ severity, the fix, and what now covers it. No limit was eased.
      - blocks s21 and trim_yield at slow_hot
      - The trim bench picks the code at 27 C and 1.20 V on the corner's
        process, passives and mismatch, freezes it, and judges S21, NF and
-       ripple at the corner's supply and temperature. The bias is not yet
-       compensated for temperature (see below).
+       ripple at the corner's supply and temperature. A Widlar leg in
+       lna_bias raises the bias currents with temperature, and long
+       reference devices cut their pull by vdd.
      - s21, trim_yield and noise_figure rows; the trim bench prints
        s21_trim_db beside s21_db
 
-Row 10 holds today with little margin. The slow_hot part drops from 13.5 dB at
-trim to about 11.7 to 12.2 dB, about 1 dB of it from the 1.08 V supply, which
-lowers every mirror output through channel-length modulation in the PMOS master
-leg. A cascode on that leg was tried and removed, because it made the bias
-depend on itself and the circuit then stayed off at power-up (see
-doc/failures.rst). Temperature compensation of gm in lna_bias is still open and
-is listed in signoff/pending.
+With the code frozen at 27 C and 1.20 V, the slow_hot part drops from about
+13.4 dB at trim to 12.2 to 12.7 dB, and the fast_cold part rises to 14.2 to
+14.7 dB, over 20 mismatch samples each (signoff run of 2026-12-23, schematic). Before the Widlar leg the slow_hot drop
+was 1.9 dB, about 1 dB of it from the 1.08 V supply and the rest from the loss of
+gm at 85 C. A cascode on the PMOS master's feed was tried for the supply share and
+removed, because it made the bias depend on itself and the amplifier then stayed
+off at power-up (see doc/failures.rst).

@@ -24,10 +24,10 @@ the planned currents, and M3 moved to L = 0.2 um.
 Gain falls 1 dB at 1.08 V
 -------------------------
 A part trimmed at 1.20 V lost 1.0 dB at 1.08 V and 27 C, because Mnp (the NMOS
-that feeds the PMOS master) sees vdd less one Vsg on its drain, so every PMOS leg
-follows the supply. Wider PMOS units (8 um) gave the legs more headroom and an
-L of 0.2 um on M3 cut its own share. About 1 dB remains and is part of the
-slow_hot margin noted under case 10 of the design review.
+that feeds the PMOS master) and the PMOS legs were short devices whose currents
+followed their drain voltages, and vdd moves those. The reference, Mnp and every
+PMOS leg now use L = 1 um, M1 gets its own replica leg, and M3 moved to
+L = 0.2 um. The supply share of the drop is now about 0.6 dB.
 
 Cascode on Mnp held the bias off
 --------------------------------
@@ -50,3 +50,21 @@ The noise-figure source must be a 290 K resistor at every corner. ngspice 45 add
 an instance temp to the circuit's 27 C rather than using it alone, so temp=16.85
 gave 317 K. The trim bench sets dtemp to 16.85 C less the corner's temperature,
 which a test checks against 290 K at 85 C.
+
+Trimmed part out of window when hot
+-----------------------------------
+Trimmed at 27 C and 1.20 V and judged at slow_hot, three of 20 samples fell below
+11.5 dB, because gm falls with temperature at a fixed bias current. Part of the
+PMOS master's current now comes through a Widlar leg (an 80 um device over
+2.6 kohm, gated from the iref diode), which rises about 15 % from 27 C to 85 C and
+falls as much at -40 C. All 20 samples now land inside the window at every
+corner, and the iref diode sits near its zero-TC point.
+
+Fingers wider than the model's range
+------------------------------------
+M1, M2, M4 and the PMOS units were first drawn with 12 to 16 um fingers. The kit's
+lv models hold for 0.15 to 10 um a finger, and outside it they scale wrongly: a
+16 um and a 20 um single-finger PMOS carried the same current, so the DAC's base
+leg gave one unit instead of 1.25. Every finger is now 10 um or less (M1 and M2
+7.5 um, M4 8 um, PMOS units two fingers of 8 um), and the bias legs were
+re-centred on the corrected devices.
