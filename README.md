@@ -71,6 +71,15 @@ draws 14.8 mW from vddb at typ, which the power row excludes. Its S22 is about
 
 Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
+## Planted faults
+
+`signoff run` applies each patch to a copy of the project and checks that the
+named row then fails.
+
+| Fault | Patch | Row that catches it |
+|---|---|---|
+| M1's gate feed drawn 0.2 um long (about 180 ohm) | tests/faults/short_gate_feed.patch | noise_figure (5.6 dB at slow_hot in the run above) |
+
 ## Commands
 
 Typical-corner characterization (sparam, tone, power and trim benches):
