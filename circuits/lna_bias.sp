@@ -5,12 +5,12 @@
 * The master takes a plain mirror of iref and a Widlar leg whose current rises
 * with temperature, which holds the gain of a part trimmed at 27 C.
 XMref iref iref vss vss sg13_lv_nmos w=10u l=1u ng=1          ; iref diode, near its zero-TC Vgs
-XMnp vbp iref vss vss sg13_lv_nmos w=4.5u l=1u ng=1           ; 45 uA, flat in temperature
-XMnw vbp iref nw vss sg13_lv_nmos w=80u l=1u ng=8             ; 60 uA at 27 C, rises about 15 % to 85 C
+XMnp vbp iref vss vss sg13_lv_nmos w=4.5u l=1u ng=1           ; 41 uA, flat in temperature
+XMnw vbp iref nw vss sg13_lv_nmos w=80u l=1u ng=8             ; 69 uA at 27 C, rises about 15 % to 85 C
 XRw nw vss vss rppd w=1u l=10u                                ; 2.6 kohm sets the Widlar leg
 
 * PMOS MASTER
-* Eight units of 12.5 uA, in the common-centroid array with the DAC.
+* Eight units of about 14 uA, in the common-centroid array with the DAC.
 XMp1 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 XMp2 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 XMp3 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
@@ -21,7 +21,7 @@ XMp7 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 XMp8 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 
 * INPUT DEVICE BIAS
-XMpb1 vb1 vbp vdd vdd sg13_lv_pmos w=160u l=1u ng=20          ; 125 uA, M1 carries 80 times it at its lower Vds
+XMpb1 vb1 vbp vdd vdd sg13_lv_pmos w=160u l=1u ng=20          ; 140 uA; M1 carries 73 times it at its lower Vds
 XM1r vb1 vb1 vss vss sg13_lv_nmos w=15u l=0.13u ng=2          ; two M1 fingers
 XCvb1 vb1 vss cap_cmim w=40u l=40u                           ; 2.4 pF, filters the replica's noise ahead of the gate feed
 
@@ -32,15 +32,15 @@ XM2r vcas vcas ncas vss sg13_lv_nmos w=3.75u l=0.13u ng=1    ; M2 current densit
 XRcas ncas vss vss rppd w=0.5u l=11u                         ; 6 kohm
 
 * BUFFER BIAS
-XMpbs vbs vbp vdd vdd sg13_lv_pmos w=128u l=1u ng=16         ; 100 uA
-XM5r vbs vbs vss vss sg13_lv_nmos w=4.4u l=0.13u ng=1        ; 1:120 in current to M5 at rfout's lower Vds
+XMpbs vbs vbp vdd vdd sg13_lv_pmos w=128u l=1u ng=16         ; 110 uA
+XM5r vbs vbs vss vss sg13_lv_nmos w=4.4u l=0.13u ng=1        ; 1:111 in current to M5 at rfout's lower Vds
 XCvbs vbs vss cap_cmim w=30u l=30u
-XMpbb vbb vbp vdd vdd sg13_lv_pmos w=128u l=1u ng=16         ; 100 uA
+XMpbb vbb vbp vdd vdd sg13_lv_pmos w=128u l=1u ng=16         ; 110 uA
 XM4r vbb vbb nbb vss sg13_lv_nmos w=4.4u l=0.13u ng=1        ; M4 replica at M4's current density
 XRbb nbb vss vss rppd w=0.5u l=4.6u                          ; 2.5 kohm, rfout sits near 0.3 V
 
 * TRIM DAC
-* I2 = 32 x (15.6 uA + code x 12.5 uA), so I2 = 0.5 mA + code x 0.4 mA in M3.
+* I2 = 27.5 x (17 uA + code x 13.8 uA), so I2 = 0.47 mA + code x 0.38 mA in M3.
 * Units are PMOS current sources, each behind its own PMOS switch.
 XMinv0p trim0_n trim0 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMinv0n trim0_n trim0 vss vss sg13_lv_nmos w=1u l=0.13u
@@ -85,6 +85,6 @@ XMu15 u15 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 XMs15 vb2 trim3_n u15 vdd sg13_lv_pmos w=2u l=0.13u
 
 * STAGE 2 REPLICA
-XM3r vb2 vb2 vss vss sg13_lv_nmos w=5.5u l=0.2u ng=1         ; 1.8 M3 fingers for M3's higher Vds, 1:32 in current
+XM3r vb2 vb2 vss vss sg13_lv_nmos w=5.5u l=0.2u ng=1         ; 1.8 M3 fingers, 1:27.5 in current at M3's higher Vds
 XCvb2 vb2 vss cap_cmim w=30u l=30u
 .ends lna_bias

@@ -8,9 +8,9 @@
 * Series arm: L = g*R0/dw = 4.06 nH, C = 1/(w0^2*L) = 3.25 pF.
 * The series arm is Lg + Ls with Ct (Cgs + Cp of M1) behind the DC block,
 * terminated by the real part gm1*Ls/Ct = 50 ohm.
-* Ct was then cut to about 2 pF to raise Gm1 = gm1/(w*Ct*R0), and Lg + Ls grew
+* Cp was then cut to 1 pF to raise Gm1 = gm1/(w*Ct*R0), and Lg + Ls grew
 * to keep the arm resonant near 1.386 GHz. L1 and C1 were re-centred with
-* the sparam bench at typ (S11 -13 dB, S21 flat within 0.8 dB at code 6).
+* the sparam bench at typ (S11 -13 dB, S21 flat within 1 dB at code 6).
 
 * SHUNT ARM
 XL1 rfin vss coil l=8.5n
