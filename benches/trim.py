@@ -4,7 +4,8 @@
 Run by signoff from the project root, once for each corner and mismatch sample, with
 SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_TEMP, SIGNOFF_VDD,
 SIGNOFF_VDDB and SIGNOFF_SEED set. It prints code, s21_db, in_window, nf_max_db,
-s21_ripple_db and s21_trim_db, and exits non-zero when a simulation fails.
+s21_ripple_db, s21_trim_db and s21_drift_db (the frozen code's gain at the
+corner less its gain in production), and exits non-zero when a simulation fails.
 """
 
 import argparse
@@ -144,6 +145,7 @@ def main():
     print(f"nf_max_db = {values[f'nf_max_{code}']:.4f}")
     print(f"s21_ripple_db = {values[f'ripple_{code}']:.4f}")
     print(f"s21_trim_db = {result.gain_db:.4f}")
+    print(f"s21_drift_db = {s21_db - values[f'trim_s21_{code}']:.4f}")
 
 
 if __name__ == "__main__":

@@ -90,8 +90,9 @@ severity, the fix, and what now covers it. No limit was eased.
        ripple at the corner's supply and temperature. A Widlar leg in
        lna_bias raises the bias currents with temperature, and long
        reference devices cut their pull by vdd.
-     - s21, trim_yield and noise_figure rows; the trim bench prints
-       s21_trim_db beside s21_db
+     - s21, trim_yield and noise_figure rows; the project's own
+       trim_drift row bounds S21 at the corner less S21 in production
+       to 2 dB either way (-1.17 dB at slow_hot)
 
 With the code frozen at 27 C and 1.20 V, the slow_hot part drops from about
 13.4 dB at trim to 12.2 to 12.7 dB, and the fast_cold part rises to 14.2 to

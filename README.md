@@ -54,6 +54,7 @@ gives none.
 | S21 after trim, 20 mismatch samples | 11.5 to 15.5 dB | 12.2 dB low, 14.7 dB high | slow_hot, fast_cold |
 | Noise figure, 0.8 to 2.4 GHz, trimmed code | at most 5 dB | 4.44 dB (4.58 dB over samples) | slow_hot |
 | Trim yield, 20 mismatch samples a corner | at least 0.95 | 1.00 | every corner |
+| Drift of a frozen code from 27 C, 1.20 V (own row) | within 2 dB | -1.17 dB | slow_hot |
 | Core power, typ, code 8 | at most 20 mW | 17.3 mW | typ |
 | Rollett K, 0.1 to 10 GHz, every code | above 1 | 119 | fast_cold, code 15 |
 | Tone gain from power-up, typ, code 8 | 11.5 to 15.5 dB | 14.4 dB | typ |
