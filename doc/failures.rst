@@ -10,7 +10,7 @@ The first netlist read 8.7 dB at 1.6 GHz and code 6 against 13.5 dB planned. The
 ladder's last arm carried 3.5 pF of Ct, so vgs was 0.44 of the incident wave
 instead of 0.6, the buffer lost 4 dB rather than 3 dB, and R1 + jwLp gave 38 ohm
 at out1. We cut Cp to 1 pF, raised the load to 32 ohm with a 5 nH Lp, and
-re-centred the ladder. Code 6 now reads 13.6 dB, flat within 0.8 dB over the
+re-centred the ladder. Code 6 then read 13.6 dB, flat within 0.8 dB over the
 band.
 
 Mirror ratios off by 20 to 40 %
@@ -19,7 +19,8 @@ With every replica drawn as one finger of its device, M1 ran at 8.2 mA, M3 at 28
 above its DAC current and M5 at 14 mA. At L = 0.13 um the drain voltage moves the
 current strongly (gm/gds near 14), and each replica runs as a diode at a Vds unlike
 its device's. The replica widths (Mref, Mnp, M3r, M5r) were set at typical to give
-the planned currents, and M3 moved to L = 0.2 um.
+the planned currents, and M3 moved to L = 0.2 um. Later changes to the bias reset
+these widths, and the final ratios are in the device comments.
 
 Gain falls 1 dB at 1.08 V
 -------------------------
