@@ -10,7 +10,7 @@ XMnw vbp iref nw vss sg13_lv_nmos w=80u l=1u ng=8             ; 69 uA at 27 C, r
 XRw nw vss vss rppd w=1u l=10u                                ; 2.6 kohm sets the Widlar leg
 
 * PMOS MASTER
-* Eight units of about 14 uA, in the common-centroid array with the DAC.
+* Eight units of about 14 uA, the same device as the DAC units.
 XMp1 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 XMp2 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 XMp3 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2

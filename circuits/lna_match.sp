@@ -7,10 +7,13 @@
 * Shunt arm:  C1 = g/(R0*dw) = 1.62 pF, L1 = 1/(w0^2*C1) = 8.14 nH.
 * Series arm: L = g*R0/dw = 4.06 nH, C = 1/(w0^2*L) = 3.25 pF.
 * The series arm is Lg + Ls with Ct (Cgs + Cp of M1) behind the DC block,
-* terminated by the real part gm1*Ls/Ct = 50 ohm.
-* Cp was then cut to 1 pF to raise Gm1 = gm1/(w*Ct*R0), and Lg + Ls grew
-* to keep the arm resonant near 1.386 GHz. L1 and C1 were re-centred with
-* the sparam bench at typ (S11 -13 dB, S21 flat within 1 dB at code 6).
+* terminated by the real part gm1*Ls/Ct.
+* Measured at g1, Ct comes to about 3 pF (Cgs with its overlap and Miller part,
+* plus Cp of 1 pF) and the real part to 30 to 40 ohm over the band, below the
+* prototype's 50 ohm, much as a Chebyshev prototype would end. Lg + Ls grew to
+* 6.1 nH to re-centre the arm with the 17 pF DC block in series, and L1 and C1
+* were re-centred with the sparam bench at typ (S11 -13 dB, S21 flat within
+* 1 dB at code 6).
 
 * SHUNT ARM
 XL1 rfin vss coil l=8.5n
