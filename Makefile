@@ -5,7 +5,7 @@ BENCHES := sparam tone power trim
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup typical test pytest signoff gmid oppoint crossings clean
+.PHONY: all setup typical test pytest layout layout-plot rules signoff gmid oppoint ground-sweep crossings clean
 
 all: typical
 
@@ -22,13 +22,26 @@ typical: setup
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/lna.toml $$bench --corner typ || exit 1; \
 	done
 
+# LAYOUT
+# KLayout runs the kit's PCells; gdstk places and wires them.
+GDS := build/gds/lna_core.gds
+
+layout: setup
+	$(VPY) layout/lna_core.py
+
+layout-plot: layout
+	$(VPY) layout/plot.py $(GDS) doc/lna_core_layout.png
+
+rules: layout
+	$(VPY) layout/check_rules.py $(GDS)
+
 # TESTS AND SIGN-OFF
-test: pytest signoff
+test: pytest rules signoff
 
 pytest: setup
 	$(VPY) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || exit 1; \
@@ -40,6 +53,9 @@ gmid: setup
 
 oppoint: setup
 	$(VPY) -m omega_lna.oppoint --corner typ --code 8
+
+ground-sweep: setup layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) -m omega_lna.ground_sweep
 
 clean:
 	rm -rf build

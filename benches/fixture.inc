@@ -1,39 +1,16 @@
-* TRIM PINS
-.param bit0={code-2*floor(code/2)}
-.param bit1={floor(code/2)-2*floor(code/4)}
-.param bit2={floor(code/4)-2*floor(code/8)}
-.param bit3={floor(code/8)-2*floor(code/16)}
-Vtrim0 trim0_src 0 dc {vdd*bit0} pwl(0 0 100n {vdd*bit0})
-Vtrim1 trim1_src 0 dc {vdd*bit1} pwl(0 0 100n {vdd*bit1})
-Vtrim2 trim2_src 0 dc {vdd*bit2} pwl(0 0 100n {vdd*bit2})
-Vtrim3 trim3_src 0 dc {vdd*bit3} pwl(0 0 100n {vdd*bit3})
-Rtrim0 trim0_src trim0 1k
-Rtrim1 trim1_src trim1 1k
-Rtrim2 trim2_src trim2 1k
-Rtrim3 trim3_src trim3 1k
-
-* SUPPLIES AND BOND WIRES
-Vvdd vdd_src 0 dc {vdd} pwl(0 0 100n {vdd})
-Vvddb vddb_src 0 dc {vddb} pwl(0 0 100n {vddb})
-Rbond_vdd vdd_src vdd_wire 0.2
-Lbond_vdd vdd_wire vdd 1n
-Rbond_vddb vddb_src vddb_wire 0.2
-Lbond_vddb vddb_wire vddb 1n
-
-* REFERENCE CURRENT
-Iref 0 iref dc 100u pwl(0 0 100n 100u)
-Rref iref 0 1meg
+.include supply.inc
 
 * PADS AND ESD
-Xesd_in_p vdd rfin 0 diodevdd_2kv
-Xesd_in_n vdd rfin 0 diodevss_2kv
-Cpad_in rfin 0 80f
-Xesd_out_p vddb rfout 0 diodevdd_2kv
-Xesd_out_n vddb rfout 0 diodevss_2kv
-Cpad_out rfout 0 80f
+* On the chip's rails. The output pad sits in the test buffer's own domain.
+Xesd_in_p vdd rfin vss diodevdd_2kv
+Xesd_in_n vdd rfin vss diodevss_2kv
+Cpad_in rfin vss 80f
+Xesd_out_p vddb rfout vssb diodevdd_2kv
+Xesd_out_n vddb rfout vssb diodevss_2kv
+Cpad_out rfout vssb 80f
 
 * DEVICE UNDER TEST
-Xlna rfin rfout iref trim0 trim1 trim2 trim3 vdd vddb 0 lna
+Xlna rfin rfout iref trim0 trim1 trim2 trim3 vdd vddb vss vssb lna
 
 * OUTPUT BIAS TEE
 Cbias_tee rfout load 1n

@@ -20,11 +20,14 @@ let s22db = db(s_2_2)
 let delta = s_1_1*s_2_2 - s_1_2*s_2_1
 let delta_mag = mag(delta)
 let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2)/(2*mag(s_1_2*s_2_1))
+let mu = (1 - mag(s_1_1)^2)/(mag(s_2_2 - delta*conj(s_1_1)) + mag(s_1_2*s_2_1))
 
 meas sp s11_max_db max s11db from=0.8G to=2.4G
 meas sp s21_db find s21db at=1.6G
 meas sp s22_max_db max s22db from=0.8G to=2.4G
 meas sp k_min min k from=0.1G to=10G
 meas sp delta_max max delta_mag from=0.1G to=10G
+meas sp mu_min min mu from=0.1G to=10G
+quit
 .endc
 .end

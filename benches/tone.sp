@@ -25,17 +25,18 @@ Rload load 0 50
 * 50 MHz bin falls below -60 dBc. The step is held to 20 ps (1/31 of a period) for the
 * interpolation of the waveform.
 .tran 20p 900n 875n 20p
-.save v(rfout) v(emf)
+.save v(rfout) v(emf) v(vssb)
 
 * FIGURES
-* m5_vds is the lowest v(rfout) with the tone on, since the source of M5 is at vss.
+* m5_vds is the lowest drain-source voltage of M5 with the tone on; its source is the chip's vssb.
 .meas tran rfout_dc avg v(rfout) from=880n to=900n
-.meas tran m5_vds min v(rfout) from=880n to=900n
 
 * The block ends in quit because ngspice in batch mode would run the analysis again after it.
 .control
 set num_threads=1
 run
+let m5_drain = v(rfout) - v(vssb)
+meas tran m5_vds min m5_drain from=880n to=900n
 set wr_singlescale
 set wr_vecnames
 wrdata tone_wave.txt v(rfout) v(emf)

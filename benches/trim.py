@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 from omega_lna import trim  # noqa: E402
 from omega_lna.spice import SpiceError, run_deck  # noqa: E402
 
-UPPER_LEVELS = ("coil.sp", "lna_match.sp", "lna_core.sp", "lna.sp")
+UPPER_LEVELS = ("coil.sp", "lna_match.sp", "lna.sp")
 CODES = range(trim.CODE_MIN, trim.CODE_MAX + 1)
 
 TRIM_TEMP = 27.0
@@ -49,17 +49,28 @@ def netlist_lines(env, circuits):
              f".include {Path(env['SIGNOFF_NETLIST']).resolve()}"]
     lines += [f".include {(circuits / name).resolve()}" for name in UPPER_LEVELS]
     lines += [f".include {ROOT / 'benches' / 'fixture.inc'}", ".param code=0", ""]
+    return lines + port_lines(float(env["SIGNOFF_TEMP"]))
 
-    # PORTS AND NOISE SOURCE
+
+def port_lines(circuit_temp):
     # Rsource is a 1 mohm stub during sp and becomes the 50 ohm source during noise, while
     # Vport1 drops its own z0. Port impedances are noiseless in ngspice, so Vport2 is a noiseless load.
     # The resistor's temp= instance parameter sets a wrong noise temperature in ngspice 45
     # (temp=16.85 gives 317 K at any circuit temperature), so dtemp against the corner is used.
-    source_dtemp = SOURCE_TEMP - float(env["SIGNOFF_TEMP"])
-    lines += ["Vport1 port1 0 dc 0 ac 1 portnum 1 z0 50",
-              f"Rsource port1 rfin 1m dtemp={source_dtemp:.6g}",
-              "Vport2 load 0 dc 0 ac 0 portnum 2 z0 50", ""]
-    return lines
+    source_dtemp = SOURCE_TEMP - circuit_temp
+    return ["Vport1 port1 0 dc 0 ac 1 portnum 1 z0 50",
+            f"Rsource port1 rfin 1m dtemp={source_dtemp:.6g}",
+            "Vport2 load 0 dc 0 ac 0 portnum 2 z0 50", ""]
+
+
+def noise_figure_lines(name):
+    # inoise is referred to Vport1, so the 290 K source's own share sets the floor
+    noise_floor = 4 * BOLTZMANN * 290 * 50
+    return ["alter vport1 z0=1m", "alter rsource resistance=50", "destroy all",
+            f"noise v(load) vport1 lin {BAND_POINTS} {BAND_START_HZ:g} {BAND_STOP_HZ:g}",
+            "setplot noise1",
+            f"let nf_band = 10*log10(inoise_spectrum^2/{noise_floor:.6e})",
+            f"let {name} = vecmax(nf_band)", f"print {name}"]
 
 
 def control_lines(env):
@@ -79,7 +90,6 @@ def control_lines(env):
 
     # CORNER CONDITIONS
     lines += [f"alterparam vdd={env['SIGNOFF_VDD']}", f"alterparam vddb={env['SIGNOFF_VDDB']}"]
-    noise_floor = 4 * BOLTZMANN * 290 * 50
     for code in CODES:
         lines += [f"alterparam code={code}", "reset", f"option temp={corner_temp:g}",
                   "destroy all",
@@ -90,11 +100,7 @@ def control_lines(env):
                   f"print s21_{code} ripple_{code}"]
         if code == CODES[0]:
             lines += [f"let read_hz = real(frequency[{READ_INDEX}])", "print read_hz"]
-        lines += ["alter vport1 z0=1m", "alter rsource resistance=50", "destroy all",
-                  f"noise v(load) vport1 lin {BAND_POINTS} {BAND_START_HZ:g} {BAND_STOP_HZ:g}",
-                  "setplot noise1",
-                  f"let nf_band = 10*log10(inoise_spectrum^2/{noise_floor:.6e})",
-                  f"let nf_max_{code} = vecmax(nf_band)", f"print nf_max_{code}"]
+        lines += noise_figure_lines(f"nf_max_{code}")
     return lines + [".endc", ".end"]
 
 
@@ -120,7 +126,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--circuits", type=Path, default=ROOT / "circuits", metavar="DIR",
-                        help="take coil.sp, lna_match.sp, lna_core.sp and lna.sp from DIR "
+                        help="take coil.sp, lna_match.sp and lna.sp from DIR "
                              "instead of the project's circuits/, to try the bench on a stand-in")
     circuits = parser.parse_args().circuits
 

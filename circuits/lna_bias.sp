@@ -10,34 +10,37 @@ XMnw vbp iref nw vss sg13_lv_nmos w=80u l=1u ng=8             ; 69 uA at 27 C, r
 XRw nw vss vss rppd w=1u l=10u                                ; 2.6 kohm sets the Widlar leg
 
 * PMOS MASTER
-* Eight units of about 14 uA, the same device as the DAC units.
-XMp1 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
-XMp2 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
-XMp3 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
-XMp4 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
-XMp5 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
-XMp6 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
-XMp7 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
-XMp8 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+* Eight units of about 14 uA, the same device as the DAC units. Every PMOS of
+* the bias runs at gm/ID 17 at typ and 21 at slow_cold (Vdsat 0.13 and 0.1 V), so
+* Mpcas and Mpbb, which hang from vdd into nodes set from ground, stay saturated
+* at 1.08 V.
+XMp1 vbp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
+XMp2 vbp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
+XMp3 vbp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
+XMp4 vbp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
+XMp5 vbp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
+XMp6 vbp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
+XMp7 vbp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
+XMp8 vbp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 
 * INPUT DEVICE BIAS
-XMpb1 vb1 vbp vdd vdd sg13_lv_pmos w=160u l=1u ng=20          ; 140 uA; M1 carries 73 times it at its lower Vds
+XMpb1 vb1 vbp vdd vdd sg13_lv_pmos w=400u l=1u ng=40          ; 140 uA; M1 carries 73 times it at its lower Vds
 XM1r vb1 vb1 vss vss sg13_lv_nmos w=15u l=0.13u ng=2          ; two M1 fingers
 XCvb1 vb1 vss cap_cmim w=40u l=40u                           ; 2.4 pF, filters the replica's noise ahead of the gate feed
 
 * CASCODE BIAS
 * M2 replica over Rcas: vcas = Vgs2 + 0.3 V, so M1 keeps about 0.3 V of Vds.
-XMpcas vcas vbp vdd vdd sg13_lv_pmos w=64u l=1u ng=8         ; 50 uA
+XMpcas vcas vbp vdd vdd sg13_lv_pmos w=160u l=1u ng=16       ; 50 uA
 XM2r vcas vcas ncas vss sg13_lv_nmos w=3.75u l=0.13u ng=1    ; M2 current density at 50 uA
 XRcas ncas vss vss rppd w=0.5u l=11u                         ; 6 kohm
 
 * BUFFER BIAS
-XMpbs vbs vbp vdd vdd sg13_lv_pmos w=128u l=1u ng=16         ; 110 uA
+XMpbs vbs vbp vdd vdd sg13_lv_pmos w=320u l=1u ng=32         ; 110 uA
 XM5r vbs vbs vss vss sg13_lv_nmos w=4.4u l=0.13u ng=1        ; 1:111 in current to M5 at rfout's lower Vds
 XCvbs vbs vss cap_cmim w=30u l=30u
-XMpbb vbb vbp vdd vdd sg13_lv_pmos w=128u l=1u ng=16         ; 110 uA
-XM4r vbb vbb nbb vss sg13_lv_nmos w=4.4u l=0.13u ng=1        ; M4 replica at M4's current density
-XRbb nbb vss vss rppd w=0.5u l=4.6u                          ; 2.5 kohm, rfout sits near 0.3 V
+XMpbb vbb vbp vdd vdd sg13_lv_pmos w=320u l=1u ng=32         ; 110 uA
+XM4r vbb vbb nbb vss sg13_lv_nmos w=6u l=0.13u ng=1          ; M4 replica at M4's current density
+XRbb nbb vss vss rppd w=0.5u l=5.4u                          ; 2.9 kohm, rfout sits near 0.33 V
 
 * TRIM DAC
 * I2 = 27.5 x (17 uA + code x 13.8 uA), so I2 = 0.47 mA + code x 0.38 mA in M3.
@@ -51,37 +54,44 @@ XMinv2n trim2_n trim2 vss vss sg13_lv_nmos w=1u l=0.13u
 XMinv3p trim3_n trim3 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMinv3n trim3_n trim3 vss vss sg13_lv_nmos w=1u l=0.13u
 
-XMubase ubase vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=2         ; base leg, 1.25 units
+* TRIM PIN PULL-DOWNS
+* About 6 uA each, so a pin left open reads 0 rather than floating.
+XMpd0 trim0 vdd vss vss sg13_lv_nmos w=0.3u l=5u
+XMpd1 trim1 vdd vss vss sg13_lv_nmos w=0.3u l=5u
+XMpd2 trim2 vdd vss vss sg13_lv_nmos w=0.3u l=5u
+XMpd3 trim3 vdd vss vss sg13_lv_nmos w=0.3u l=5u
+
+XMubase ubase vbp vdd vdd sg13_lv_pmos w=50u l=1u ng=5         ; base leg, 1.25 units
 XMsbase vb2 vss ubase vdd sg13_lv_pmos w=2u l=0.13u          ; always on, matches the switches' drop
-XMu1 u1 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMu1 u1 vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 XMs1 vb2 trim0_n u1 vdd sg13_lv_pmos w=2u l=0.13u
-XMu2 u2 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMu2 u2 vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 XMs2 vb2 trim1_n u2 vdd sg13_lv_pmos w=2u l=0.13u
-XMu3 u3 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMu3 u3 vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 XMs3 vb2 trim1_n u3 vdd sg13_lv_pmos w=2u l=0.13u
-XMu4 u4 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMu4 u4 vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 XMs4 vb2 trim2_n u4 vdd sg13_lv_pmos w=2u l=0.13u
-XMu5 u5 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMu5 u5 vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 XMs5 vb2 trim2_n u5 vdd sg13_lv_pmos w=2u l=0.13u
-XMu6 u6 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMu6 u6 vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 XMs6 vb2 trim2_n u6 vdd sg13_lv_pmos w=2u l=0.13u
-XMu7 u7 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMu7 u7 vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 XMs7 vb2 trim2_n u7 vdd sg13_lv_pmos w=2u l=0.13u
-XMu8 u8 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMu8 u8 vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 XMs8 vb2 trim3_n u8 vdd sg13_lv_pmos w=2u l=0.13u
-XMu9 u9 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMu9 u9 vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 XMs9 vb2 trim3_n u9 vdd sg13_lv_pmos w=2u l=0.13u
-XMu10 u10 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMu10 u10 vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 XMs10 vb2 trim3_n u10 vdd sg13_lv_pmos w=2u l=0.13u
-XMu11 u11 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMu11 u11 vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 XMs11 vb2 trim3_n u11 vdd sg13_lv_pmos w=2u l=0.13u
-XMu12 u12 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMu12 u12 vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 XMs12 vb2 trim3_n u12 vdd sg13_lv_pmos w=2u l=0.13u
-XMu13 u13 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMu13 u13 vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 XMs13 vb2 trim3_n u13 vdd sg13_lv_pmos w=2u l=0.13u
-XMu14 u14 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMu14 u14 vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 XMs14 vb2 trim3_n u14 vdd sg13_lv_pmos w=2u l=0.13u
-XMu15 u15 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMu15 u15 vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 XMs15 vb2 trim3_n u15 vdd sg13_lv_pmos w=2u l=0.13u
 
 * STAGE 2 REPLICA

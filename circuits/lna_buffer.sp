@@ -1,12 +1,16 @@
-.subckt lna_buffer out2 rfout vbb vbs vddb vss
+.subckt lna_buffer out2 rfout vbb vbs vddb vss vssb
 
 * COUPLING AND GATE FEED
 XCc out2 g4 cap_cmim w=50u l=50u                        ; 3.8 pF
 XRg vbb g4 vss rppd w=0.5u l=20u                        ; 10 kohm
 
 * SOURCE FOLLOWER
-XM4 vddb g4 rfout vss sg13_lv_nmos w=528u l=0.13u ng=66 ; 12 mA at gm/ID 10, gm4 120 mS
+XM4 vddb g4 rfout vss sg13_lv_nmos w=704u l=0.13u ng=88 ; 12.6 mA at gm/ID 10.5, gm4 130 mS; wide for a low Vgs, so vbb stays below vdd at 1.08 V
 
 * SINK
-XM5 rfout vbs vss vss sg13_lv_nmos w=480u l=0.13u ng=48 ; 12 mA; Vdsat is 0.2 V, so rfout at 0.3 V leaves 0.1 V
+* The gate is held to M5's own source, so the bounce of vssb on its bond wire does not
+* move M5's current; vbs reaches it through a filter.
+XM5 rfout g5 vssb vss sg13_lv_nmos w=480u l=0.13u ng=48  ; 12 mA; Vdsat is 0.2 V, so rfout at 0.3 V leaves 0.1 V
+XRf5 vbs g5 vss rppd w=0.5u l=20u                       ; 10 kohm
+XCg5 g5 vssb cap_cmim w=36u l=36u                       ; 2 pF
 .ends lna_buffer

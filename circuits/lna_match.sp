@@ -16,11 +16,17 @@
 * 1 dB at code 6).
 
 * SHUNT ARM
-XL1 rfin vss coil l=8.5n
+XL1 rfin vss coil l=10n
 XC1 rfin vss cap_cmim w=27u l=27u     ; 1.1 pF, 1.25 pF with pad and ESD
 
 * SERIES ARM
-XLg rfin lg coil l=4.6n
+XLg rfin lg coil l=4.3n
 XCblk lg g1 cap_cmim w=75u l=75u      ; 17 pF DC block in two parts, part of the series arm's C; with the gate feed it sets a 90 ns bias time constant
 XCblk2 lg g1 cap_cmim w=75u l=75u
+
+* DC BLOCK BOTTOM PLATE
+* The two MIMs' Metal5 plates face g1 and see the substrate through about 80 fF
+* and 4 kohm of spreading resistance.
+Cplate g1 plate 80f
+Rplate plate vss 4k
 .ends lna_match

@@ -1,8 +1,8 @@
-.subckt lna_stage1 g1 s1 out1 pk vb1 vcas vss
+.subckt lna_stage1 g1 s1 mid out1 pk vb1 vcas vss
 
 * INPUT DEVICE
 XM1 mid g1 s1 vss sg13_lv_nmos w=1500u l=0.13u ng=200   ; 10 mA at gm/ID 15, gm1 150 mS; 200 fingers of 7.5 um
-XCp g1 s1 cap_cmim w=26u l=26u                          ; Ct = Cgs + Cp sets the ladder's last arm
+XCp g1 s1 cap_cmim w=11u l=11u                          ; Ct = Cgs + Cp sets the ladder's last arm
 
 * CASCODE
 XM2 out1 vcas mid vss sg13_lv_nmos w=750u l=0.13u ng=100; gm/ID 12, half of M1 to keep the mid node small

@@ -5,7 +5,8 @@ XCc out1 g3 cap_cmim w=40u l=40u                        ; 2.4 pF, 40 ohm at 1.6 
 XRg vb2 g3 vss rppd w=0.5u l=20u                        ; 10 kohm
 
 * GAIN DEVICE
-XM3 out2 g3 vss vss sg13_lv_nmos w=144u l=0.2u ng=48    ; gm/ID 9 at 3.5 mA (code 8); L of 0.2 um halves the current's pull by vdd
+XM3 out2 g3 s3 vss sg13_lv_nmos w=144u l=0.2u ng=48     ; gm/ID 9 at 3.2 mA (code 8); L of 0.2 um halves the current's pull by vdd
+XRs3 s3 vss vss rppd w=60u l=0.5u                       ; about 3 ohm; caps the gain at the high codes, where it costs stability above the band
 
 * LOAD
 XR2 vdd out2 vss rppd w=10u l=2.2u                      ; 65 ohm; 0.42 V drop at 6.5 mA (code 15)

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 specification and the plan and worked each case by hand. A second reading of the
-plan added one more case (row 10). The table keeps each failing case, its
+plan added one more case (row 10). A review of the first cut on the schematic added
+rows 11 to 15 before the core was drawn. The table keeps each failing case, its
 severity, the fix, and what now covers it. No limit was eased.
 
 .. list-table::
@@ -29,8 +30,8 @@ severity, the fix, and what now covers it. No limit was eased.
      - blocks s21, tone rows
      - M4 runs near gm/ID 10 (gm4 about 120 mS at 12.3 mA). vbb comes from an M4
        replica over 2.5 kohm, so rfout sits at 0.25 to 0.30 V DC. With the
-       tone on at code 15, M5's Vds dips to 0.18 V at slow_cold, below
-       the 0.2 V the plan asks.
+       tone on at code 15, M5's Vds dipped to 0.18 V at slow_cold, below
+       the 0.2 V the plan asks, which row 13 mends.
      - tone bench prints rfout_dc and m5_vds at every corner it runs;
        trim_reach_high at slow_cold
    * - 3
@@ -93,6 +94,58 @@ severity, the fix, and what now covers it. No limit was eased.
      - s21, trim_yield and noise_figure rows; the project's own
        trim_drift row bounds S21 at the corner less S21 in production
        to 2 dB either way (-1.17 dB at slow_hot)
+   * - 11
+     - Stability was shown on an ideal ground. With one shared vss of 0.3 nH,
+       K fell below 0 at 1.45 GHz (fast_cold, code 15), because the output's
+       return current moved the ground that the input network is referred to.
+     - blocks stability
+     - The fixture gives every ground pin a bond wire: vss 0.3 nH and 0.05 ohm,
+       vssb 1 nH and 0.2 ohm, with the ESD diodes and pads on the chip's rails.
+       The test buffer (M5 and the vddb bank) returns on vssb, M5's gate is
+       held to vssb, about 3 ohm under M3 caps the gain at the high codes, and
+       50 ohm of rppd between vss and vssb damps the ground resonance that
+       the drawn vddb bank adds near 4.4 GHz.
+     - stability row and the project's own stability_mu row at every corner
+       and code on the extracted core; ``make ground-sweep`` records the largest
+       shared vss inductance that keeps K and mu above 1
+   * - 12
+     - Drawing M1 adds 0.27 to 0.43 pF at g1 and the undrawn DC block's bottom
+       plate another 80 fF over a noisy substrate path, which takes most of the
+       noise-figure margin.
+     - costs noise-figure margin
+     - Estimates of 0.15 pF (g1 to s1), 0.1 pF (g1 to mid) and the plate
+       network were put in first, Cp cut from 26 to 11 um a side and the
+       ladder re-centred (L1 10 nH, Lg 4.3 nH). The estimates left when the
+       core was drawn, and the extracted core is what is now simulated.
+     - noise_figure and s11 rows on the extracted core
+   * - 13
+     - Mpcas and Mpbb had 20 mV to spare at 1.08 V, and at slow_cold vbb could not
+       rise far enough to keep M5's Vds at 0.2 V with the tone on at code 15.
+     - costs headroom; M5 below its 0.2 V
+     - The PMOS master and its copies are 2.5 times as wide (gm/ID 17 at typ,
+       21 at slow_cold), Rbb is 2.9 kohm and M4 704 um wide, so vbb stays
+       lower while rfout sits higher.
+     - the project's own m5_vds row (tone bench, code 15, every corner);
+       ``make oppoint`` at slow_cold
+   * - 14
+     - The verify accepted any code inside 11.5 to 15.5 dB at 27 C, while a
+       frozen code drifts about 1.1 dB either way at the extreme corners, so a
+       part verified at 11.9 dB reads below the window at slow_hot.
+     - test escape against s21
+     - The verify and its steps use a guard band of 13.5 dB plus or minus
+       0.8 dB (half the window less 1.2 dB of drift), stepping toward 13.5 dB
+       only while the distance falls, at most twice. A part that cannot reach
+       it is reported as untrimmable.
+     - tests/test_trim.py (parts verified at 11.9 and 15.1 dB, a part that
+       cannot reach the band); trim_yield, s21 and trim_drift rows
+   * - 15
+     - The noise-figure lines of the trim bench had no known-answer test.
+     - could hide a factor of 2 or a wrong source temperature
+     - tests/test_noise_figure.py runs the bench's own port and noise lines on
+       matched 6 dB and 3 dB pads held at 290 K, at circuit temperatures of
+       85 C and -40 C, and on a 6 dB pad at 85 C, which must read its thermal
+       excess.
+     - tests/test_noise_figure.py (6.00 and 3.00 dB read, each within 0.1 dB)
 
 With the code frozen at 27 C and 1.20 V, the slow_hot part drops from about
 13.4 dB at trim to 12.2 to 12.7 dB, and the fast_cold part rises to 14.2 to

@@ -69,3 +69,55 @@ lv models hold for 0.15 to 10 um a finger, and outside it they scale wrongly: a
 leg gave one unit instead of 1.25. Every finger is now 10 um or less (M1 and M2
 7.5 um, M4 8 um, PMOS units two fingers of 8 um), and the bias legs were
 re-centred on the corrected devices.
+
+Noise figure lost to the input-device estimates
+-----------------------------------------------
+With 0.15 pF from g1 to s1, 0.1 pF from g1 to mid and the DC block's bottom plate
+(80 fF over 4 kohm) added, the noise figure at slow_hot and code 8 rose from 4.44
+to 4.73 dB, highest at 2.4 GHz, where M1 contributed 0.74 and Lg's loss 0.35 of
+the source's noise. The coils keep their Q of 8, so Ct was the lever. Cp went from
+26 um to 11 um a side, L1 from 8.5 to 10 nH and Lg from 4.6 to 4.3 nH. The same
+sweep read 3.80 dB at slow_hot and 3.38 dB at typ, with S11 at -9.9 dB or better
+(ngspice on the schematic with the estimates, 2026-12-24).
+
+K below 1 above the band with the real ground
+---------------------------------------------
+Once vss went through 0.3 nH and vssb through 1 nH, the re-centred ladder took K to
+0.77 and mu to 0.96 at 2.8 GHz (fast_cold, code 15, 18.3 dB of gain). Shorting any
+one bond wire made it stable, so the loop ran through the grounds. Two changes
+mended it. M5's gate is held to its own source by 2 pF behind a 10 kohm feed from
+vbs, so the bounce of vssb no longer moves M5's current. About 3 ohm of rppd under
+M3 caps stage 2's gain at the high codes, where it had no use (code 15 fell from
+18.3 to 16.7 dB at fast_cold). K was then at least 1.12 and mu at least 1.06 at
+every corner and code on the schematic.
+
+M5 short of headroom at slow_cold
+---------------------------------
+With the tone on at code 15, M5's Vds dipped to 0.187 V at slow_cold with the PMOS
+copies already near gm/ID 20. Rbb went from 2.5 to 2.9 kohm, which lifts rfout by
+about 40 mV, and M4 from 528 to 704 um (and M4r with it), which lowers vbb and keeps
+Mpbb 50 mV above its Vdsat at 1.08 V. M5's Vds then held 0.213 V.
+
+The vddb bank coupled the two grounds
+-------------------------------------
+On the extracted core, K fell to 0.70 at 4.4 GHz (slow_hot, code 15). The vddb
+bank's Metal5 plates, on vssb, face the substrate through 0.68 pF, which with the
+two ground wires forms a resonance near 4.4 GHz. Removing that one capacitor from
+the extracted netlist restored K to 1.10; swapping the plates only moved the
+coupling to vddb. A 50 ohm rppd between vss and vssb damps the resonance and
+carries no current worth counting at DC. K then held 1.10 and mu 1.03 at codes 0,
+8 and 15 at the four corners on the extracted core.
+
+Resistors shorter than the kit allows
+-------------------------------------
+Rs3 and the two bank dampers were written as rppd 60 um by 0.4 um. The kit's
+shortest rppd is 0.5 um (Rppd.e), and the PCell drew 0.5 um without a word, so LVS
+found the lengths apart. All three are now 60 um by 0.5 um in the netlist and in
+the layout.
+
+Extraction cost about 1 dB of gain
+----------------------------------
+At typ and code 8, S21 fell from 13.8 dB on the schematic to 12.8 dB on the
+extracted core. The finger straps of M1 and M2 add 0.22 pF from mid to s1 and
+0.11 pF from mid to out1, more than the estimates held. The trim takes it up (slow
+parts now trim near code 10), and the noise figure held 3.9 dB at slow_hot.

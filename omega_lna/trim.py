@@ -4,6 +4,10 @@ from dataclasses import dataclass
 WINDOW_LOW_DB = 11.5
 WINDOW_HIGH_DB = 15.5
 TARGET_DB = 13.5
+# A code frozen at 27 C and 1.20 V drifts about -1.2 dB at slow_hot and +1.2 dB at
+# fast_cold, so production accepts only what stays inside the window after that drift.
+WORST_DRIFT_DB = 1.2
+GUARD_DB = (WINDOW_HIGH_DB - WINDOW_LOW_DB) / 2 - WORST_DRIFT_DB
 READ_CODES = (3, 12)
 
 BASE_TO_LSB = 1.25  # DAC base current over its LSB current
@@ -31,6 +35,11 @@ def code_axis(code):
 
 def in_window(gain_db):
     return WINDOW_LOW_DB <= gain_db <= WINDOW_HIGH_DB
+
+
+def in_guard_band(gain_db):
+    # The tolerance keeps a read of exactly 12.7 or 14.3 dB inside despite rounding
+    return abs(gain_db - TARGET_DB) <= GUARD_DB + 1e-9
 
 
 def fit_line(first, second):
@@ -66,20 +75,24 @@ def trim(read_s21_db):
     code = pick_code(slope, intercept)
 
     # VERIFY AND STEP
+    # Steps go on only while they bring the gain nearer the target; the nearest code read is kept.
     gain = read(code)
     reason = None
     steps = 0
-    while not in_window(gain):
+    while not in_guard_band(gain):
         if steps == MAX_STEPS:
-            reason = f"still outside the window after {MAX_STEPS} steps"
+            reason = f"outside the guard band after {MAX_STEPS} steps"
             break
         next_code = code + step_direction(gain, slope)
         if not CODE_MIN <= next_code <= CODE_MAX:
             reason = f"a step from code {code} would leave codes {CODE_MIN} to {CODE_MAX}"
             break
-        code = next_code
-        gain = read(code)
+        next_gain = read(next_code)
         steps += 1
+        if abs(next_gain - TARGET_DB) >= abs(gain - TARGET_DB):
+            reason = f"a step to code {next_code} did not bring the gain nearer {TARGET_DB} dB"
+            break
+        code, gain = next_code, next_gain
 
     return TrimResult(code=code, gain_db=gain, in_window=in_window(gain),
                       untrimmable_reason=reason, reads=tuple(reads))

@@ -98,27 +98,46 @@ def fitted_part(picked, overrides):
     return table_part(table)
 
 
-def test_one_step_up():
-    result = trim.trim(fitted_part(6, {6: 11.2, 7: 11.9}))
+def test_part_verified_at_11_9_db_steps_up():
+    # 11.9 dB is inside the window but would read about 10.7 dB at slow_hot
+    result = trim.trim(fitted_part(6, {6: 11.9, 7: 12.8}))
     assert [code for code, _ in result.reads] == [3, 12, 6, 7]
     assert result.code == 7
-    assert result.gain_db == 11.9
+    assert result.gain_db == 12.8
     assert result.in_window and result.trimmable
 
 
-def test_one_step_down():
-    result = trim.trim(fitted_part(6, {6: 15.8, 5: 15.1}))
+def test_part_verified_at_15_1_db_steps_down():
+    # 15.1 dB is inside the window but would read about 16.3 dB at fast_cold
+    result = trim.trim(fitted_part(6, {6: 15.1, 5: 14.2}))
     assert [code for code, _ in result.reads] == [3, 12, 6, 5]
     assert result.code == 5
-    assert result.in_window
+    assert result.gain_db == 14.2
+    assert result.trimmable
 
 
 def test_two_steps_up():
-    result = trim.trim(fitted_part(6, {6: 10.6, 7: 11.1, 8: 11.6}))
+    result = trim.trim(fitted_part(6, {6: 10.6, 7: 11.6, 8: 12.8}))
     assert [code for code, _ in result.reads] == [3, 12, 6, 7, 8]
     assert result.code == 8
-    assert result.gain_db == 11.6
-    assert result.in_window
+    assert result.gain_db == 12.8
+    assert result.trimmable
+
+
+def test_guard_band_is_target_within_half_window_less_drift():
+    assert trim.GUARD_DB == pytest.approx(0.8)
+    assert trim.in_guard_band(12.7) and trim.in_guard_band(14.3)
+    assert not trim.in_guard_band(12.69) and not trim.in_guard_band(14.31)
+
+
+def test_part_that_cannot_reach_guard_band_is_reported():
+    # One code jumps across the guard band, so the step brings the gain no nearer
+    result = trim.trim(fitted_part(6, {6: 12.0, 7: 15.2}))
+    assert [code for code, _ in result.reads] == [3, 12, 6, 7]
+    assert result.code == 6
+    assert result.gain_db == 12.0
+    assert not result.trimmable
+    assert "did not bring the gain nearer" in result.untrimmable_reason
 
 
 def test_window_edges_are_inside():
@@ -127,11 +146,11 @@ def test_window_edges_are_inside():
 
 
 def test_outside_after_two_steps():
-    result = trim.trim(fitted_part(6, {6: 10.6, 7: 11.0, 8: 11.4}))
+    result = trim.trim(fitted_part(6, {6: 10.6, 7: 11.0, 8: 12.2}))
     assert [code for code, _ in result.reads] == [3, 12, 6, 7, 8]
     assert result.code == 8
-    assert not result.in_window
-    assert "after 2 steps" in result.untrimmable_reason
+    assert result.in_window and not result.trimmable
+    assert "outside the guard band after 2 steps" in result.untrimmable_reason
 
 
 def test_step_off_the_top_after_one_step():

@@ -15,7 +15,7 @@ source-follower test buffer into 50 ohm. One bias block mirrors every current fr
         L1 || C1     Lg    DC block                      Lp to vdd
  rfin --+-----------+--coil--||--> g1 +------------+ out1 +------------+ out2 +------------+
         |  lna_match                  | lna_stage1 |----->| lna_stage2 |----->| lna_buffer |--> rfout
-       vss                            | M1, M2, R1 |      | M3, R2     |      | M4, M5     |   (vddb)
+       vss                            | M1, M2, R1 |      | M3, R2     |      | M4, M5     |   (vddb, vssb)
                                       +-----+------+      +-----^------+      +-----^------+
                                          s1 | Ls to vss         | vb2               | vbb, vbs
                                       +-----+-------------------+-------------------+------+
@@ -24,7 +24,15 @@ source-follower test buffer into 50 ohm. One bias block mirrors every current fr
 ```
 
 The coils (L1, Lg, Ls, Lp) are lumped models with a Q of 8 and sit outside the core.
-Stage 1, stage 2, the buffer and the bias form the core that will be drawn.
+Stage 1, stage 2, the buffer, the bias and the supply decoupling form the core,
+lna_core, which is drawn by a gdstk script from the kit's PCells, checked in DRC and
+LVS, and simulated from its extracted netlist.
+
+![lna_core layout](doc/lna_core_layout.png)
+
+The core measures 533 by 641 um, most of it the two 118 pF decoupling banks. The
+bias block with the common-centroid DAC array sits in the lower left, and stage 1,
+stage 2 and the buffer are stacked above it with their RF ports on the west edge.
 
 ## Ports
 
@@ -33,53 +41,70 @@ Stage 1, stage 2, the buffer and the bias form the core that will be drawn.
 | rfin | RF in | 50 ohm, 0.8 to 2.4 GHz, DC path to vss through L1 |
 | rfout | RF out | test buffer output, about 0.3 V DC, into 50 ohm through a bias tee |
 | iref | current in | 100 uA sunk by the macro, at one NMOS Vgs |
-| trim[3:0] | digital in | static CMOS code, binary weighted |
+| trim[3:0] | digital in | static CMOS code, binary weighted, a weak pull-down on each |
 | vdd | supply | 1.08 to 1.32 V, stages, bias and DAC |
 | vddb | supply | 1.08 to 1.32 V, test buffer only |
-| vss | ground | substrate and all returns |
+| vss | ground | substrate, stages, bias and the vdd bank |
+| vssb | ground | test buffer return (M5 and the vddb bank), no substrate tie |
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, from one
-`signoff run signoff/lna.toml` at the four locked corners (typ, slow_hot, slow_cold,
-fast_cold), made on 2026-12-23 at 22:15 UTC. Nothing here is from a drawn or extracted layout
-yet, and the Python model is not built yet. Junction areas come from the kit's
-device wrapper, which computes AS, AD, PS and PD from w and ng when a netlist
-gives none.
+The figures below come from one `signoff run signoff/lna.toml` on the extracted
+lna_core at the four locked corners (typ, slow_hot, slow_cold, fast_cold), made on
+2026-12-24 between 00:59 and 01:51 UTC. Beside them are the schematic figures of
+one `signoff sim signoff/lna.toml sparam trim tone power --schematic`, made the
+same night on the same netlists, so the shift from extraction can be read. The
+schematic here has no wire-load estimates. The fixture gives vss 0.3 nH and vssb
+1 nH of bond wire, and every supply 1 nH. The Python model is not built yet.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| S11, 0.8 to 2.4 GHz, every code | at most -8 dB | -12.1 dB | fast_cold, code 15 |
-| S21 at 1.6 GHz after trim, nominal part | 11.5 to 15.5 dB | 12.6 dB low, 14.7 dB high | slow_hot, fast_cold |
-| S21 after trim, 20 mismatch samples | 11.5 to 15.5 dB | 12.2 dB low, 14.7 dB high | slow_hot, fast_cold |
-| Noise figure, 0.8 to 2.4 GHz, trimmed code | at most 5 dB | 4.44 dB (4.58 dB over samples) | slow_hot |
-| Trim yield, 20 mismatch samples a corner | at least 0.95 | 1.00 | every corner |
-| Drift of a frozen code from 27 C, 1.20 V (own row) | within 2 dB | -1.17 dB | slow_hot |
-| Core power, typ, code 8 | at most 20 mW | 17.3 mW | typ |
-| Rollett K, 0.1 to 10 GHz, every code | above 1 | 119 | fast_cold, code 15 |
-| Tone gain from power-up, typ, code 8 | 11.5 to 15.5 dB | 14.4 dB | typ |
-| Tone gain at code 15 | at least 11.5 dB | 15.1 dB | slow_hot |
-| Tone gain at code 0 | at most 15.5 dB | 7.3 dB | fast_cold |
-| IIP3 from the model | at least -12 dBm | not measured | model not built |
-| Model against transistors, S21 | within 1 dB | not measured | model not built |
-| Flatness (stretch) | at most 3 dB | 1.51 dB | fast_cold |
-| Noise figure at typ (stretch) | at most 3.5 dB | 3.88 dB, missed | typ |
+| Row | Limit | Extracted, worst | Schematic, worst | Where |
+|---|---|---|---|---|
+| S11, 0.8 to 2.4 GHz, every code | at most -8 dB | -10.5 dB | -8.3 dB | slow_hot, code 15 |
+| S21 at 1.6 GHz after trim, nominal part | 11.5 to 15.5 dB | 12.6 low, 14.4 high | 12.7 low, 14.3 high | slow_hot, fast_cold |
+| S21 after trim, 20 mismatch samples | 11.5 to 15.5 dB | 12.3 low, 14.6 high | 12.4 low, 14.6 high | slow_hot, fast_cold |
+| Noise figure, 0.8 to 2.4 GHz, trimmed code | at most 5 dB | 3.89 dB (3.96 over samples) | 3.66 dB (3.69 over samples) | slow_hot |
+| Trim yield, 20 mismatch samples a corner | at least 0.95 | 1.00 | 1.00 | every corner |
+| Drift of a frozen code from 27 C, 1.20 V (own row) | within 2 dB | -1.07 dB | -0.98 dB | slow_hot |
+| Core power, typ, code 8 | at most 20 mW | 17.2 mW | 17.2 mW | typ |
+| Rollett K, 0.1 to 10 GHz, every code | above 1 | 1.097 | 1.308 | slow_cold, code 15 |
+| mu, 0.1 to 10 GHz, every code (own row) | above 1 | 1.028 | 1.046 | fast_cold, code 15 |
+| Tone gain from power-up, typ, code 8 | 11.5 to 15.5 dB | 12.8 dB | 14.1 dB | typ |
+| Tone gain at code 15 | at least 11.5 dB | 13.7 dB | 14.9 dB | slow_hot |
+| Tone gain at code 0 | at most 15.5 dB | 6.2 dB | 7.7 dB | fast_cold |
+| M5's Vds with the tone on, code 15 (own row) | at least 0.2 V | 0.219 V | 0.210 V | slow_cold |
+| IIP3 from the model | at least -12 dBm | not measured | | model not built |
+| Model against transistors, S21 | within 1 dB | not measured | | model not built |
+| Flatness (stretch) | at most 3 dB | 2.45 dB | 1.19 dB | slow_cold (extracted), slow_hot (schematic) |
+| Noise figure at typ (stretch) | at most 3.5 dB | 3.42 dB | 3.20 dB | typ |
+
+The drawn core on its own (`signoff run signoff/lna_core.toml`, 2026-12-24) passes
+DRC and LVS and reads 17.2 mW of core power at typ and code 8, against 20 mW.
+
+Extraction costs about 1 dB of gain at a given code, mostly from the finger straps of
+M1 and M2 (0.22 pF from mid to s1), and the trim takes it up: slow parts trim near
+code 10 instead of 8. Stability has little margin. A sweep of the shared vss wire
+(`make ground-sweep`, doc/ground_sweep.rst) keeps K and mu above 1 up to 0.32 nH at
+fast_cold and slow_cold, against the 0.3 nH of the fixture. The vddb bank's plates
+face the substrate through 0.68 pF, which couples the two grounds, and a 50 ohm
+resistor between vss and vssb damps the resonance that this makes near 4.4 GHz.
 
 The part is trimmed once, at 27 C and 1.20 V on its own process and mismatch, and
-the frozen code is judged at each corner's supply and temperature. The test buffer
-draws 14.8 mW from vddb at typ, which the power row excludes. Its S22 is about
--2.4 dB, since the source follower presents about 8 ohm.
+the frozen code is judged at each corner's supply and temperature. The production
+verify accepts only 13.5 dB plus or minus 0.8 dB, the window's half-width less the
+drift of a frozen code. The test buffer draws about 15 mW from vddb at typ, which the
+power row excludes.
 
 Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Planted faults
 
-`signoff run` applies each patch to a copy of the project and checks that the
-named row then fails.
+`signoff run` applies each patch to a copy of the project, rebuilds the layout, and
+checks that the named item then fails.
 
-| Fault | Patch | Row that catches it |
+| Fault | Patch | Item that catches it |
 |---|---|---|
-| M1's gate feed drawn 0.2 um long (about 180 ohm) | tests/faults/short_gate_feed.patch | noise_figure (5.6 dB at slow_hot in the run above) |
+| M1's gate feed drawn 2 um by 0.5 um (about 80 ohm) in the schematic and the layout | tests/faults/short_gate_feed.patch | noise_figure in signoff/lna.toml (6.5 dB at slow_hot, nominal part, `signoff sim` on a patched copy) |
+| The via stack that lifts vssb from the buffer to its Metal5 strip left out | tests/faults/open_vssb_via.patch | lvs in signoff/lna_core.toml |
 
 ## Commands
 
@@ -87,18 +112,28 @@ Typical-corner characterization (sparam, tone, power and trim benches):
 
     make typical
 
-Tests (Python tests, then `signoff run` on each configuration in `signoff/`):
+The drawn core, its own rule checks and a picture of it:
+
+    make layout         # build/gds/lna_core.gds
+    make rules          # LU.b and the wide-line spacing, measured by layout/check_rules.py
+    make layout-plot    # doc/lna_core_layout.png
+
+Tests (Python tests, the rule checks, then `signoff run` on each configuration in
+`signoff/`):
 
     make test
 
-Both set up their own virtual environment with pinned packages on first use.
-`make oppoint` prints every device's operating point at typ and code 8, and
-`make gmid` writes the gm/ID tables that the sizes were read from.
+Each sets up its own virtual environment with pinned packages on first use.
+`make oppoint` prints every device's operating point at typ and code 8,
+`make gmid` writes the gm/ID tables that the sizes were read from, and
+`make ground-sweep` rewrites doc/ground_sweep.rst.
 
 ## Tools
 
-The project needs ngspice 45 with OSDI, the IHP SG13G2 PDK under `$PDK_ROOT`,
-Python 3.11 and `signoff`, the project's sign-off command. The last line of
+The project needs ngspice 45 with OSDI, KLayout (for the kit's PCells), Magic and
+Netgen (which signoff runs for extraction and LVS), the IHP SG13G2 PDK under
+`$PDK_ROOT`, Python 3.11 and `signoff`, the project's sign-off command. gdstk and
+KLayout's Python module come from PyPI into the virtual environment. The last line of
 `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. While open
 items remain it ends in SIGNOFF OPEN.
 
@@ -108,7 +143,8 @@ items remain it ends in SIGNOFF OPEN.
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block |
 | benches/ | ngspice decks, the shared fixture and the trim command bench |
+| layout/ | gdstk layout of lna_core, the rule-check script and the layout plot |
 | omega_lna/ | trim procedure, spectrum measurement, ngspice runner, gm/ID and operating-point tools |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | Python tests, with their inputs in tests/cases/ |
-| doc/ | design review table and design failures |
+| tests/ | Python tests, with their inputs in tests/cases/ and planted faults in tests/faults/ |
+| doc/ | design review table, design failures, ground sweep and the layout plot |
