@@ -8,12 +8,12 @@
 * Series arm: L = g*R0/dw = 4.06 nH, C = 1/(w0^2*L) = 3.25 pF.
 * The series arm is Lg + Ls with Ct (Cgs + Cp of M1) behind the DC block,
 * terminated by the real part gm1*Ls/Ct.
-* Measured at g1, Ct comes to about 3 pF (Cgs with its overlap and Miller part,
-* plus Cp of 1 pF) and the real part to 30 to 40 ohm over the band, below the
-* prototype's 50 ohm, much as a Chebyshev prototype would end. Lg + Ls grew to
-* 6.1 nH to re-centre the arm with the 17 pF DC block in series, and L1 and C1
-* were re-centred with the sparam bench at typ (S11 -13 dB, S21 flat within
-* 1 dB at code 6).
+* With Cp of 1 pF, Ct came to about 3 pF at g1 and the real part to 30 to 40 ohm
+* over the band, below the prototype's 50 ohm, much as a Chebyshev prototype would
+* end. Cp is now 0.2 pF, to take up what the drawn M1 and the DC block's plate add
+* at g1 and to lift gm1/Ct for the noise figure. L1 and Lg (with Ls, 5.8 nH of series
+* arm beside the 17 pF DC block) were re-centred by sweeping S11 and the noise figure
+* at typ and slow_hot.
 
 * SHUNT ARM
 XL1 rfin vss coil l=10n
