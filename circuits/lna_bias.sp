@@ -43,7 +43,8 @@ XM4r vbb vbb nbb vss sg13_lv_nmos w=6u l=0.13u ng=1          ; M4 replica at M4'
 XRbb nbb vss vss rppd w=0.5u l=5.4u                          ; 2.9 kohm, rfout sits near 0.33 V
 
 * TRIM DAC
-* I2 = 27.5 x (17 uA + code x 13.8 uA), so I2 = 0.47 mA + code x 0.38 mA in M3.
+* I2 = 27.5 x (17 uA + code x 13.8 uA) by the mirror alone. M3r carries no copy of Rs3,
+* so M3 runs about 10 % lower: 3.2 mA at code 8 at typ instead of 3.5 mA.
 * Units are PMOS current sources, each behind its own PMOS switch.
 XMinv0p trim0_n trim0 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMinv0n trim0_n trim0 vss vss sg13_lv_nmos w=1u l=0.13u
@@ -55,7 +56,7 @@ XMinv3p trim3_n trim3 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMinv3n trim3_n trim3 vss vss sg13_lv_nmos w=1u l=0.13u
 
 * TRIM PIN PULL-DOWNS
-* About 6 uA each, so a pin left open reads 0 rather than floating.
+* 6 to 8 uA each with the pin high, so a pin left open reads 0 rather than floating.
 XMpd0 trim0 vdd vss vss sg13_lv_nmos w=0.3u l=5u
 XMpd1 trim1 vdd vss vss sg13_lv_nmos w=0.3u l=5u
 XMpd2 trim2 vdd vss vss sg13_lv_nmos w=0.3u l=5u
@@ -95,6 +96,6 @@ XMu15 u15 vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 XMs15 vb2 trim3_n u15 vdd sg13_lv_pmos w=2u l=0.13u
 
 * STAGE 2 REPLICA
-XM3r vb2 vb2 vss vss sg13_lv_nmos w=5.5u l=0.2u ng=1         ; 1.8 M3 fingers, 1:27.5 in current at M3's higher Vds
+XM3r vb2 vb2 vss vss sg13_lv_nmos w=5.5u l=0.2u ng=1         ; 1.8 M3 fingers, 1:27.5 in current at M3's higher Vds, 1:25 with Rs3
 XCvb2 vb2 vss cap_cmim w=30u l=30u
 .ends lna_bias

@@ -10,7 +10,7 @@ XM4 vddb g4 rfout vss sg13_lv_nmos w=704u l=0.13u ng=88 ; 12.6 mA at gm/ID 10.5,
 * SINK
 * The gate is held to M5's own source, so the bounce of vssb on its bond wire does not
 * move M5's current; vbs reaches it through a filter.
-XM5 rfout g5 vssb vss sg13_lv_nmos w=480u l=0.13u ng=48  ; 12 mA; Vdsat is 0.2 V, so rfout at 0.3 V leaves 0.1 V
+XM5 rfout g5 vssb vss sg13_lv_nmos w=480u l=0.13u ng=48  ; 12.6 mA; Vdsat is 0.2 V, so rfout at 0.33 V leaves 0.13 V
 XRf5 vbs g5 vss rppd w=0.5u l=20u                       ; 10 kohm
 XCg5 g5 vssb cap_cmim w=36u l=36u                       ; 2 pF
 .ends lna_buffer

@@ -4,8 +4,9 @@ from dataclasses import dataclass
 WINDOW_LOW_DB = 11.5
 WINDOW_HIGH_DB = 15.5
 TARGET_DB = 13.5
-# A code frozen at 27 C and 1.20 V drifts about -1.2 dB at slow_hot and +1.2 dB at
-# fast_cold, so production accepts only what stays inside the window after that drift.
+# A code frozen at 27 C and 1.20 V drifts up to -1.14 dB at slow_hot and +0.92 dB at
+# fast_cold on the extracted core, so production accepts only what stays inside the
+# window after 1.2 dB of drift either way.
 WORST_DRIFT_DB = 1.2
 GUARD_DB = (WINDOW_HIGH_DB - WINDOW_LOW_DB) / 2 - WORST_DRIFT_DB
 READ_CODES = (3, 12)
