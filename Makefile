@@ -5,7 +5,7 @@ BENCHES := sparam tone power trim
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup typical test pytest layout layout-plot rules signoff gmid oppoint ground-sweep crossings clean
+.PHONY: all setup typical test pytest layout layout-plot rules signoff gmid oppoint ground-sweep crossings mismatch clean touchstone datasheet linearity
 
 all: typical
 
@@ -56,6 +56,44 @@ oppoint: setup
 
 ground-sweep: setup layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) -m omega_lna.ground_sweep
+
+# DATASHEET
+# RUN_DIR is the output folder of one whole `signoff run signoff/lna.toml`.
+RUN_DIR ?= build/signoff/lna
+LINEARITY_DIR ?= build/linearity
+TOUCHSTONE_DIR := build/touchstone
+LOCKED_CORNERS := typ,slow_hot,slow_cold,fast_cold
+ALL_CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+
+touchstone: setup layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/lna.toml sparam --corner $(LOCKED_CORNERS) \
+	  --at code=$(ALL_CODES) -j 2 --out $(TOUCHSTONE_DIR)/runs
+	$(VPY) -m omega_lna.touchstone $(TOUCHSTONE_DIR)/runs $(TOUCHSTONE_DIR)
+
+datasheet: setup
+	$(VPY) -m omega_lna.datasheet --run $(RUN_DIR) --linearity $(LINEARITY_DIR)
+
+# LINEARITY
+# Two-tone IIP3 on transistors at the four corners beside the model's, outside CI.
+# LINEARITY_FLAGS=--transistor-only leaves the model out.
+linearity: setup layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) -m omega_lna.linearity --step-check $(LINEARITY_FLAGS) \
+	  --command "make linearity $(LINEARITY_FLAGS)"
+
+# CROSSINGS AND MISMATCH
+# Run once outside CI on the extracted core. Each target writes doc/crossings.rst from every
+# finished job.
+# STOP_AT (ISO time, UTC) holds back a job whose last run would start after it. Finished jobs
+# are not run again, so remove build/crossings for a fresh set.
+STOP_AT ?=
+
+crossings: setup
+	test -f $(GDS) || $(MAKE) layout
+	$(VPY) -m omega_lna.crossings crossings --stop-at "$(STOP_AT)"
+
+mismatch: setup
+	test -f $(GDS) || $(MAKE) layout
+	$(VPY) -m omega_lna.crossings mismatch --stop-at "$(STOP_AT)"
 
 clean:
 	rm -rf build

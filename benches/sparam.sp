@@ -14,6 +14,11 @@ Vport2 load 0 dc 0 ac 0 portnum 2 z0 50
 set num_threads=1
 sp dec 100 0.1G 10G
 
+* TOUCHSTONE RECORD
+* wrs2p reads the reference impedance from a vector named Rbase and writes nothing without it
+let Rbase = 50
+wrs2p sparam.s2p
+
 let s11db = db(s_1_1)
 let s21db = db(s_2_1)
 let s22db = db(s_2_2)

@@ -22,9 +22,10 @@ Rload load 0 50
 * ANALYSIS
 * The window is the last 32 periods (880 to 900 ns). The output bias tee (1 nF against 50 ohm
 * and the buffer) needs about 7 time constants after rfout comes up before its drift in the
-* 50 MHz bin falls below -60 dBc. The step is held to 20 ps (1/31 of a period) for the
-* interpolation of the waveform.
-.tran 20p 900n 875n 20p
+* 50 MHz bin falls below -60 dBc. The step is held to 40 ps (1/16 of a period), where the
+* post's cubic interpolation holds. Against 20 ps it moved the gain by 0.002 dB and m5_vds by
+* 0.02 mV (typ code 8 and slow_cold code 15, extracted) and saved a third of the run time.
+.tran 20p 900n 875n 40p
 .save v(rfout) v(emf) v(vssb)
 
 * FIGURES

@@ -1,14 +1,7 @@
 #!/usr/bin/env python3
-"""Production trim of one part, then its S21, ripple and noise figure at the corner.
-
-Run by signoff from the project root, once for each corner and mismatch sample, with
-SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_TEMP, SIGNOFF_VDD,
-SIGNOFF_VDDB and SIGNOFF_SEED set. It prints code, s21_db, in_window, nf_max_db,
-s21_ripple_db, s21_trim_db and s21_drift_db (the frozen code's gain at the
-corner less its gain in production), and exits non-zero when a simulation fails.
-"""
 
 import argparse
+import csv
 import os
 import sys
 from pathlib import Path
@@ -33,6 +26,9 @@ BAND_POINTS = 33
 READ_INDEX = 16  # 1.6 GHz in the band sweep
 
 BOLTZMANN = 1.380649e-23
+
+BAND_RECORD = "band_record.csv"
+RECORD_TOLERANCE_DB = 1e-4  # printed figures carry seven digits
 
 
 def environment():
@@ -63,14 +59,21 @@ def port_lines(circuit_temp):
             "Vport2 load 0 dc 0 ac 0 portnum 2 z0 50", ""]
 
 
-def noise_figure_lines(name):
+def noise_figure_lines(name, record=None):
     # inoise is referred to Vport1, so the 290 K source's own share sets the floor
     noise_floor = 4 * BOLTZMANN * 290 * 50
-    return ["alter vport1 z0=1m", "alter rsource resistance=50", "destroy all",
-            f"noise v(load) vport1 lin {BAND_POINTS} {BAND_START_HZ:g} {BAND_STOP_HZ:g}",
-            "setplot noise1",
-            f"let nf_band = 10*log10(inoise_spectrum^2/{noise_floor:.6e})",
-            f"let {name} = vecmax(nf_band)", f"print {name}"]
+    lines = ["alter vport1 z0=1m", "alter rsource resistance=50", "destroy all",
+             f"noise v(load) vport1 lin {BAND_POINTS} {BAND_START_HZ:g} {BAND_STOP_HZ:g}",
+             "setplot noise1",
+             f"let nf_band = 10*log10(inoise_spectrum^2/{noise_floor:.6e})",
+             f"let {name} = vecmax(nf_band)", f"print {name}"]
+    if record:
+        lines.append(f"wrdata {record} nf_band")
+    return lines
+
+
+def band_file(quantity, code):
+    return f"{quantity}_band_{code}.txt"
 
 
 def control_lines(env):
@@ -79,7 +82,7 @@ def control_lines(env):
     # the same digits after code, supply and temperature changes while seeds 3 and 4 differed.
     # Reset also restores the header's .temp, so option temp follows every reset.
     corner_temp = float(env["SIGNOFF_TEMP"])
-    lines = [".control"]
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
 
     # PRODUCTION READS
     lines += [f"alterparam vdd={TRIM_SUPPLY}", f"alterparam vddb={TRIM_SUPPLY}"]
@@ -97,10 +100,11 @@ def control_lines(env):
                   "let s21_band = db(s_2_1)",
                   f"let s21_{code} = s21_band[{READ_INDEX}]",
                   f"let ripple_{code} = vecmax(s21_band) - vecmin(s21_band)",
-                  f"print s21_{code} ripple_{code}"]
+                  f"print s21_{code} ripple_{code}",
+                  f"wrdata {band_file('s21', code)} s21_band"]
         if code == CODES[0]:
             lines += [f"let read_hz = real(frequency[{READ_INDEX}])", "print read_hz"]
-        lines += noise_figure_lines(f"nf_max_{code}")
+        lines += noise_figure_lines(f"nf_max_{code}", band_file("nf", code))
     return lines + [".endc", ".end"]
 
 
@@ -122,9 +126,46 @@ def write_record(folder, result, values):
     (folder / "trim_record.txt").write_text("\n".join(lines) + "\n")
 
 
+def read_band(path):
+    if not path.exists():
+        raise SpiceError(f"ngspice wrote no {path.name}")
+    rows = path.read_text().splitlines()
+    header, data = rows[0].split(), [row.split() for row in rows[1:] if row.strip()]
+    if len(header) != 2 or header[0] != "frequency":
+        raise SpiceError(f"{path.name} starts with {rows[0]!r}, not frequency and one vector")
+    if len(data) != BAND_POINTS or any(len(row) != 2 for row in data):
+        raise SpiceError(f"{path.name} holds {len(data)} rows, not {BAND_POINTS} of two columns")
+    return [(float(frequency), float(value)) for frequency, value in data]
+
+
+def write_band_record(folder, values):
+    # The band files must agree with the printed figures, or the record is not this run's
+    rows = []
+    for code in CODES:
+        s21 = read_band(folder / band_file("s21", code))
+        nf = read_band(folder / band_file("nf", code))
+        if [hz for hz, _ in s21] != [hz for hz, _ in nf]:
+            raise SpiceError(f"S21 and noise figure of code {code} lie at different frequencies")
+        checks = ((s21[READ_INDEX][1], values[f"s21_{code}"], "S21 at 1.6 GHz"),
+                  (max(value for _, value in nf), values[f"nf_max_{code}"], "highest noise figure"))
+        for recorded, printed, what in checks:
+            if abs(recorded - printed) > RECORD_TOLERANCE_DB * max(1.0, abs(printed)):
+                raise SpiceError(f"{what} of code {code} reads {recorded:g} dB in the band file "
+                                 f"and {printed:g} dB in the log")
+        rows += [(code, hz, gain, noise) for (hz, gain), (_, noise) in zip(s21, nf)]
+
+    with open(folder / BAND_RECORD, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["code", "frequency_hz", "s21_db", "nf_db"])
+        writer.writerows([code, f"{hz:.10g}", f"{gain:.6f}", f"{noise:.6f}"]
+                         for code, hz, gain, noise in rows)
+    for code in CODES:
+        for quantity in ("s21", "nf"):
+            (folder / band_file(quantity, code)).unlink()
+
+
 def main():
-    parser = argparse.ArgumentParser(description=__doc__,
-                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser = argparse.ArgumentParser()
     parser.add_argument("--circuits", type=Path, default=ROOT / "circuits", metavar="DIR",
                         help="take coil.sp, lna_match.sp and lna.sp from DIR "
                              "instead of the project's circuits/, to try the bench on a stand-in")
@@ -144,6 +185,7 @@ def main():
     # A part counts as in the window only when it trimmed and its gain stays there at the corner
     in_window = result.trimmable and trim.in_window(s21_db)
     write_record(folder, result, values)
+    write_band_record(folder, values)
 
     print(f"code = {code}")
     print(f"s21_db = {s21_db:.4f}")

@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the
-specification and the plan and worked each case by hand. A second reading of the
-plan added one more case (row 10). A review of the first cut on the schematic added
-rows 11 to 15 before the core was drawn. The table keeps each failing case, its
-severity, the fix, and what now covers it. No limit was eased.
+The plan was reviewed before any circuit was drawn, working only from the
+specification and the plan, with each case worked out in closed form. A second
+reading of the plan added one more case (row 10). A review of the first cut on the
+schematic added rows 11 to 15 before the core was drawn. Rows 16 to 20 came with the
+model and its benches. The table keeps each failing case, its severity, the fix, and
+what now covers it. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +24,8 @@ severity, the fix, and what now covers it. No limit was eased.
      - blocks iip3
      - Each intercept is referred through the gain ahead of its own input.
        Stage 2 needs 0.7 V at out1 and the buffer 1.3 V at out2.
-     - iip3 row (model bench, not built yet, listed in signoff/pending)
+     - iip3 row (benches/model.py), which refers each block through the gains
+       ahead of it by composing the blocks' polynomials
    * - 2
      - A buffer at -5.5 dB needed 0.4 V of overdrive on M4, which its gate
        bias could not give, and M5 left saturation.
@@ -146,6 +148,44 @@ severity, the fix, and what now covers it. No limit was eased.
        85 C and -40 C, and on a 6 dB pad at 85 C, which must read its thermal
        excess.
      - tests/test_noise_figure.py (6.00 and 3.00 dB read, each within 0.1 dB)
+   * - 16
+     - The model's composition of block polynomials had no known-answer test,
+       so a dropped second-order interaction term or a swapped block order
+       would pass unseen.
+     - could hide several dB of IIP3
+     - Known-answer tests of one block, two blocks in both orders, the
+       second-order term alone, and the cascade's intercept against a two-tone
+       FFT of the composed polynomial.
+     - tests/test_model.py
+   * - 17
+     - The model's noise cascade could take a power gain for a voltage gain or
+       the blocks in the wrong order.
+     - could hide a factor of 2 in the later blocks' share
+     - Known cascades whose answers differ under either slip.
+     - tests/test_model.py
+   * - 18
+     - A block driven alone could sit at another operating point than in the
+       macro, or a second ngspice session could draw another mismatch sample.
+     - model and transistors would describe different parts
+     - Stage 2 and the buffer are driven through 1 uF, which leaves the
+       operating point alone. Each transfer sweep first holds its gate at the
+       macro's operating point, and the bench stops when rfout moves by more
+       than 2 mV.
+     - benches/model.py; the model_agreement row compares the model's S21
+       with the macro's at all 16 codes
+   * - 19
+     - The model's IIP3 had nothing on transistors beside it.
+     - a memoryless model can be off by several dB
+     - A two-tone transient of the whole macro at each corner's trimmed code,
+       outside CI.
+     - `make linearity` (doc/linearity.rst)
+   * - 20
+     - Only one planted circuit fault, which the noise figure catches, so a
+       slip that spoils linearity had no proof of being caught.
+     - the iip3 row could pass a broken buffer
+     - Mpbs, which sets the buffer's sink current, drawn as one DAC unit
+       (40 um) instead of eight, in the schematic and the layout.
+     - narrow_sink_copy fault, caught by the iip3 row
 
 With the code frozen at 27 C and 1.20 V, the slow_hot part drops from about
 13.4 dB at trim to 12.2 to 12.7 dB, and the fast_cold part rises to 14.2 to

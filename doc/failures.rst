@@ -121,3 +121,20 @@ At typ and code 8, S21 fell from 13.8 dB on the schematic to 12.8 dB on the
 extracted core. The finger straps of M1 and M2 add 0.22 pF from mid to s1 and
 0.11 pF from mid to out1, more than the estimates held. The trim takes it up (slow
 parts now trim near code 10), and the noise figure held 3.9 dB at slow_hot.
+
+Model swept the wrong nets
+--------------------------
+The first model bench held out1 and out2 with ideal sources for the DC transfer
+sweeps of stage 2 and the buffer. Both reach their gates through coupling
+capacitors, so the sweeps were flat, stage 2's fit gave an intercept of 33 dBm at its
+input, and the cascade read +9.3 dBm (typ, extracted). The sweeps now hold g3 and g4
+behind the capacitors, and each block's polynomial is scaled to its input net by the
+capacitive divider measured at 1.6 GHz. The cascade then read -8.2 dBm.
+
+Model bench slow to settle its forced operating points
+------------------------------------------------------
+With the block drives as ideal sources switched in through 1 mohm or 1 Tohm, every
+operating point needed gmin or source stepping, and the bench took a minute a code.
+The AC drives now go through 1 uF that is switched by `alter` between 1 uF and 1 aF,
+which leaves the operating point alone and needs no reset. Only the three transfer
+sweeps at the trimmed code still hold a gate at DC.

@@ -172,6 +172,15 @@ def core(dev):
     # PORTS
     for net, (layer, box) in ports.items():
         label(cell, layer, net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+    # PROBES
+    # The model bench probes these inner nets. Labelled in the top cell, they keep the
+    # schematic's flat names in a planted fault's extraction too.
+    probes = {"out1": stage2["out1"], "out2": buffer["out2"],
+              "xstage2_g3": stage2["g3"], "xbuffer_g4": buffer["g4"]}
+    for net, (layer, box) in probes.items():
+        rect(cell, layer, box)
+        label(cell, layer, net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
     return cell
 
 

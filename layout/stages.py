@@ -189,7 +189,7 @@ def stage2(dev):
     rect(cell, "Metal2", (ring[0], gate_top[1], gate_top[2], gate_top[3]))
     rect(cell, "Metal2", (ring[0], gate_bottom[1], gate_bottom[2], gate_bottom[3]))
     via_stack(cell, "Metal2", "Metal5", ring)
-    rect(cell, "Metal5", (cc_bottom[2] - 1.0, ring[1], ring[2], ring[3]))
+    pins["g3"] = ("Metal5", rect(cell, "Metal5", (cc_bottom[2] - 1.0, ring[1], ring[2], ring[3])))
 
     # source through Rs3, which lies under M3 and lands on the tie row below it
     rs3 = dev["s2_rs3"]
@@ -338,7 +338,7 @@ def buffer(dev):
     rect(cell, "Metal2", (g4[2] - 0.5, g4[1], rg_top[2], g4[3]))
     feed = (xa + m4_size[2] + 1.0, g4[1], xa + m4_size[2] + 5.0, g4[3])
     via_stack(cell, "Metal2", "Metal5", feed)
-    rect(cell, "Metal5", (feed[0], feed[1], cc_bottom[0] + 1.0, feed[3]))
+    pins["g4"] = ("Metal5", rect(cell, "Metal5", (feed[0], feed[1], cc_bottom[0] + 1.0, feed[3])))
     via_stack(cell, "Metal2", "Metal3", replica_gate)
     via_stack(cell, "Metal1", "Metal3", (rg_bottom[0], rg_bottom[1] - 0.2, rg_bottom[2], rg_bottom[3]))
     rect(cell, "Metal3", (replica_gate[0], rg_bottom[1], replica_gate[0] + 0.5, replica_gate[3]))

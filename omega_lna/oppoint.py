@@ -3,7 +3,6 @@ import re
 import sys
 import tempfile
 import tomllib
-from dataclasses import dataclass, field
 from pathlib import Path
 
 from omega_lna.gmid import MODELS, ROOT, run_ngspice
@@ -22,138 +21,27 @@ class MissingValue(RuntimeError):
     pass
 
 
-@dataclass
-class Instance:
-    name: str
-    nodes: list
-    cell: str
-    parameters: dict
-
-
-@dataclass
-class Subcircuit:
-    name: str
-    ports: list
-    instances: list = field(default_factory=list)
-
-
-# NETLIST PARSER
-def strip_comment(line):
-    if line.lstrip().startswith("*"):
-        return ""
-    line = line.split(";", 1)[0]
-    line = line.split("//", 1)[0]
-    return re.split(r"(?:^|(?<=\s))\$", line, maxsplit=1)[0].rstrip()
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = strip_comment(raw)
-        if not line.strip():
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise ValueError(f"continuation line with nothing to continue: {raw!r}")
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def tokens(line):
-    line = re.sub(r"\s*=\s*", "=", line.lower())
-    words, current, depth, quoted = [], "", 0, False
-    for character in line:
-        if character == "'":
-            quoted = not quoted
-        elif not quoted and character in "{(":
-            depth += 1
-        elif not quoted and character in "})":
-            depth -= 1
-        if character.isspace() and depth == 0 and not quoted:
-            if current:
-                words.append(current)
-            current = ""
-        else:
-            current += character
-    if current:
-        words.append(current)
-    return words
-
-
-def parse_instance(words):
-    keyed = [index for index, word in enumerate(words) if "=" in word]
-    end = keyed[0] if keyed else len(words)
-    if end < 3:
-        raise ValueError(f"instance {words[0]} has no nodes or no cell")
-    stray = [word for word in words[end:] if "=" not in word]
-    if stray:
-        raise ValueError(f"instance {words[0]} has {stray[0]} among its parameters")
-    parameters = dict(word.split("=", 1) for word in words[end:])
-    return Instance(words[0], words[1:end - 1], words[end - 1], parameters)
-
-
-def parse_netlist(text):
-    subcircuits = {}
-    current = None
-    for line in logical_lines(text):
-        words = tokens(line)
-        keyword = words[0]
-        if keyword == ".subckt":
-            if current is not None:
-                raise ValueError(f"nested .subckt {words[1]} inside {current.name}")
-            ports = []
-            for word in words[2:]:
-                if "=" in word or word == "params:":
-                    break
-                ports.append(word)
-            current = Subcircuit(words[1], ports)
-        elif keyword == ".ends":
-            if current is None:
-                raise ValueError(".ends without .subckt")
-            if current.name in subcircuits:
-                raise ValueError(f"subcircuit {current.name} is defined twice")
-            subcircuits[current.name] = current
-            current = None
-        elif current is not None and keyword.startswith("x"):
-            current.instances.append(parse_instance(words))
-    if current is not None:
-        raise ValueError(f"subcircuit {current.name} has no .ends")
-    return subcircuits
-
-
-def read_circuits(folder):
+def circuit_files(folder):
     files = sorted(Path(folder).glob("*.sp"))
     if not files:
         raise FileNotFoundError(f"no *.sp files in {folder}")
-
-    subcircuits = {}
-    for path in files:
-        for name, subcircuit in parse_netlist(path.read_text()).items():
-            if name in subcircuits:
-                raise ValueError(f"subcircuit {name} is defined twice, again in {path}")
-            subcircuits[name] = subcircuit
-    return files, subcircuits
+    return files
 
 
-def device_paths(subcircuits, top=TOP, prefix=TOP_INSTANCE):
-    if top not in subcircuits:
-        raise ValueError(f"top subcircuit {top} not found")
+# DEVICE LISTING
+# ngspice expands every subcircuit before it lists the deck, so each MOSFET shows up as
+# n.<instance path>.n<cell>, in the order of the netlist.
+LISTED_DEVICE = re.compile(r"^\s*\d+\s*:\s*n\.(\S+)\.n(\S+)\s")
 
+
+def parse_listing(output, prefix=TOP_INSTANCE):
     devices = []
-
-    def walk(cell, path, stack):
-        if cell in stack:
-            raise ValueError(f"subcircuit {cell} instantiates itself through {' > '.join(stack)}")
-        for instance in subcircuits[cell].instances:
-            child = f"{path}.{instance.name}"
-            if instance.cell in MOSFETS:
-                devices.append((child, instance.cell))
-            elif instance.cell in subcircuits:
-                walk(instance.cell, child, stack + [cell])
-
-    walk(top, prefix, [])
+    for line in output.splitlines():
+        match = LISTED_DEVICE.match(line.lower())
+        if match and match.group(2) in MOSFETS and match.group(1).startswith(prefix + "."):
+            devices.append((match.group(1), match.group(2)))
+    if len(set(devices)) != len(devices):
+        raise ValueError("ngspice listed a device twice")
     return devices
 
 
@@ -183,16 +71,20 @@ def corner_header(name, limits=LIMITS):
     return "\n".join(lines), corner
 
 
-def oppoint_deck(header, files, devices, code, title):
+def circuit_lines(header, files, code, title):
     lines = [title, header, f".param code={code}"]
     lines += [f".include {Path(path).resolve()}" for path in files]
-    lines += [
-        f".include {FIXTURE}",
-        "Rsource rfin 0 50",
-        "Rload load 0 50",
-        ".control",
-        "op",
-    ]
+    return lines + [f".include {FIXTURE}", "Rsource rfin 0 50", "Rload load 0 50"]
+
+
+def listing_deck(header, files, code, title):
+    # Batch ngspice fails a deck that runs no analysis, so the listing follows an operating point
+    lines = circuit_lines(header, files, code, title)
+    return "\n".join(lines + [".control", "op", "listing expand", ".endc", ".end"]) + "\n"
+
+
+def oppoint_deck(header, files, devices, code, title):
+    lines = circuit_lines(header, files, code, title) + [".control", "op"]
     lines += [f"print {vector(path, cell, quantity)}" for path, cell in devices for quantity in QUANTITIES]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -264,6 +156,18 @@ def format_table(rows):
     return "\n".join(text)
 
 
+def list_devices(files, code, corner_name):
+    header, _ = corner_header(corner_name)
+    title = f"device listing of {TOP}, corner {corner_name}, code {code}"
+    with tempfile.TemporaryDirectory(prefix="listing_") as folder:
+        stdout, stderr = run_ngspice(folder, "listing.sp", listing_deck(header, files, code, title))
+
+    devices = parse_listing(stdout)
+    if not devices:
+        raise ValueError(f"ngspice listed no MOSFET below {TOP_INSTANCE}\nngspice said:\n{stderr[-3000:]}")
+    return devices
+
+
 def simulate(files, devices, code, corner_name):
     header, corner = corner_header(corner_name)
     title = f"operating point of {TOP}, corner {corner_name}, code {code}"
@@ -287,10 +191,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        files, subcircuits = read_circuits(args.circuits)
-        devices = device_paths(subcircuits)
-        if not devices:
-            raise ValueError(f"no MOSFET found below {TOP}")
+        files = circuit_files(args.circuits)
+        devices = list_devices(files, args.code, args.corner)
         rows, corner = simulate(files, devices, args.code, args.corner)
     except (OSError, ValueError, RuntimeError) as error:
         print(f"oppoint: {error}", file=sys.stderr)

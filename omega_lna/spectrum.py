@@ -5,6 +5,7 @@ import numpy as np
 
 POINTS_PER_CYCLE = 64
 LARGEST_STEP = 0.1  # of a period, where cubic interpolation is good to about 0.03 dB
+BIN_TOLERANCE = 1e-6  # of a bin, for a tone that must fall on one
 
 
 class SpectrumError(ValueError):
@@ -91,15 +92,96 @@ def spur_dbc(spectrum):
     return 20.0 * math.log10(abs(spectrum.spur) / abs(spectrum.tone))
 
 
+@dataclasses.dataclass(frozen=True)
+class Window:
+    duration: float
+    lines: np.ndarray  # complex peak amplitude at k / duration, and the mean at k = 0
+
+    @property
+    def resolution(self):
+        return 1.0 / self.duration
+
+    def line(self, frequency):
+        position = frequency * self.duration
+        index = round(position)
+        if abs(position - index) > BIN_TOLERANCE:
+            raise SpectrumError(f"{frequency:.6g} Hz is not a whole number of cycles in {self.duration:.6g} s")
+        if not 0 <= index < len(self.lines):
+            raise SpectrumError(f"{frequency:.6g} Hz lies outside the spectrum of the window")
+        return self.lines[index]
+
+
+@dataclasses.dataclass(frozen=True)
+class TwoTone:
+    low: complex  # fundamental at f1
+    high: complex  # fundamental at f2
+    im3_low: complex  # 2 f1 - f2
+    im3_high: complex  # 2 f2 - f1
+    drift: float  # largest line halfway between two of the lines above, or beside the IM3 products
+
+
+def measure_window(time, values, duration, highest, start=None):
+    """The spectrum of one window of `duration`, from `start` or else ending at the last sample.
+
+    Lines fall on whole multiples of 1 / duration, so tones with whole cycles in the window
+    meet no leakage. `highest` is the top frequency of interest and sets the grid and the longest
+    time step allowed.
+    """
+    time, values = _checked_samples(time, values)
+    if not (math.isfinite(duration) and duration > 0):
+        raise SpectrumError(f"the window must be a positive duration, not {duration!r}")
+    if not (math.isfinite(highest) and highest > 0):
+        raise SpectrumError(f"the highest frequency must be positive, not {highest!r}")
+    if start is None:
+        start = time[-1] - duration
+    stop = start + duration
+    if start < time[0] or stop > time[-1]:
+        raise SpectrumError(f"a window of {duration:.6g} s from {start:.6g} s needs samples up to {stop:.6g} s, "
+                            f"and there are samples from {time[0]:.6g} s to {time[-1]:.6g} s")
+
+    first = np.searchsorted(time, start, side="right") - 1
+    last = np.searchsorted(time, stop, side="left")
+    steps = np.diff(time[first: last + 1])
+    if steps.max() > LARGEST_STEP / highest:
+        raise SpectrumError(f"a time step of {steps.max():.3g} s in the window is longer than "
+                            f"{LARGEST_STEP:g} of a period at {highest:.6g} Hz")
+
+    count = 2 * math.ceil(duration * highest * POINTS_PER_CYCLE / 2)
+    grid = start + np.arange(count) * (duration / count)
+    uniform = _cubic(time, values, grid)
+    lines = np.fft.rfft(uniform)[: count // 2] / count
+    lines[1:] *= 2.0
+    return Window(float(duration), lines)
+
+
+def measure_two_tone(time, values, low, high, duration, start=None):
+    """Both fundamentals and both third-order products of tones at `low` and `high`.
+
+    In steady state every line near the tones lies at low + k (high - low). The lines halfway
+    between, which the window must resolve, hold only what has not settled.
+    """
+    if not (math.isfinite(low) and math.isfinite(high) and 0 < low < high < 2 * low):
+        raise SpectrumError(f"the tones must satisfy 0 < low < high < 2 low, not {low!r} and {high!r}")
+    spacing = high - low
+    window = measure_window(time, values, duration, 2 * high - low + spacing / 2, start)
+    drift = max(abs(window.line(low + (k + 0.5) * spacing)) for k in range(-2, 3))
+    return TwoTone(low=window.line(low), high=window.line(high),
+                   im3_low=window.line(2 * low - high), im3_high=window.line(2 * high - low), drift=float(drift))
+
+
 def _checked(time, values, frequency, cycles):
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape:
-        raise SpectrumError(f"time and values must be two lists of one length, not {time.shape} and {values.shape}")
     if not (isinstance(cycles, (int, np.integer)) and cycles >= 2):
         raise SpectrumError(f"cycles must be a whole number of at least 2, not {cycles!r}")
     if not (math.isfinite(frequency) and frequency > 0):
         raise SpectrumError(f"the tone frequency must be positive, not {frequency!r}")
+    return _checked_samples(time, values)
+
+
+def _checked_samples(time, values):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape:
+        raise SpectrumError(f"time and values must be two lists of one length, not {time.shape} and {values.shape}")
     if len(time) < 4:
         raise SpectrumError(f"{len(time)} samples are too few to interpolate")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):

@@ -14,47 +14,55 @@ EXPECTED = [
 ]
 
 
-def instances(subcircuits, cell):
-    return {instance.name: instance for instance in subcircuits[cell].instances}
+LISTING = """\
+   293 : n.xlna.xcore.xstage1.xm1.nsg13_lv_nmos xlna.xcore.xstage1.d1 xlna.xcore.g1 vss vss xlna.xcore.xstage1.xm1:sg13g2_lv_nmos_psp w=8e-06
+  1204 : n.xlna.xcore.xstage1.xrfeed.nr1 xlna.xcore.vb1 vss xlna.xcore.g1 xlna.xcore.xstage1.xrfeed.dt xlna.xcore.xstage1.xrfeed:res_rppd
+   260 : .model xlna.xcore.xstage1.xm1:sg13g2_lv_nmos_psp psp103va type=+1 level=103.60
+   418 : N.XLNA.XCORE.XBIAS.XMP.NSG13_LV_PMOS xlna.xcore.xbias.pd xlna.xcore.xbias.pd vdd vdd xlna.xcore.xbias.xmp:sg13g2_lv_pmos_psp
+   512 : n.xlna.xcore.xbias.xmh.nsg13_hv_nmos a b vss vss xlna.xcore.xbias.xmh:sg13g2_hv_nmos_psp
+   293 : n.xdummy.xm1.nsg13_lv_nmos a b vss vss xdummy.xm1:sg13g2_lv_nmos_psp
+  1761 : d.xesd_in_p.diodevdd_2kv rfin vdd diodevdd_mod area=35
+* n.xlna.xcore.xm9.nsg13_lv_nmos a b c d sg13g2_lv_nmos_psp
+"""
 
 
-# HIERARCHY PARSER
-def test_device_paths_through_three_levels():
-    files, subcircuits = oppoint.read_circuits(CASES)
+# DEVICE LISTING
+def test_listing_keeps_mosfets_below_the_top_instance():
+    assert oppoint.parse_listing(LISTING) == [
+        ("xlna.xcore.xstage1.xm1", "sg13_lv_nmos"),
+        ("xlna.xcore.xbias.xmp", "sg13_lv_pmos"),
+        ("xlna.xcore.xbias.xmh", "sg13_hv_nmos"),
+    ]
+
+
+def test_listing_twice_raises():
+    line = LISTING.splitlines()[0]
+    with pytest.raises(ValueError, match="twice"):
+        oppoint.parse_listing(line + "\n" + line + "\n")
+
+
+def test_listing_without_devices_is_empty():
+    assert oppoint.parse_listing("") == []
+    assert oppoint.parse_listing("Error: incomplete or empty netlist\n") == []
+
+
+def test_ngspice_lists_devices_through_three_levels():
+    # The case holds continuation lines, comments and a commented-out XM3
+    files = oppoint.circuit_files(CASES)
     assert [path.name for path in files] == ["lna.sp", "lna_bias.sp", "lna_core.sp", "lna_stage1.sp"]
-    assert oppoint.device_paths(subcircuits) == EXPECTED
+    assert oppoint.list_devices(files, 8, "typ") == EXPECTED
 
 
-def test_continuation_lines_and_comments():
-    _, subcircuits = oppoint.read_circuits(CASES)
-    stage = instances(subcircuits, "lna_stage1")
-    assert list(stage) == ["xrfeed", "xm1", "xm2", "xr1"]
-    assert stage["xm1"].nodes == ["d1", "g1", "vss", "vss"]
-    assert stage["xm1"].parameters == {"w": "8u", "l": "0.13u", "ng": "2"}
-    assert stage["xm2"].parameters == {"w": "8u", "l": "0.13u", "ng": "2"}
-    assert stage["xrfeed"].cell == "rppd"
-
-    bias = instances(subcircuits, "lna_bias")
-    assert bias["xmp"].cell == "sg13_lv_pmos"
-    assert bias["xmp"].parameters == {"w": "{ 2 * 1u }", "l": "0.5u", "ng": "1"}
+def test_circuit_without_mosfet_fails():
+    files = oppoint.circuit_files(CASES.parent / "oppoint_passive")
+    with pytest.raises(ValueError, match="listed no MOSFET"):
+        oppoint.list_devices(files, 8, "typ")
 
 
-def test_ports_stop_at_parameters():
-    subcircuits = oppoint.parse_netlist(".subckt cell a b params: w=1u\nXM1 a b b b sg13_lv_nmos w={w}\n.ends\n")
-    assert subcircuits["cell"].ports == ["a", "b"]
-
-
-@pytest.mark.parametrize("text", [
-    ".subckt lna a\nXself a lna\n.ends\n",
-    ".subckt other a\nXM1 a a a a sg13_lv_nmos\n.ends\n",
-    ".subckt lna a\nXM1 a a a a sg13_lv_nmos\n",
-    "+ w=1u\n.subckt lna a\n.ends\n",
-    ".subckt lna a\n.ends\n.subckt lna a\n.ends\n",
-    ".subckt lna a\nXM1 a a a a sg13_lv_nmos w=1u stray\n.ends\n",
-])
-def test_garbled_netlist_raises(text):
-    with pytest.raises(ValueError):
-        oppoint.device_paths(oppoint.parse_netlist(text))
+def test_folder_without_circuits_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        oppoint.circuit_files(tmp_path)
+    assert oppoint.main(["--circuits", str(tmp_path)]) == 1
 
 
 # VALUES
@@ -77,8 +85,8 @@ def test_missing_value_raises(output):
 
 # SIMULATION
 def test_operating_point_of_case():
-    files, subcircuits = oppoint.read_circuits(CASES)
-    rows, corner = oppoint.simulate(files, oppoint.device_paths(subcircuits), 8, "typ")
+    files = oppoint.circuit_files(CASES)
+    rows, corner = oppoint.simulate(files, EXPECTED, 8, "typ")
     assert corner["process"] == "tt"
     point = {row["path"]: row for row in rows}
     assert list(point) == [path for path, _ in EXPECTED]
@@ -103,8 +111,8 @@ def test_operating_point_of_case():
 
 
 def test_absent_device_fails_loudly():
-    files, subcircuits = oppoint.read_circuits(CASES)
-    devices = oppoint.device_paths(subcircuits) + [("xlna.xcore.xstage1.xm9", "sg13_lv_nmos")]
+    files = oppoint.circuit_files(CASES)
+    devices = EXPECTED + [("xlna.xcore.xstage1.xm9", "sg13_lv_nmos")]
     with pytest.raises(oppoint.MissingValue, match="xm9"):
         oppoint.simulate(files, devices, 8, "typ")
 

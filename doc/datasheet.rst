@@ -1,0 +1,174 @@
+omega_band_lna datasheet
+========================
+
+omega_band_lna is a broadband low-noise amplifier for a multi-standard receiver, a
+hard macro on IHP SG13G2 built from sg13_lv devices. It covers 0.8 to 2.4 GHz from one
+50 ohm input and is trimmed in production so that its gain at 1.6 GHz lies from 11.5 to
+15.5 dB at every corner. Gains are taken after trim unless stated otherwise.
+
+A two-section LC ladder, derived from a bandpass prototype, takes the gate capacitance
+of the input device and its inductive source degeneration as its last series arm, so
+the input is matched to 50 ohm across the band. A cascoded common-source stage with a
+shunt-peaked load follows, then a resistively loaded common-source stage whose current
+alone is trimmed by a 4-bit DAC, and a source-follower test buffer into 50 ohm. Because
+the cascode isolates the input from stage 2, the trim code does not move the input
+match.
+
+Block diagram
+-------------
+
+::
+
+                 input ladder                  stage 1                    stage 2                  test buffer
+   rfin --+-- L1 || C1 --+-- Lg -- DC block --> g1 +-----------------+ out1 +-----------------+ out2 +-----------------+
+          |              |                         | M1 with cascode |----->| M3, load R2     |----->| M4 source       |--> rfout
+         vss            vss                        | M2, load R1     |      | current set by  |      | follower, M5    |
+                                                   | and coil Lp     |      | the trim code   |      | sink (vddb,vssb)|
+                                                   +--+--------------+      +-------^---------+      +-------^---------+
+                                                   s1 | Ls to vss                   | vb2                    | vbb, vbs
+                                                   +--+-----------------------------+------------------------+--------+
+                 iref, trim[3:0] ----------------->| bias mirror: vb1, vcas, buffer bias, 4-bit DAC into the M3       |
+                                                   | replica (base leg plus 1, 2, 4, 8 units)                         |
+                                                   +------------------------------------------------------------------+
+
+The coils L1, Lg, Ls and Lp are lumped models with a Q of 8 and sit outside the drawn
+core, lna_core. The ladder capacitors C1 and the DC block sit outside it too. Stage 1,
+stage 2, the test buffer, the bias mirror with its DAC and the supply decoupling form
+the core.
+
+Ports
+-----
+
+The macro, subcircuit ``lna`` in circuits/lna.sp:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Port
+     - Type
+     - Description
+   * - rfin
+     - RF in
+     - 50 ohm, 0.8 to 2.4 GHz, DC path to vss through L1
+   * - rfout
+     - RF out
+     - test buffer output, drives 50 ohm through a bias tee
+   * - iref
+     - current in
+     - reference current sunk by the macro into a diode-connected NMOS
+   * - trim0 to trim3
+     - digital in
+     - static binary trim code, trim0 the least significant bit, each pin with a weak
+       pull-down so that an open pin reads 0
+   * - vdd
+     - supply
+     - stages, bias and DAC
+   * - vddb
+     - supply
+     - test buffer only, so the core power is read on vdd alone
+   * - vss
+     - ground
+     - substrate, stages, bias and the vdd decoupling bank
+   * - vssb
+     - ground
+     - test buffer return (M5 and the vddb bank), with no substrate tie
+
+The drawn core, subcircuit ``lna_core`` in circuits/lna_core.sp, has the same ports
+except rfin, and three more that reach the parts outside it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Port
+     - Connects to
+   * - g1
+     - gate of M1, from the ladder's DC block
+   * - s1
+     - source of M1, to vss through the degeneration coil Ls
+   * - pk
+     - stage 1 load, to vdd through the shunt-peaking coil Lp
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Quantity
+     - Range
+     - Note
+   * - vdd, vddb
+     - 1.08 to 1.32 V
+     - each fed through 1 nH and 0.2 ohm of bond wire in the benches
+   * - Temperature
+     - -40 to 85 C
+     -
+   * - iref
+     - 100 uA
+     - current source with 1 Mohm in parallel, ramped in 100 ns (benches/supply.inc)
+   * - trim0 to trim3
+     - 0 or vdd
+     - each driven through 1 kohm in the benches
+   * - Source and load
+     - 50 ohm
+     - the noise figure refers to a 290 K source
+
+The locked corners are typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold
+(ss, 1.08 V, -40 C) and fast_cold (ff, 1.32 V, -40 C). The resistors and capacitors sit
+at the side that moves each corner's gain further from the centre, so the corners bound
+the trim.
+
+The trim code sets only stage 2's current. The DAC adds one unit current per code step
+to a base leg of 1.25 units, so stage 2's current rises linearly with the code and its
+gain in dB about as log10(1.25 + code).
+
+Production trim
+---------------
+
+The procedure is omega_lna/trim.py. Each part is trimmed once, at 27 C and 1.20 V, on
+S21 at 1.6 GHz:
+
+1. S21 is read at codes 3 and 12.
+2. A line is fitted to S21 in dB against log10(1.25 + code), and the code whose
+   predicted gain lies nearest 13.5 dB is picked and read.
+3. The part passes when that read lies within the guard band, 13.5 dB plus or minus
+   0.8 dB. The guard band is the window's half-width of 2 dB less 1.2 dB, the drift
+   that production allows a frozen code between 27 C and 1.20 V and any corner.
+4. Otherwise the procedure steps one code toward 13.5 dB, following the sign of the
+   fitted slope, and reads again. It stops after two steps, and keeps the nearest code
+   read.
+5. A part is reported untrimmable when a step would leave codes 0 to 15, when a step
+   does not bring the gain nearer 13.5 dB, or when it is still outside the guard band
+   after two steps.
+
+The trim bench (benches/trim.py) runs this procedure at every corner. It makes the
+production reads at 27 C and 1.20 V, then freezes the code and simulates the part at
+the corner's supply and temperature. A part counts as inside the window when it
+trimmed and its S21 at the corner lies from 11.5 to 15.5 dB.
+
+The trim yield comes from the same bench on 20 fixed-seed mismatch samples at each
+corner, on the extracted core. Every read of one sample happens in one ngspice session,
+so the code changes through alterparam and the sample keeps its mismatch. The yield is
+the share of samples inside the window. The bench also writes the S21 and the noise
+figure over the band at every code into band_record.csv beside trim_record.txt in its
+run folder.
+
+Touchstone files
+----------------
+
+The sparam bench writes its S-parameters from 0.1 to 10 GHz with ngspice's own
+Touchstone writer, as sparam.s2p in each run folder. ``make touchstone`` runs it at the
+four corners and all 16 codes on the extracted core and copies the files to
+build/touchstone/CORNER_code_N.s2p, which are not kept in the repository.
+
+Results
+-------
+
+``make datasheet`` draws the figures and tables below from one signoff run, by default
+build/signoff/lna (``make datasheet RUN_DIR=...`` for another), and the two-tone records
+under build/linearity. It stops with an error when a record is missing.
+
+.. include:: datasheet_results.rst

@@ -1,0 +1,120 @@
+import math
+from dataclasses import dataclass
+from functools import reduce
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+REFERENCE_KELVIN = 290.0
+SOURCE_OHM = 50.0
+
+
+class ModelError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Block:
+    """A memoryless block y = a1 x + a2 x^2 + a3 x^3 at 1.6 GHz."""
+    name: str
+    a1: float
+    a2: float
+    a3: float
+
+
+# POLYNOMIALS
+
+def compose(first, second):
+    """second(first(x)) to third order."""
+    a1, a2, a3 = first.a1, first.a2, first.a3
+    b1, b2, b3 = second.a1, second.a2, second.a3
+    c1 = b1 * a1
+    c2 = b1 * a2 + b2 * a1 ** 2
+    c3 = b1 * a3 + 2 * a1 * a2 * b2 + b3 * a1 ** 3
+    return Block(f"{first.name}+{second.name}", c1, c2, c3)
+
+
+def cascade(blocks):
+    if not blocks:
+        raise ModelError("a cascade needs at least one block")
+    return reduce(compose, blocks)
+
+
+def iip3_amplitude(block):
+    """Input amplitude where the extrapolated third-order product meets the fundamental."""
+    if block.a1 == 0:
+        raise ModelError(f"{block.name} has no linear gain")
+    if block.a3 == 0:
+        return math.inf
+    return math.sqrt(4 / 3 * abs(block.a1 / block.a3))
+
+
+def available_power_dbm(emf_amplitude, source_ohm=SOURCE_OHM):
+    """Available power of an EMF of this peak amplitude behind the source resistance."""
+    return 10 * math.log10(emf_amplitude ** 2 / (8 * source_ohm) / 1e-3)
+
+
+def iip3_dbm(blocks):
+    return available_power_dbm(iip3_amplitude(cascade(blocks)))
+
+
+# FITS AND SCALING
+
+def fit_polynomial(x, y, centre, degree=5):
+    """a1, a2, a3 of y about x = centre, from a least-squares fit of a DC transfer sweep."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.size < degree + 3:
+        raise ModelError(f"a fit of degree {degree} needs more than {x.size} points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ModelError("the transfer sweep holds nan or inf")
+    if np.ptp(x) == 0:
+        raise ModelError("the transfer sweep does not move its input")
+    coefficients = np.polynomial.polynomial.polyfit(x - centre, y, degree)
+    return tuple(float(value) for value in coefficients[1:4])
+
+
+def block_at_frequency(name, dc_coefficients, gain_magnitude, drive_ratio=1.0):
+    """The DC polynomial scaled to the small-signal gain at the frequency.
+
+    The load's impedance at the frequency scales every order alike, since the third-order
+    products fall beside the tones. drive_ratio is the magnitude of the transistor's control
+    voltage per volt of the block's input, so that x = drive_ratio * input."""
+    k1, k2, k3 = dc_coefficients
+    if k1 == 0:
+        raise ModelError(f"{name} has no DC gain")
+    load_scale = gain_magnitude / (abs(k1) * drive_ratio)
+    return Block(name, k1 * load_scale * drive_ratio,
+                 k2 * load_scale * drive_ratio ** 2,
+                 k3 * load_scale * drive_ratio ** 3)
+
+
+# LINEAR GAIN
+
+def s21_db(gains):
+    """S21 of a cascade of voltage gains referred to the source EMF.
+
+    The incident wave is half the EMF, so S21 is twice the EMF-referred gain."""
+    return 20 * math.log10(2 * abs(np.prod(np.asarray(gains, dtype=complex))))
+
+
+# NOISE
+
+def noise_figure_db(input_noise, gains):
+    """Noise figure from each block's noise voltage referred to its own input (V^2/Hz).
+
+    input_noise[0] is the first block's, referred to the EMF, and holds the source's own noise.
+    gains[k] is block k's voltage gain. Each later block's noise is referred to the EMF
+    through the gains ahead of it."""
+    if len(input_noise) != len(gains) or not input_noise:
+        raise ModelError("one noise density and one gain a block")
+    total = 0.0
+    gain_ahead = 1.0
+    for density, gain in zip(input_noise, gains):
+        if density < 0 or not math.isfinite(density):
+            raise ModelError(f"noise density {density} is not a power density")
+        total += density / gain_ahead
+        gain_ahead *= abs(gain) ** 2
+    source = 4 * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHM
+    return 10 * math.log10(total / source)
+

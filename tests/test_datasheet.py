@@ -1,0 +1,328 @@
+import json
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from omega_lna import datasheet
+
+CASES = Path(__file__).parent / "cases" / "datasheet"
+CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
+TRIMMED = {"typ": 10, "slow_hot": 12, "slow_cold": 11, "fast_cold": 7}
+SAMPLES = 20
+
+# Nominal trim figures a corner; the samples spread about them
+NOMINAL = {
+    "typ": {"s21_db": 13.5, "nf_max_db": 3.4, "s21_ripple_db": 1.84, "s21_drift_db": 0.0},
+    "slow_hot": {"s21_db": 12.6, "nf_max_db": 3.9, "s21_ripple_db": 1.46, "s21_drift_db": -1.07},
+    "slow_cold": {"s21_db": 13.2, "nf_max_db": 3.0, "s21_ripple_db": 2.45, "s21_drift_db": -0.21},
+    "fast_cold": {"s21_db": 14.4, "nf_max_db": 2.85, "s21_ripple_db": 2.39, "s21_drift_db": 0.84},
+}
+YIELD = {"typ": 1.0, "slow_hot": 0.95, "slow_cold": 1.0, "fast_cold": 1.0}
+
+
+def sample_figures(corner, index):
+    # S21 samples reach past the nominal parts on both sides; noise samples only fall below them
+    figures = dict(NOMINAL[corner])
+    figures["s21_db"] += -0.25 + 0.45 * index / (SAMPLES - 1)
+    figures["nf_max_db"] -= 0.1 * index / (SAMPLES - 1)
+    return figures
+
+
+def trim_log(code, figures):
+    lines = [f"code = {code}", f"s21_db = {figures['s21_db']:.4f}", "in_window = 1",
+             f"nf_max_db = {figures['nf_max_db']:.4f}", f"s21_ripple_db = {figures['s21_ripple_db']:.4f}",
+             f"s21_trim_db = {figures['s21_db']:.4f}", f"s21_drift_db = {figures['s21_drift_db']:.4f}"]
+    return "\n".join(lines) + "\n"
+
+
+def touchstone_text(s21_db):
+    s21 = 10 ** (s21_db / 20)
+    lines = ["!2-port S-parameter file", "# Hz S RI R 50"]
+    for hz in (1e8, 1e9, 1.6e9, 2e9, 1e10):
+        lines.append(f" {hz:e}  0.2 0.0  {s21:.7e} 0.0  0.01 0.0  0.3 0.0")
+    return "\n".join(lines) + "\n"
+
+
+def band_text(corner):
+    lines = ["code,frequency_hz,s21_db,nf_db"]
+    for code in range(16):
+        gain = NOMINAL[corner]["s21_db"] + 0.5 * (code - TRIMMED[corner])
+        noise = NOMINAL[corner]["nf_max_db"]
+        for hz, offset in ((8e8, -0.2), (1.6e9, 0.0), (2.4e9, -0.1)):
+            lines.append(f"{code},{hz:.10g},{gain + offset:.6f},{noise + offset:.6f}")
+    return "\n".join(lines) + "\n"
+
+
+def value_rows(model=False):
+    specs, _ = datasheet.read_config(datasheet.ROOT / datasheet.CONFIG)
+    rows = []
+    for spec in specs:
+        name = spec["name"]
+        bench = spec["figure"].split(".")[0]
+        if bench == "model" and not model:
+            continue
+        corners = spec.get("corners", CORNERS)
+        codes = spec.get("at", {}).get("code")
+        codes = codes if isinstance(codes, list) else [codes]
+        for position, corner in enumerate(corners):
+            for code in codes:
+                where = corner if code is None else f"{corner} code={code}"
+                if name == "trim_yield":
+                    rows.append((name, f"{corner}, mean of {SAMPLES} samples", YIELD[corner], ""))
+                elif bench == "trim":
+                    figure = spec["figure"].split(".")[1]
+                    rows.append((name, where, NOMINAL[corner][figure], "dB"))
+                else:
+                    rows.append((name, where, -5.0 + position + 0.01 * (code or 0), spec.get("unit", "")))
+    return rows
+
+
+def make_run(folder, model=False, netlist="configured"):
+    spec = folder / "spec"
+    spec.mkdir(parents=True)
+    lines = ["row,where,value,unit,netlist"]
+    lines += [f'{name},"{where}",{value:.6g},{unit},{netlist}' for name, where, value, unit in value_rows(model)]
+    (spec / "values.csv").write_text("\n".join(lines) + "\n")
+    (folder / "netlists").mkdir()
+    (folder / "netlists/lna_core.spice").write_text("* lna_core, extracted by Magic\n.subckt lna_core a\n.ends\n")
+
+    for corner in CORNERS:
+        code = TRIMMED[corner]
+        sparam = spec / "sparam" / f"{corner}_code_{code}"
+        sparam.mkdir(parents=True)
+        (sparam / "sparam.s2p").write_text(touchstone_text(NOMINAL[corner]["s21_db"]))
+        (sparam / "run.log").write_text(f"s21_db              =  {NOMINAL[corner]['s21_db']:e}\n")
+        (sparam / "run.log.cmd").write_text("ngspice -b run.sp\n")
+
+        nominal = spec / "trim" / corner
+        nominal.mkdir(parents=True)
+        (nominal / "command.log").write_text(trim_log(code, NOMINAL[corner]))
+        (nominal / "command.log.cmd").write_text("python3 benches/trim.py\n")
+        (nominal / "band_record.csv").write_text(band_text(corner))
+        for index in range(SAMPLES):
+            sample = spec / "trim" / f"{corner}_sample_{index + 1}"
+            sample.mkdir()
+            (sample / "command.log").write_text(trim_log(code, sample_figures(corner, index)))
+    return folder
+
+
+@pytest.fixture
+def run(tmp_path):
+    return make_run(tmp_path / "run")
+
+
+def build(run, tmp_path, **options):
+    options.setdefault("linearity_dir", CASES)
+    return datasheet.build(run, options.pop("linearity_dir"), tmp_path / "doc", **options)
+
+
+def row_cells(text, label):
+    # The cells of one list-table row, from its label to the next row
+    block = text.split(f"   * - {label}\n", 1)[1].split("   * - ", 1)[0]
+    return [line.strip()[2:].strip() for line in block.splitlines() if line.strip().startswith("-")]
+
+
+# WHOLE BUILD
+def test_build_draws_every_figure_and_table(run, tmp_path):
+    written = build(run, tmp_path)
+    names = sorted(path.name for path in written)
+    assert names == ["datasheet_linearity.png", "datasheet_noise_figure.png", "datasheet_results.rst",
+                     "datasheet_sparameters.png", "datasheet_trim.png"]
+    for path in written:
+        if path.suffix == ".png":
+            assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+            assert 10_000 < path.stat().st_size < datasheet.MAX_PNG_BYTES
+
+    text = (tmp_path / "doc/datasheet_results.rst").read_text()
+    assert text.startswith(".. Generated by ``python -m omega_lna.datasheet``")
+    assert "``signoff sim signoff/lna.toml sparam trim`` (no report.json in the folder)" in text
+    assert "file times of the first bench command file and of spec/values.csv" in text
+    for figure in datasheet.FIGURES:
+        assert f".. figure:: {figure.file}" in text
+    # The linearity figure names its own records, made up here in tests/cases/datasheet
+    assert f"from {CASES}/two_tone.csv and model.csv, written " in text
+
+    # S21 reaches lowest in a slow_hot sample and highest in a fast_cold sample
+    assert row_cells(text, "S21 at 1.6 GHz after trim") == [
+        "11.5 to 15.5", "13.5", "12.35", "14.6", "dB", "4 corners, nominal and 20 samples each",
+        "extracted layout"]
+    # Noise samples only fall, so the highest is the nominal slow_hot part
+    assert row_cells(text, "Noise figure, 0.8 to 2.4 GHz, highest, trimmed code")[1:4] == ["3.4", "2.75", "3.9"]
+    assert row_cells(text, "Trim yield, 20 mismatch samples")[1:4] == ["1", "0.95", "1"]
+    # Typical S11 is typ at its trimmed code 10, from -5 + 0.01 x code
+    assert row_cells(text, "S11, 0.8 to 2.4 GHz, highest, every code")[1:4] == ["-4.9", "-5", "-1.85"]
+    assert row_cells(text, "Core power without the test buffer")[1:7] == ["-4.92", "-4.92", "-4.92", "mW",
+                                                                          "typ, code 8", "extracted layout"]
+    assert row_cells(text, "IIP3 at 1.6 GHz, trimmed code")[1:3] == ["not in this run", ""]
+    assert row_cells(text, "Model against transistors, S21 at 1.6 GHz")[1] == "not in this run"
+
+
+def test_model_rows_are_used_when_present(tmp_path):
+    run = make_run(tmp_path / "run", model=True)
+    text = build(run, tmp_path)[-1].read_text()
+    assert "not in this run" not in text
+    assert row_cells(text, "IIP3 at 1.6 GHz, trimmed code")[1:4] == ["-5", "-5", "-2"]
+    assert row_cells(text, "IIP3 at 1.6 GHz, trimmed code")[-1] == "model"
+
+
+def test_schematic_run_says_schematic(tmp_path):
+    run = make_run(tmp_path / "run", netlist="schematic")
+    text = build(run, tmp_path)[-1].read_text()
+    assert row_cells(text, "S21 at 1.6 GHz after trim")[-1] == "schematic"
+
+
+def test_report_json_names_signoff_run(run, tmp_path):
+    (run / "report.json").write_text(json.dumps({"version": "1.6c", "name": "lna", "verdict": "OPEN"}))
+    text = build(run, tmp_path)[-1].read_text()
+    assert "``signoff run signoff/lna.toml`` (report.json: signoff 1.6c, verdict OPEN)" in text
+    assert "and of report.json" in text
+    assert re.search(r"\d{4}-\d\d-\d\d \d\d:\d\d to \d\d:\d\d UTC", text)
+
+
+def test_sim_folder_with_float_codes(run, tmp_path):
+    for corner, code in TRIMMED.items():
+        folder = run / "spec/sparam" / f"{corner}_code_{code}"
+        folder.rename(folder.with_name(f"{corner}_code_{code}.0"))
+    assert build(run, tmp_path)
+
+
+# MISSING OR GARBLED RECORDS
+def assert_fails_and_writes_nothing(run, tmp_path, match, **options):
+    with pytest.raises(datasheet.RecordError, match=match):
+        build(run, tmp_path, **options)
+    assert not (tmp_path / "doc").exists() or not any((tmp_path / "doc").iterdir())
+
+
+def test_missing_touchstone_at_trimmed_code(run, tmp_path):
+    # Another code of the same corner must not stand in for the trimmed one
+    shutil.move(run / "spec/sparam/slow_hot_code_12", run / "spec/sparam/slow_hot_code_11")
+    assert_fails_and_writes_nothing(run, tmp_path, "slow_hot, code 12")
+
+
+def test_touchstone_from_another_run(run, tmp_path):
+    (run / "spec/sparam/typ_code_10/run.log").write_text("s21_db = 12.0\n")
+    assert_fails_and_writes_nothing(run, tmp_path, "13.5000 dB in sparam.s2p and 12.0000 dB in run.log")
+
+
+def test_garbled_touchstone(run, tmp_path):
+    (run / "spec/sparam/typ_code_10/sparam.s2p").write_text("# Hz S RI R 50\n1e8 0.2 0.0 nan\n")
+    assert_fails_and_writes_nothing(run, tmp_path, "not 9 finite")
+
+
+def test_missing_band_record(run, tmp_path):
+    (run / "spec/trim/fast_cold/band_record.csv").unlink()
+    assert_fails_and_writes_nothing(run, tmp_path, "fast_cold/band_record.csv is missing")
+
+
+def test_band_record_without_read_frequency(run, tmp_path):
+    path = run / "spec/trim/typ/band_record.csv"
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if ",1600000000," not in line))
+    assert_fails_and_writes_nothing(run, tmp_path, "no 1.6 GHz row")
+
+
+def test_missing_linearity(run, tmp_path):
+    assert_fails_and_writes_nothing(run, tmp_path, "two_tone.csv is missing", linearity_dir=tmp_path / "none")
+
+
+def test_skipped_figure_is_written_down(run, tmp_path):
+    stale = tmp_path / "doc/datasheet_linearity.png"
+    stale.parent.mkdir()
+    stale.write_bytes(b"old")
+    written = build(run, tmp_path, linearity_dir=tmp_path / "none", skip={"linearity"})
+    assert not stale.exists()
+    assert stale not in written
+    text = written[-1].read_text()
+    assert "The figure was not drawn in this build: it was left out with --skip" in text
+    assert ".. figure:: datasheet_linearity.png" not in text
+
+
+def test_missing_corner_in_values(run, tmp_path):
+    path = run / "spec/values.csv"
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines()
+                            if not line.startswith('noise_figure,"slow_cold')))
+    assert_fails_and_writes_nothing(run, tmp_path, "3 values of row noise_figure, not 4")
+
+
+def test_garbled_values(run, tmp_path):
+    path = run / "spec/values.csv"
+    path.write_text(path.read_text().replace('s21,"typ",13.5', 's21,"typ",garbled'))
+    assert_fails_and_writes_nothing(run, tmp_path, "'garbled' is not a number")
+
+
+def test_values_from_another_run(run, tmp_path):
+    path = run / "spec/values.csv"
+    path.write_text(path.read_text().replace('s21,"slow_hot",12.6', 's21,"slow_hot",12.9'))
+    assert_fails_and_writes_nothing(run, tmp_path, "not one run")
+
+
+def test_missing_sample(run, tmp_path):
+    shutil.rmtree(run / "spec/trim/slow_cold_sample_7")
+    assert_fails_and_writes_nothing(run, tmp_path, "19 mismatch samples of slow_cold, not 20")
+
+
+def test_trim_log_without_code(run, tmp_path):
+    path = run / "spec/trim/typ_sample_3/command.log"
+    path.write_text(path.read_text().replace("code = 10\n", ""))
+    assert_fails_and_writes_nothing(run, tmp_path, "typ_sample_3/command.log: ngspice printed no value for code")
+
+
+def test_missing_run_folder(tmp_path, capsys):
+    assert datasheet.main(["--run", str(tmp_path / "none"), "--doc", str(tmp_path / "doc")]) == 1
+    assert "run folder" in capsys.readouterr().err
+
+
+# PARTS
+@pytest.mark.parametrize("where, expected", [
+    ("typ code=8", ("typ", 8)),
+    ("slow_hot code=15.0", ("slow_hot", 15)),
+    ("slow_cold code=0.0 lvss=0.25n", ("slow_cold", 0)),
+    ("fast_cold, mean of 20 samples", ("fast_cold", None)),
+    ("typ", ("typ", None)),
+])
+def test_where_column(where, expected):
+    assert datasheet.parse_where(where) == expected
+
+
+def test_where_without_corner():
+    with pytest.raises(datasheet.RecordError):
+        datasheet.parse_where(" code=3")
+
+
+def test_intercept_lines_meet_at_iip3():
+    fundamental, im3 = datasheet.intercept_lines(-10.0, 13.0, -10.0)
+    assert fundamental == im3 == pytest.approx(3.0)
+    # 10 dB less input: fundamental 10 dB down, IM3 30 dB down
+    lower = datasheet.intercept_lines(-20.0, 13.0, -10.0)
+    assert lower == pytest.approx((-7.0, -27.0))
+
+
+def test_linearity_records_of_case():
+    linearity = datasheet.read_linearity(CASES, CORNERS)
+    tones, (code, iip3) = linearity["slow_hot"]
+    assert tones["code"] == 12 and code == 12
+    assert iip3 == pytest.approx(-10.4)
+    assert tones["levels"][-30.0] == pytest.approx((-17.4, -57.0))
+
+
+def linearity_case(tmp_path, two_tone=None, model=None):
+    for name, text in (("two_tone.csv", two_tone), ("model.csv", model)):
+        (tmp_path / name).write_text(text if text is not None else (CASES / name).read_text())
+    return tmp_path
+
+
+@pytest.mark.parametrize("edit, match", [
+    (lambda tones, model: (tones, model.replace("fast_cold,7,-8.100\n", "")), "model.csv holds no fast_cold"),
+    (lambda tones, model: (tones.replace("pin_dbm", "pin"), model), "two_tone.csv starts with"),
+    (lambda tones, model: (tones + "typ,10,-40.00,-26.5,-89.5\n", model), "at -40 dBm twice"),
+    (lambda tones, model: (tones.replace("typ,10,-25.00", "typ,9,-25.00"), model), "codes 10 and 9"),
+    (lambda tones, model: ("".join(line + "\n" for line in tones.splitlines() if not line.startswith("typ,10,-4")
+                                   and not line.startswith("typ,10,-3")), model), "one input level at typ"),
+    (lambda tones, model: (tones, model + "typ,10,-8.0\n"), "typ twice"),
+    (lambda tones, model: (tones, model.replace("-9.800", "inf")), "not finite"),
+])
+def test_garbled_linearity(tmp_path, edit, match):
+    tones, model = edit((CASES / "two_tone.csv").read_text(), (CASES / "model.csv").read_text())
+    with pytest.raises(datasheet.RecordError, match=match):
+        datasheet.read_linearity(linearity_case(tmp_path, tones, model), CORNERS)

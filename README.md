@@ -72,8 +72,8 @@ schematic here has no wire-load estimates. The fixture gives vss 0.3 nH and vssb
 | Tone gain at code 15 | at least 11.5 dB | 13.7 dB | 14.9 dB | slow_hot |
 | Tone gain at code 0 | at most 15.5 dB | 6.2 dB | 7.7 dB | fast_cold |
 | M5's Vds with the tone on, code 15 (own row) | at least 0.2 V | 0.219 V | 0.210 V | slow_cold |
-| IIP3 from the model | at least -12 dBm | not measured | | model not built |
-| Model against transistors, S21 | within 1 dB | not measured | | model not built |
+| IIP3 from the model, trimmed code | at least -12 dBm | -9.77 dBm | | slow_cold, code 8 |
+| Model against transistors, S21 at 1.6 GHz, every code | within 1 dB | 0.086 dB | | slow_cold |
 | Flatness (stretch) | at most 3 dB | 2.45 dB | 1.19 dB | slow_cold (extracted), slow_hot (schematic) |
 | Noise figure at typ (stretch) | at most 3.5 dB | 3.42 dB | 3.20 dB | typ |
 
@@ -105,6 +105,12 @@ checks that the named item then fails.
 |---|---|---|
 | M1's gate feed drawn 2 um by 0.5 um (about 80 ohm) in the schematic and the layout | tests/faults/short_gate_feed.patch | noise_figure in signoff/lna.toml (6.5 dB at slow_hot, nominal part, `signoff sim` on a patched copy) |
 | The via stack that lifts vssb from the buffer to its Metal5 strip left out | tests/faults/open_vssb_via.patch | lvs in signoff/lna_core.toml |
+| Mpbs, which sets the buffer's sink current, drawn as one DAC unit (40 um) instead of eight, in the schematic and the layout | tests/faults/narrow_sink_copy.patch | iip3 in signoff/lna.toml (-14.4 dBm at slow_cold and -12.4 dBm at typ, `signoff sim` on a patched copy) |
+
+Two other slips were tried for the second circuit fault and not kept. M5 drawn with 6
+fingers instead of 48 took its gate filter off the gate bar in the layout, so LVS found
+an open rather than a narrow device. Stage 2's load drawn a quarter of its width read
+-11.7 dBm at slow_cold, so the iip3 row would not have caught it.
 
 ## Commands
 
