@@ -164,6 +164,38 @@ Touchstone writer, as sparam.s2p in each run folder. ``make touchstone`` runs it
 four corners and all 16 codes on the extracted core and copies the files to
 build/touchstone/CORNER_code_N.s2p, which are not kept in the repository.
 
+Ground and stability
+--------------------
+
+The benches give vss, the ground of the input and both stages, 0.3 nH and 0.05 ohm to
+the board, and vssb, the test buffer's return, 1 nH and 0.2 ohm. A sweep of the shared
+vss inductance on the extracted core (``make ground-sweep``, doc/ground_sweep.rst)
+keeps K and mu above 1 in every case it ran up to 0.32 nH. The board must
+therefore hold the shared ground below 0.32 nH, which leaves little margin over the
+0.3 nH of the benches. At one crossing outside the locked corners (fast devices,
+-40 C, 1.32 V, rppd low, cap_cmim high) K fell to 0.709 at code 15 near 4.7 GHz
+(doc/crossings.rst), which is not mended yet.
+
+Model
+-----
+
+The Python model of the cascade (omega_lna/model.py, doc/model.rst) gives IIP3, the
+gain per code and the noise figure from block simulations of the extracted core at
+each corner. Its IIP3 at the trimmed code is the specification's IIP3 figure, and its
+S21 at 1.6 GHz is compared with the transistors' at every code. A two-tone transient of
+the whole macro (``make linearity``, doc/linearity.rst) stands beside it.
+
+Layout
+------
+
+.. figure:: lna_core_layout.png
+   :width: 70%
+
+   lna_core, 533 by 641 um, drawn by layout/lna_core.py from the kit's PCells. The two
+   118 pF decoupling banks fill the upper part, the bias block with its common-centroid
+   DAC array sits in the lower left, and stage 1, stage 2 and the buffer are stacked
+   above it with their RF ports on the west edge.
+
 Results
 -------
 

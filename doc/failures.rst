@@ -138,3 +138,12 @@ operating point needed gmin or source stepping, and the bench took a minute a co
 The AC drives now go through 1 uF that is switched by `alter` between 1 uF and 1 aF,
 which leaves the operating point alone and needs no reset. Only the three transfer
 sweeps at the trimmed code still hold a gate at DC.
+
+K below 1 at a passive crossing
+-------------------------------
+With fast devices at -40 C and 1.32 V, rppd at its low side and cap_cmim at its high
+side, K fell to 0.709 and mu to 0.891 near 4.7 GHz at code 15 (make crossings,
+2026-12-24). The locked fast_cold corner, with rppd at its high side, holds K at 1.10,
+so the lower resistance of the dampers and of Rs3 is the first suspect. It is not
+mended yet and stands in signoff/pending. The tone transients at codes 0 and 15 at
+that crossing showed no oscillation (spurs at -63 and -60 dBc).

@@ -49,13 +49,16 @@ stage 2 and the buffer are stacked above it with their RF ports on the west edge
 
 ## Results
 
-The figures below come from one `signoff run signoff/lna.toml` on the extracted
-lna_core at the four locked corners (typ, slow_hot, slow_cold, fast_cold), made on
-2026-12-24 between 00:59 and 01:51 UTC. Beside them are the schematic figures of
-one `signoff sim signoff/lna.toml sparam trim tone power --schematic`, made the
-same night on the same netlists, so the shift from extraction can be read. The
-schematic here has no wire-load estimates. The fixture gives vss 0.3 nH and vssb
-1 nH of bond wire, and every supply 1 nH. The Python model is not built yet.
+The figures below come from one `signoff run signoff/lna.toml --release` on the
+extracted lna_core at the four locked corners (typ, slow_hot, slow_cold, fast_cold),
+made on 2026-12-24 between 07:09 and 09:33 UTC. Its verdict was SIGNOFF PASS, with
+every locked and own row met and both planted faults caught, and the same command on
+signoff/lna_core.toml (09:08 to 09:10 UTC) also ended in SIGNOFF PASS. Beside them are
+the schematic figures of one `signoff sim signoff/lna.toml sparam trim tone power
+--schematic` made before the core was drawn on 2026-12-24, so the shift from
+extraction can be read. The fixture gives vss 0.3 nH and vssb 1 nH of bond wire, and
+every supply 1 nH. The datasheet (doc/datasheet.rst) gives typical, minimum and
+maximum of each figure from the same release run.
 
 | Row | Limit | Extracted, worst | Schematic, worst | Where |
 |---|---|---|---|---|
@@ -77,8 +80,24 @@ schematic here has no wire-load estimates. The fixture gives vss 0.3 nH and vssb
 | Flatness (stretch) | at most 3 dB | 2.45 dB | 1.19 dB | slow_cold (extracted), slow_hot (schematic) |
 | Noise figure at typ (stretch) | at most 3.5 dB | 3.42 dB | 3.20 dB | typ |
 
-The drawn core on its own (`signoff run signoff/lna_core.toml`, 2026-12-24) passes
-DRC and LVS and reads 17.2 mW of core power at typ and code 8, against 20 mW.
+The drawn core on its own (`signoff run signoff/lna_core.toml --release`, 2026-12-24
+09:08 UTC) passes DRC and LVS and reads 17.2 mW of core power at typ and code 8,
+against 20 mW.
+
+The Python model (omega_lna/model.py, described in doc/model.rst) cascades the
+ladder with stage 1, stage 2 and the buffer as memoryless polynomials at 1.6 GHz,
+each measured on the extracted core by the model bench. In the release run its IIP3
+read -8.17, -7.98, -9.77 and -8.56 dBm at typ, slow_hot, slow_cold and fast_cold,
+its S21 lay within 0.09 dB of the transistors' at all 16 codes, and its noise figure
+read 3.48, 3.97, 3.13 and 2.90 dB against 3.42, 3.89, 3.04 and 2.85 dB from .noise
+on the whole macro. `make linearity` sets a two-tone transient of the whole macro
+beside the model's IIP3 in doc/linearity.rst.
+
+The crossings that the locked corners leave out (`make crossings`, `make mismatch`,
+doc/crossings.rst) found K at 0.709 and mu at 0.891 near 4.7 GHz at code 15 with
+fast devices at -40 C and 1.32 V, rppd at its low side and cap_cmim at its high
+side. That case is not mended yet and stands in signoff/pending, with the crossings
+and mismatch runs that the run of 2026-12-24 did not reach.
 
 Extraction costs about 1 dB of gain at a given code, mostly from the finger straps of
 M1 and M2 (0.22 pF from mid to s1), and the trim takes it up: slow parts trim near
@@ -129,6 +148,14 @@ Tests (Python tests, the rule checks, then `signoff run` on each configuration i
 
     make test
 
+Runs outside CI, each writing its own document:
+
+    make crossings      # doc/crossings.rst, configurations in verify/
+    make mismatch       # the same document, 20 samples at slow_hot and fast_cold
+    make linearity      # doc/linearity.rst, two-tone IIP3 on transistors beside the model's
+    make touchstone     # build/touchstone/CORNER_code_N.s2p from ngspice's wrs2p
+    make datasheet      # doc/datasheet_results.rst and the datasheet plots, from one signoff run
+
 Each sets up its own virtual environment with pinned packages on first use.
 `bash .ci/run` runs `make test` from a clean clone. On 2026-12-24 it passed in 54
 minutes on 8 cores with an empty HOME. Most of that time goes to the nine tone
@@ -151,9 +178,10 @@ items remain it ends in SIGNOFF OPEN.
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block |
-| benches/ | ngspice decks, the shared fixture and the trim command bench |
+| benches/ | ngspice decks, the shared fixture, and the trim and model command benches |
 | layout/ | gdstk layout of lna_core, the rule-check script and the layout plot |
-| omega_lna/ | trim procedure, spectrum measurement, ngspice runner, gm/ID and operating-point tools |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| omega_lna/ | cascade model, trim procedure, spectrum measurement, ngspice runner, crossings, linearity and datasheet scripts, gm/ID and operating-point tools |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| verify/ | the project's own configurations for the crossings, mismatch and linearity runs, outside CI |
 | tests/ | Python tests, with their inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | design review table, design failures, ground sweep and the layout plot |
+| doc/ | datasheet, model, crossings, linearity, design review, design failures, ground sweep, plots |
