@@ -36,7 +36,9 @@ Rload load 0 50
 * there to a window at 1.9 us.
 * A 40 ps step is 1/15 of a period. Its integration error moves both fundamentals and both
 * IM3 products alike, because they lie within 2 % of each other in frequency, so it cancels in the
-* IM3 ratio. A run at 20 ps is the check.
+* IM3 ratio. At typ, -35 dBm and code 10, IIP3 read -7.793 dBm at 40 ps and -7.815 dBm at 20 ps.
+* ngspice's own error control already holds the median step near 26 ps with the tones on, so
+* the 20 ps run took about as long (30 min against 27 min).
 .tran {tran_step} {window_start+window} {record_start} {tran_step}
 .save v(load) v(emf)
 

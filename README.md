@@ -91,7 +91,9 @@ read -8.17, -7.98, -9.77 and -8.56 dBm at typ, slow_hot, slow_cold and fast_cold
 its S21 lay within 0.09 dB of the transistors' at all 16 codes, and its noise figure
 read 3.48, 3.97, 3.13 and 2.90 dB against 3.42, 3.89, 3.04 and 2.85 dB from .noise
 on the whole macro. `make linearity` sets a two-tone transient of the whole macro
-beside the model's IIP3 in doc/linearity.rst.
+beside the model's IIP3. Its runs of 2026-12-24 read -7.79, -7.49, -9.49 and -8.50 dBm on
+transistors at the same four corners, within 0.5 dB of the model; doc/linearity.rst is
+not written yet and stands in signoff/pending.
 
 The crossings that the locked corners leave out (`make crossings`, `make mismatch`,
 doc/crossings.rst) found K at 0.709 and mu at 0.891 near 4.7 GHz at code 15 with
@@ -157,9 +159,10 @@ Runs outside CI, each writing its own document:
     make datasheet      # doc/datasheet_results.rst and the datasheet plots, from one signoff run
 
 Each sets up its own virtual environment with pinned packages on first use.
-`bash .ci/run` runs `make test` from a clean clone. On 2026-12-24 it passed in 54
-minutes on 8 cores with an empty HOME. Most of that time goes to the nine tone
-transients on the extracted core, at about 15 minutes each.
+`bash .ci/run` runs `make test` from a clean clone. On 2026-12-24 (09:08 to about
+10:20 UTC) it passed on 8 cores with an empty HOME, sharing the machine with the
+release run and the linearity runs. Most of its time goes to the trim bench's 84 runs
+and the nine tone transients on the extracted core, at about 11 minutes each.
 `make oppoint` prints every device's operating point at typ and code 8,
 `make gmid` writes the gm/ID tables that the sizes were read from, and
 `make ground-sweep` rewrites doc/ground_sweep.rst.
