@@ -92,8 +92,8 @@ its S21 lay within 0.09 dB of the transistors' at all 16 codes, and its noise fi
 read 3.48, 3.97, 3.13 and 2.90 dB against 3.42, 3.89, 3.04 and 2.85 dB from .noise
 on the whole macro. `make linearity` sets a two-tone transient of the whole macro
 beside the model's IIP3. Its runs of 2026-12-24 read -7.79, -7.49, -9.49 and -8.50 dBm on
-transistors at the same four corners, within 0.5 dB of the model; doc/linearity.rst is
-not written yet and stands in signoff/pending.
+transistors at the same four corners, 0.06 to 0.49 dB above the model, with IM3
+rising 2.96 to 3.00 dB per dB (doc/linearity.rst).
 
 The crossings that the locked corners leave out (`make crossings`, `make mismatch`,
 doc/crossings.rst) found K at 0.709 and mu at 0.891 near 4.7 GHz at code 15 with
