@@ -5,7 +5,7 @@ BENCHES := sparam tone power trim
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup typical test pytest layout layout-plot rules signoff gmid oppoint ground-sweep crossings mismatch clean touchstone datasheet linearity
+.PHONY: all setup typical test pytest layout layout-plot rules signoff gmid oppoint ground-sweep crossings mismatch crossings-report clean touchstone datasheet linearity
 
 all: typical
 
@@ -85,6 +85,8 @@ linearity: setup layout
 # finished job.
 # STOP_AT (ISO time, UTC) holds back a job whose last run would start after it. Finished jobs
 # are not run again, so remove build/crossings for a fresh set.
+# The two targets may run at once, four ngspice runs each; make crossings-report writes the
+# document again from every finished job.
 STOP_AT ?=
 
 crossings: setup
@@ -94,6 +96,9 @@ crossings: setup
 mismatch: setup
 	test -f $(GDS) || $(MAKE) layout
 	$(VPY) -m omega_lna.crossings mismatch --stop-at "$(STOP_AT)"
+
+crossings-report: setup
+	$(VPY) -m omega_lna.crossings report
 
 clean:
 	rm -rf build

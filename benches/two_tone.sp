@@ -28,7 +28,7 @@ Rload load 0 50
 * ANALYSIS
 * The window starts 1.2 us after the supply ramp. M1's gate settles through its gate feed and
 * the DC block with about 110 ns at typ and 130 ns at slow_cold (extracted, tones on), slower
-* than the 90 ns estimate, and drags rfout and the supply drop with it. A gain drift across the
+* than the 90 ns that the feed and the DC block alone give, and drags rfout and the supply drop with it. A gain drift across the
 * window puts sidebands of the tones beside the IM3 bins, so the post-processing reads the 5 MHz
 * bins halfway between the steady-state lines, where only a drift can put power, and refuses a
 * window whose largest one is not 20 dB below IM3. That bar is conservative: with the window at

@@ -143,7 +143,15 @@ K below 1 at a passive crossing
 -------------------------------
 With fast devices at -40 C and 1.32 V, rppd at its low side and cap_cmim at its high
 side, K fell to 0.709 and mu to 0.891 near 4.7 GHz at code 15 (make crossings,
-2026-12-24). The locked fast_cold corner, with rppd at its high side, holds K at 1.10,
+2026-12-24). The locked fast_cold corner, with rppd at its high side, holds K at 1.13,
 so the lower resistance of the dampers and of Rs3 is the first suspect. It is not
 mended yet and stands in signoff/pending. The tone transients at codes 0 and 15 at
 that crossing showed no oscillation (spurs at -63 and -60 dBc).
+
+Tone window before M1's gate had settled
+----------------------------------------
+The tone bench measured over 880 to 900 ns on the 90 ns estimate of M1's gate feed.
+The two-tone runs found 110 ns at typ and 130 ns at slow_cold, and the tone deck run on
+to 1500 ns at slow_cold, code 15 (extracted, 2026-12-24) showed the 880 ns window
+0.096 dB under the settled gain, and m5_vds 2.7 mV under. The window now ends at
+1200 ns, where the same run read 0.008 dB under.

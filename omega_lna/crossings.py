@@ -1,6 +1,7 @@
 import argparse
 import csv
 import dataclasses
+import fcntl
 import datetime
 import hashlib
 import json
@@ -42,7 +43,7 @@ ROW_ORDER = ("s11", "stability", "stability_mu", "s21", "noise_figure", "trim_dr
              "flatness", "trim_reach_high", "trim_reach_low", "m5_vds")
 
 # Minutes of one run on one core, for the start deadline only
-RUN_MINUTES = {"sparam": 0.07, "tone": 13.0, "trim": 2.5}
+RUN_MINUTES = {"sparam": 0.07, "tone": 17.5, "trim": 2.5}
 
 WHERE_SAMPLE = re.compile(r"\bsample (\d+)\b")
 WHERE_CODE = re.compile(r"\bcode=(\d+)(?:\.0+)?\b")
@@ -152,10 +153,18 @@ def load_record(work):
     return record
 
 
-def save_record(record, work):
+# make crossings and make mismatch may run side by side, so each writes back only its own job's
+# entry into the record as it stands on disk, and replaces the file in one step.
+def save_entry(record, name, work):
     path = Path(work) / "record.json"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(record, indent=1) + "\n")
+    with open(path.with_name("record.lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        merged = load_record(work)
+        merged[name] = record[name]
+        partial = path.with_name(f"record.{os.getpid()}.json")
+        partial.write_text(json.dumps(merged, indent=1) + "\n")
+        partial.replace(path)
 
 
 def minutes_to_last_start(job, record):
@@ -191,7 +200,7 @@ def adopt(job, entry, work):
 
 def run_job(job, record, stop_at, work):
     if adopt(job, record.get(job.name, {}), work):
-        save_record(record, work)
+        save_entry(record, job.name, work)
     if finished(job, record.get(job.name, {}), work):
         print(f"{job.name}: finished {record[job.name]['finished']}, not run again", flush=True)
         return record[job.name]
@@ -203,7 +212,7 @@ def run_job(job, record, stop_at, work):
                   "reason": f"its last run would have started at about {stamp(last_start)}, after "
                             f"the {stamp(stop_at)} limit on new runs"}
         record[job.name] = entry
-        save_record(record, work)
+        save_entry(record, job.name, work)
         print(f"{job.name}: not run, {entry['reason']}", flush=True)
         return entry
 
@@ -211,7 +220,7 @@ def run_job(job, record, stop_at, work):
     entry |= {"status": "running", "started": stamp(now()), "commit": head, "changed": changed,
               "gds": file_digest(GDS)}
     record[job.name] = entry
-    save_record(record, work)
+    save_entry(record, job.name, work)
     print(f"{job.name}: started {entry['started']}: {entry['command']}", flush=True)
 
     log = job.log(work)
@@ -222,7 +231,7 @@ def run_job(job, record, stop_at, work):
         result = subprocess.run(job.command(), cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT,
                                 env=environment)
     entry |= {"status": "finished", "finished": stamp(now()), "returncode": result.returncode}
-    save_record(record, work)
+    save_entry(record, job.name, work)
     print(f"{job.name}: finished {entry['finished']}, exit {result.returncode}", flush=True)
     return entry
 

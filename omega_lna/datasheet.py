@@ -10,7 +10,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from omega_lna import touchstone
-from omega_lna.spice import SpiceError, parse_values
+from omega_lna.spice import SpiceError, parse_number, parse_values
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/lna.toml"
@@ -123,11 +123,9 @@ def read_values(path):
                 raise RecordError(f"{path} line {number} holds {len(fields)} fields")
             row, where, text, unit, netlist = fields
             try:
-                value = float(text)
-            except ValueError:
-                raise RecordError(f"{path} line {number}: {text!r} is not a number") from None
-            if not math.isfinite(value):
-                raise RecordError(f"{path} line {number}: {text!r} is not finite")
+                value = parse_number(f"{row} at {where}", text)
+            except SpiceError as error:
+                raise RecordError(f"{path} line {number}: {error}") from None
             corner, code = parse_where(where)
             values.setdefault(row, []).append(Value(corner, code, value, unit, netlist))
     return values

@@ -55,16 +55,8 @@ def measure(time, values, frequency, cycles, start=None):
     if start is None:
         start = time[-1] - cycles * period
     stop = start + cycles * period
-    if start < time[0] or stop > time[-1]:
-        raise SpectrumError(f"{cycles} cycles from {start:.6g} s need samples up to {stop:.6g} s, "
-                            f"and there are samples from {time[0]:.6g} s to {time[-1]:.6g} s")
-
-    first = np.searchsorted(time, start, side="right") - 1
-    last = np.searchsorted(time, stop, side="left")
-    steps = np.diff(time[first: last + 1])
-    if steps.max() > LARGEST_STEP * period:
-        raise SpectrumError(f"a time step of {steps.max():.3g} s in the window is longer than "
-                            f"{LARGEST_STEP:g} of a period ({period:.3g} s)")
+    _check_window(time, start, stop, f"{cycles} cycles", LARGEST_STEP * period,
+                  f"{LARGEST_STEP:g} of a period ({period:.3g} s)")
 
     count = cycles * POINTS_PER_CYCLE
     grid = start + np.arange(count) * (period / POINTS_PER_CYCLE)
@@ -135,16 +127,8 @@ def measure_window(time, values, duration, highest, start=None):
     if start is None:
         start = time[-1] - duration
     stop = start + duration
-    if start < time[0] or stop > time[-1]:
-        raise SpectrumError(f"a window of {duration:.6g} s from {start:.6g} s needs samples up to {stop:.6g} s, "
-                            f"and there are samples from {time[0]:.6g} s to {time[-1]:.6g} s")
-
-    first = np.searchsorted(time, start, side="right") - 1
-    last = np.searchsorted(time, stop, side="left")
-    steps = np.diff(time[first: last + 1])
-    if steps.max() > LARGEST_STEP / highest:
-        raise SpectrumError(f"a time step of {steps.max():.3g} s in the window is longer than "
-                            f"{LARGEST_STEP:g} of a period at {highest:.6g} Hz")
+    _check_window(time, start, stop, f"a window of {duration:.6g} s", LARGEST_STEP / highest,
+                  f"{LARGEST_STEP:g} of a period at {highest:.6g} Hz")
 
     count = 2 * math.ceil(duration * highest * POINTS_PER_CYCLE / 2)
     grid = start + np.arange(count) * (duration / count)
@@ -167,6 +151,17 @@ def measure_two_tone(time, values, low, high, duration, start=None):
     drift = max(abs(window.line(low + (k + 0.5) * spacing)) for k in range(-2, 3))
     return TwoTone(low=window.line(low), high=window.line(high),
                    im3_low=window.line(2 * low - high), im3_high=window.line(2 * high - low), drift=float(drift))
+
+
+def _check_window(time, start, stop, span, longest_step, longest_text):
+    if start < time[0] or stop > time[-1]:
+        raise SpectrumError(f"{span} from {start:.6g} s to {stop:.6g} s lie beyond the samples, "
+                            f"which run from {time[0]:.6g} s to {time[-1]:.6g} s")
+    first = np.searchsorted(time, start, side="right") - 1
+    last = np.searchsorted(time, stop, side="left")
+    steps = np.diff(time[first: last + 1])
+    if steps.max() > longest_step:
+        raise SpectrumError(f"a time step of {steps.max():.3g} s in the window is longer than {longest_text}")
 
 
 def _checked(time, values, frequency, cycles):

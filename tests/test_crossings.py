@@ -45,6 +45,14 @@ def test_absent_record_is_empty(tmp_path):
     assert crossings.load_record(tmp_path) == {}
 
 
+def test_saving_one_entry_keeps_the_other_runners_entries(tmp_path):
+    crossings.save_entry({"mismatch_tone_slow_hot": {"status": "running"}}, "mismatch_tone_slow_hot", tmp_path)
+    crossings.save_entry({"crossings_typ_hot_low": {"status": "finished"}}, "crossings_typ_hot_low", tmp_path)
+    assert crossings.load_record(tmp_path) == {"mismatch_tone_slow_hot": {"status": "running"},
+                                               "crossings_typ_hot_low": {"status": "finished"}}
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["record.json", "record.lock"]
+
+
 # WHERE STRINGS
 def test_where_gives_code_and_sample():
     assert crossings.describe_where("slow_hot code=15 sample 7") == "code 15, sample 7"

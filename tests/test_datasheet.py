@@ -248,7 +248,7 @@ def test_missing_corner_in_values(run, tmp_path):
 def test_garbled_values(run, tmp_path):
     path = run / "spec/values.csv"
     path.write_text(path.read_text().replace('s21,"typ",13.5', 's21,"typ",garbled'))
-    assert_fails_and_writes_nothing(run, tmp_path, "'garbled' is not a number")
+    assert_fails_and_writes_nothing(run, tmp_path, "s21 at typ is not a number: 'garbled'")
 
 
 def test_values_from_another_run(run, tmp_path):

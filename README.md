@@ -141,9 +141,9 @@ Typical-corner characterization (sparam, tone, power and trim benches):
 
 The drawn core, its own rule checks and a picture of it:
 
-    make layout         # build/gds/lna_core.gds
-    make rules          # LU.b and the wide-line spacing, measured by layout/check_rules.py
-    make layout-plot    # doc/lna_core_layout.png
+    make layout            # build/gds/lna_core.gds
+    make rules             # LU.b and the wide-line spacing, measured by layout/check_rules.py
+    make layout-plot       # doc/lna_core_layout.png
 
 Tests (Python tests, the rule checks, then `signoff run` on each configuration in
 `signoff/`):
@@ -152,11 +152,12 @@ Tests (Python tests, the rule checks, then `signoff run` on each configuration i
 
 Runs outside CI, each writing its own document:
 
-    make crossings      # doc/crossings.rst, configurations in verify/
-    make mismatch       # the same document, 20 samples at slow_hot and fast_cold
-    make linearity      # doc/linearity.rst, two-tone IIP3 on transistors beside the model's
-    make touchstone     # build/touchstone/CORNER_code_N.s2p from ngspice's wrs2p
-    make datasheet      # doc/datasheet_results.rst and the datasheet plots, from one signoff run
+    make crossings         # doc/crossings.rst, configurations in verify/
+    make mismatch          # the same document, 20 samples at slow_hot and fast_cold
+    make crossings-report  # the document again from every finished job
+    make linearity         # doc/linearity.rst, two-tone IIP3 on transistors beside the model's
+    make touchstone        # build/touchstone/CORNER_code_N.s2p from ngspice's wrs2p
+    make datasheet         # doc/datasheet_results.rst and the datasheet plots, from one signoff run
 
 Each sets up its own virtual environment with pinned packages on first use.
 `bash .ci/run` runs `make test` from a clean clone. On 2026-12-24 (09:08 to about
