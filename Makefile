@@ -5,7 +5,7 @@ BENCHES := sparam tone power trim
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup typical test pytest layout layout-plot rules signoff gmid oppoint ground-sweep crossings mismatch crossings-report clean touchstone datasheet linearity
+.PHONY: all setup typical test pytest layout layout-plot rules signoff gmid oppoint ground-sweep ground-coupling crossings mismatch crossings-report clean touchstone datasheet linearity
 
 all: typical
 
@@ -56,6 +56,9 @@ oppoint: setup
 
 ground-sweep: setup layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) -m omega_lna.ground_sweep
+
+ground-coupling: setup layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) -m omega_lna.ground_coupling
 
 # DATASHEET
 # RUN_DIR is the output folder of one whole `signoff run signoff/lna.toml`.

@@ -142,11 +142,32 @@ sweeps at the trimmed code still hold a gate at DC.
 K below 1 at a passive crossing
 -------------------------------
 With fast devices at -40 C and 1.32 V, rppd at its low side and cap_cmim at its high
-side, K fell to 0.709 and mu to 0.891 near 4.7 GHz at code 15 (make crossings,
-2026-12-24). The locked fast_cold corner, with rppd at its high side, holds K at 1.13,
-so the lower resistance of the dampers and of Rs3 is the first suspect. It is not
-mended yet and stands in signoff/pending. The tone transients at codes 0 and 15 at
-that crossing showed no oscillation (spurs at -63 and -60 dBc).
+side, K fell to 0.709 and mu to 0.891 near 4.7 GHz at code 15, and K to 0.815 at 2.2 GHz
+(make crossings, 2026-12-24). The locked fast_cold corner, with rppd at its high side and
+cap_cmim at its low side, holds K at 1.13. The tone transients at codes 0 and 15 at that
+crossing showed no oscillation (spurs at -63 and -60 dBc).
+
+The feedback runs through the grounds. The buffer's output current returns on vssb's
+1 nH wire, and the extracted netlist couples vssb to vss, the input's ground, through
+0.68 pF beside the 50 ohm ground damper. Most of that capacitance is the vddb bank's
+Metal5 plates over the substrate. ``make ground-coupling`` (doc/ground_coupling.rst,
+2026-12-24) changed one thing at a time in the crossing's extracted deck:
+
+- without the 0.68 pF, K reads 1.39 and 1.14 and mu 1.03, and with half of it K reads
+  0.91 above the band;
+- attempt 1, the ground damper at 25 ohm, 100 ohm or removed: K no better than 0.72;
+- attempt 2, a shunt capacitor from out2 to vss: 300 fF leaves K at 0.86, and 1 pF
+  restores K and mu but costs 2.1 dB of S21 at 1.6 GHz, which slow_hot's trim reach
+  (12.9 dB at code 15) cannot spare;
+- attempt 3, the vddb bank returned to vss instead of vssb: K falls below 0.3;
+- two bond wires on vssb (0.5 nH) restore the in-band K (1.67) but leave 0.82 above it.
+
+The same capacitance moved onto vddb gives the same K, because the bank holds vddb to
+vssb at these frequencies, so swapping the bank's plates does not help. The mend left is
+in the layout: the capacitance of the vddb and vssb domain to the substrate must fall well
+under half (a smaller bank, with the supply resonance that it sets checked again), or the
+loop gain above the band must fall without costing gain in the band. Every corner and
+crossing must then be run again. It stays in signoff/pending.
 
 Tone window before M1's gate had settled
 ----------------------------------------

@@ -1,5 +1,3 @@
-"""PNG of a GDS with the kit's layer colours, for the README."""
-
 import argparse
 import os
 import sys
@@ -20,7 +18,7 @@ def layer_properties():
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="PNG of a GDS with the kit's layer colours")
     parser.add_argument("gds", type=Path)
     parser.add_argument("png", type=Path)
     args = parser.parse_args()

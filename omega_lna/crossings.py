@@ -22,6 +22,7 @@ GDS = "build/gds/lna_core.gds"
 WORK = "build/crossings"
 DOCUMENT = "doc/crossings.rst"
 CORES = 4
+LIVE_LOG_MINUTES = 30  # a tone run prints its line about 17 minutes after it starts
 
 # In the order of their runs. The two passive crossings go ahead of the typical devices at 85 C,
 # since the sparam bench found K below 1 at fast_cold_res_bcs_cap_wcs.
@@ -167,9 +168,9 @@ def save_entry(record, name, work):
         partial.replace(path)
 
 
-def minutes_to_last_start(job, record):
+def minutes_to_last_start(job, record, cores=CORES):
     """The larger of the nominal estimate and the last like job's time less its last run."""
-    estimate = job.minutes_to_last_start()
+    estimate = job.minutes_to_last_start(cores)
     like = [entry for other in all_jobs() if other.runs == job.runs and other.name != job.name
             for entry in [record.get(other.name, {})] if entry.get("status") == "finished"]
     if like:
@@ -198,15 +199,27 @@ def adopt(job, entry, work):
     return True
 
 
-def run_job(job, record, stop_at, work):
+def still_running(job, entry, work):
+    """A job left running by a stopped runner whose signoff sim still writes its log."""
+    log = job.log(work)
+    if entry.get("status") != "running" or not log.exists():
+        return False
+    quiet = now().timestamp() - log.stat().st_mtime
+    return quiet < LIVE_LOG_MINUTES * 60
+
+
+def run_job(job, record, stop_at, work, cores=CORES):
     if adopt(job, record.get(job.name, {}), work):
         save_entry(record, job.name, work)
     if finished(job, record.get(job.name, {}), work):
         print(f"{job.name}: finished {record[job.name]['finished']}, not run again", flush=True)
         return record[job.name]
+    if still_running(job, record.get(job.name, {}), work):
+        print(f"{job.name}: its log was written in the last {LIVE_LOG_MINUTES} minutes, not started again", flush=True)
+        return record[job.name]
     record.pop(job.name, None)
-    entry = {"table": job.table, "command": shlex.join(job.command())}
-    last_start = now() + datetime.timedelta(minutes=minutes_to_last_start(job, record))
+    entry = {"table": job.table, "command": shlex.join(job.command(cores))}
+    last_start = now() + datetime.timedelta(minutes=minutes_to_last_start(job, record, cores))
     if stop_at and last_start > stop_at:
         entry |= {"status": "not run",
                   "reason": f"its last run would have started at about {stamp(last_start)}, after "
@@ -228,7 +241,7 @@ def run_job(job, record, stop_at, work):
     # The benches call python3, which must be the venv's to find numpy.
     environment = dict(os.environ, PATH=f"{Path(sys.prefix) / 'bin'}{os.pathsep}{os.environ['PATH']}")
     with open(log, "w") as stream:
-        result = subprocess.run(job.command(), cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT,
+        result = subprocess.run(job.command(cores), cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT,
                                 env=environment)
     entry |= {"status": "finished", "finished": stamp(now()), "returncode": result.returncode}
     save_entry(record, job.name, work)
@@ -632,6 +645,9 @@ def main(argv=None):
     parser.add_argument("action", choices=("crossings", "mismatch", "report"))
     parser.add_argument("--stop-at", default="",
                         help="start no job whose last run would start after this time (ISO, UTC)")
+    parser.add_argument("--only", action="append", default=[], metavar="JOB",
+                        help="run only this job of the action, the others left as they stand")
+    parser.add_argument("--cores", type=int, default=CORES, help="ngspice runs at a time")
     parser.add_argument("--work", default=str(ROOT / WORK), help="folder of the record, runs and logs")
     parser.add_argument("--document", default=str(ROOT / DOCUMENT))
     args = parser.parse_args(argv)
@@ -642,8 +658,17 @@ def main(argv=None):
             print(f"{GDS} is missing: run make layout first", file=sys.stderr)
             return 2
         record = load_record(args.work)
-        for job in crossing_jobs() if args.action == "crossings" else mismatch_jobs():
-            run_job(job, record, stop_at, args.work)
+        jobs = crossing_jobs() if args.action == "crossings" else mismatch_jobs()
+        unknown = set(args.only) - {job.name for job in jobs}
+        if unknown:
+            print(f"no {args.action} job is named {', '.join(sorted(unknown))}", file=sys.stderr)
+            return 2
+        for job in jobs:
+            if adopt(job, record.get(job.name, {}), args.work):
+                save_entry(record, job.name, args.work)
+        for job in jobs:
+            if not args.only or job.name in args.only:
+                run_job(job, record, stop_at, args.work, args.cores)
 
     record = write_document(args.work, args.document)
     print(f"wrote {shown(args.document)}")

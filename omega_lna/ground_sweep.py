@@ -1,10 +1,3 @@
-"""Largest shared vss inductance that keeps K and mu above 1.
-
-Runs the sparam bench through signoff at the corners and codes where stability is
-tightest, over a list of vss bond-wire inductances, and writes the table to
-doc/ground_sweep.rst.
-"""
-
 import argparse
 import datetime
 import re
@@ -76,7 +69,7 @@ def write_record(results, stable, path):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="largest shared vss inductance that keeps K and mu above 1")
     parser.add_argument("--record", type=Path, default=ROOT / "doc" / "ground_sweep.rst")
     args = parser.parse_args()
     results = {corner: sweep(corner) for corner in CORNERS}

@@ -1,8 +1,3 @@
-"""Two-tone IIP3 of the macro on transistors, beside the model's IIP3, at the four corners.
-
-Writes build/linearity/two_tone.csv, build/linearity/model.csv and doc/linearity.rst.
-"""
-
 import argparse
 import csv
 import dataclasses
@@ -505,7 +500,7 @@ def write_doc(path, results, runs, started, finished, command, transistor_only, 
 
 # MAIN
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="two-tone IIP3 of the macro on transistors beside the model's")
     parser.add_argument("--transistor-only", action="store_true",
                         help="leave the model out and write the transistor columns alone")
     parser.add_argument("--step-check", action="store_true",

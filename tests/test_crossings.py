@@ -1,4 +1,5 @@
 import datetime
+import os
 from pathlib import Path
 
 import pytest
@@ -227,3 +228,15 @@ def test_deadline_follows_the_last_like_job():
                                          "finished": "2026-01-05 10:40 UTC"}}
     assert crossings.minutes_to_last_start(job, record) == pytest.approx(37.5)
     assert crossings.minutes_to_last_start(job, {}) == pytest.approx(job.minutes_to_last_start())
+
+
+def test_a_job_whose_log_is_still_written_counts_as_running(tmp_path):
+    job = job_named("mismatch_tone_fast_cold")
+    log = job.log(tmp_path)
+    log.parent.mkdir(parents=True)
+    log.write_text("tone fast_cold code=15.0 sample 1: gain_db=13.9\n")
+    assert crossings.still_running(job, {"status": "running"}, tmp_path)
+    assert not crossings.still_running(job, {"status": "finished"}, tmp_path)
+    quiet = crossings.now().timestamp() - (crossings.LIVE_LOG_MINUTES + 1) * 60
+    os.utime(log, (quiet, quiet))
+    assert not crossings.still_running(job, {"status": "running"}, tmp_path)
