@@ -203,4 +203,9 @@ Results
 build/signoff/lna (``make datasheet RUN_DIR=...`` for another), and the two-tone records
 under build/linearity. It stops with an error when a record is missing.
 
+The transient tone figures below were measured in the window of that run, 880 to 900 ns
+after power-up, when M1's gate had not quite settled. The tone bench now measures at 1180
+to 1200 ns. At slow_cold and code 15 the old window read 0.096 dB under the settled gain
+and the new one 0.008 dB under (doc/failures.rst).
+
 .. include:: datasheet_results.rst

@@ -22,7 +22,7 @@ GDS = "build/gds/lna_core.gds"
 WORK = "build/crossings"
 DOCUMENT = "doc/crossings.rst"
 CORES = 4
-LIVE_LOG_MINUTES = 30  # a tone run prints its line about 17 minutes after it starts
+LIVE_MINUTES = 45  # a tone run on a loaded machine takes about 30 minutes
 
 # In the order of their runs. The two passive crossings go ahead of the typical devices at 85 C,
 # since the sparam bench found K below 1 at fast_cold_res_bcs_cap_wcs.
@@ -200,12 +200,13 @@ def adopt(job, entry, work):
 
 
 def still_running(job, entry, work):
-    """A job left running by a stopped runner whose signoff sim still writes its log."""
-    log = job.log(work)
-    if entry.get("status") != "running" or not log.exists():
+    """A job left running by a stopped runner whose signoff sim still writes its run folders."""
+    if entry.get("status") != "running":
         return False
-    quiet = now().timestamp() - log.stat().st_mtime
-    return quiet < LIVE_LOG_MINUTES * 60
+    # signoff sim prints to the log only at its end, so its run folders show that it lives.
+    paths = [job.log(work), *job.out(work).rglob("*")]
+    times = [path.stat().st_mtime for path in paths if path.exists()]
+    return bool(times) and now().timestamp() - max(times) < LIVE_MINUTES * 60
 
 
 def run_job(job, record, stop_at, work, cores=CORES):
@@ -215,7 +216,7 @@ def run_job(job, record, stop_at, work, cores=CORES):
         print(f"{job.name}: finished {record[job.name]['finished']}, not run again", flush=True)
         return record[job.name]
     if still_running(job, record.get(job.name, {}), work):
-        print(f"{job.name}: its log was written in the last {LIVE_LOG_MINUTES} minutes, not started again", flush=True)
+        print(f"{job.name}: its run folders were written in the last {LIVE_MINUTES} minutes, not started again", flush=True)
         return record[job.name]
     record.pop(job.name, None)
     entry = {"table": job.table, "command": shlex.join(job.command(cores))}
@@ -526,13 +527,16 @@ def document(record, work):
     text += paragraph(
         "The four locked corners bound the gain trim, but the specification's ranges of supply, "
         "temperature, process and passives allow combinations that they do not hold. The crossings "
-        f"below were run once on the extracted core, with the locked rows and limits repeated in "
-        f"``{CROSSINGS_CONFIG}``. Mismatch was run with {SAMPLES} fixed-seed samples at the two "
-        f"extreme locked corners from ``{MISMATCH_CONFIG}``. Neither configuration is run by CI.")
+        f"below were run once on the extracted core, with the locked rows and limits of the sparam, "
+        f"tone and trim benches repeated in ``{CROSSINGS_CONFIG}``. The model bench's rows (iip3 and "
+        f"model_agreement) were not run at the crossings, and the rows held at typ only (power, "
+        f"function_typical, noise_figure_typical) do not apply. Mismatch was run with {SAMPLES} "
+        f"fixed-seed samples at the two extreme locked corners from ``{MISMATCH_CONFIG}``. Neither "
+        f"configuration is run by CI.")
     text += paragraph(
-        "Every ngspice run used one thread, with at most four runs at a time. A row passes when "
-        "its worst figure at the case lies within the limit. A row that printed no figure, or "
-        "whose run did not finish, fails.")
+        "Every ngspice run used one thread. Each job ran as many runs at a time as the -j of its "
+        "command below, and some jobs ran side by side. A row passes when its worst figure at the "
+        "case lies within the limit. A row that printed no figure, or whose run did not finish, fails.")
 
     text += ["Crossings", "---------", ""]
     text += paragraph(

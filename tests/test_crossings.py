@@ -230,13 +230,16 @@ def test_deadline_follows_the_last_like_job():
     assert crossings.minutes_to_last_start(job, {}) == pytest.approx(job.minutes_to_last_start())
 
 
-def test_a_job_whose_log_is_still_written_counts_as_running(tmp_path):
+def test_a_job_whose_run_folders_are_still_written_counts_as_running(tmp_path):
     job = job_named("mismatch_tone_fast_cold")
-    log = job.log(tmp_path)
-    log.parent.mkdir(parents=True)
-    log.write_text("tone fast_cold code=15.0 sample 1: gain_db=13.9\n")
+    log, wave = job.log(tmp_path), job.out(tmp_path) / "spec" / "tone" / "fast_cold_code_15_sample_1" / "tone_wave.txt"
+    for path in (log, wave):
+        path.parent.mkdir(parents=True)
+        path.write_text("")
     assert crossings.still_running(job, {"status": "running"}, tmp_path)
     assert not crossings.still_running(job, {"status": "finished"}, tmp_path)
-    quiet = crossings.now().timestamp() - (crossings.LIVE_LOG_MINUTES + 1) * 60
-    os.utime(log, (quiet, quiet))
+    quiet = crossings.now().timestamp() - (crossings.LIVE_MINUTES + 1) * 60
+    for path in (log, wave, *wave.parents):
+        if tmp_path in path.parents:
+            os.utime(path, (quiet, quiet))
     assert not crossings.still_running(job, {"status": "running"}, tmp_path)

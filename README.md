@@ -80,6 +80,12 @@ maximum of each figure from the same release run.
 | Flatness (stretch) | at most 3 dB | 2.45 dB | 1.19 dB | slow_cold (extracted), slow_hot (schematic) |
 | Noise figure at typ (stretch) | at most 3.5 dB | 3.42 dB | 3.20 dB | typ |
 
+The tone rows come from the release run, whose tone window sat at 880 to 900 ns, before
+M1's gate had settled. The window now sits at 1180 to 1200 ns (doc/failures.rst). Run on
+to 1500 ns at slow_cold and code 15, the tone bench read 0.096 dB more gain at the end
+than in the old window, and 0.008 dB more than in the new one. The release run has not
+been repeated with the new window.
+
 The drawn core on its own (`signoff run signoff/lna_core.toml --release`, 2026-12-24
 09:08 UTC) passes DRC and LVS and reads 17.2 mW of core power at typ and code 8,
 against 20 mW.
