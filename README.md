@@ -104,8 +104,16 @@ rising 2.96 to 3.00 dB per dB (doc/linearity.rst).
 The crossings that the locked corners leave out (`make crossings`, `make mismatch`,
 doc/crossings.rst) found K at 0.709 and mu at 0.891 near 4.7 GHz at code 15 with
 fast devices at -40 C and 1.32 V, rppd at its low side and cap_cmim at its high
-side. That case is not mended yet and stands in signoff/pending, with the crossings
-and mismatch runs that the run of 2026-12-24 did not reach.
+side. Every other crossing met every row it repeats. The feedback runs from the
+buffer's return on vssb into vss through the 0.68 pF that the extraction finds
+between them (`make ground-coupling`, doc/ground_coupling.rst). Three attempts at
+a mend in the netlist failed (doc/failures.rst), the layout mend is not made yet,
+and the case stands in signoff/pending.
+
+The mismatch runs of 2026-12-24, 20 fixed-seed samples at slow_hot and fast_cold,
+met every row that they repeat. mu fell to 1.004 at fast_cold and code 15, and with
+the tone on at code 15 the gain fell to 13.55 dB (slow_hot) and M5's Vds to 0.258 V
+(fast_cold).
 
 Extraction costs about 1 dB of gain at a given code, mostly from the finger straps of
 M1 and M2 (0.22 pF from mid to s1), and the trim takes it up: slow parts trim near
@@ -171,8 +179,9 @@ Each sets up its own virtual environment with pinned packages on first use.
 release run and the linearity runs. Most of its time goes to the trim bench's 84 runs
 and the nine tone transients on the extracted core, at about 11 minutes each.
 `make oppoint` prints every device's operating point at typ and code 8,
-`make gmid` writes the gm/ID tables that the sizes were read from, and
-`make ground-sweep` rewrites doc/ground_sweep.rst.
+`make gmid` writes the gm/ID tables that the sizes were read from,
+`make ground-sweep` rewrites doc/ground_sweep.rst, and `make ground-coupling`
+rewrites doc/ground_coupling.rst.
 
 ## Tools
 
