@@ -8,7 +8,7 @@ LNA core idle power, the drawn core alone with its coils
 
 * COILS
 * No ladder: M1's gate takes its bias through the core's own feed.
-XLs s1 vss coil l=1.5n
+XLs s1 vssi coil l=1.2n
 XLp vdd pk coil l=5n
 
 * CORE

@@ -25,7 +25,7 @@ CORES = 4
 LIVE_MINUTES = 45  # a tone run on a loaded machine takes about 30 minutes
 
 # In the order of their runs. The two passive crossings go ahead of the typical devices at 85 C,
-# since the sparam bench found K below 1 at fast_cold_res_bcs_cap_wcs.
+# since the sparam bench once found K below 1 at fast_cold_res_bcs_cap_wcs.
 CROSSINGS = (
     ("fast_hot_low", "ff, 85 C, 1.08 V"),
     ("typ_cold_low", "tt, -40 C, 1.08 V"),
@@ -35,10 +35,16 @@ CROSSINGS = (
     ("typ_hot_low", "tt, 85 C, 1.08 V"),
     ("typ_hot_high", "tt, 85 C, 1.32 V"),
 )
+# The tone runs only where its rows were thinnest in the earlier full set: M5's headroom at
+# typ_cold_low, the gain at code 15 at slow_hot_res_bcs_cap_bcs, and the gain at code 0 at
+# fast_cold_res_bcs_cap_wcs.
+TONE_CROSSINGS = ("typ_cold_low", "fast_cold_res_bcs_cap_wcs", "slow_hot_res_bcs_cap_bcs")
 MISMATCH_CORNERS = (
     ("slow_hot", "ss, 85 C, 1.08 V, rppd bcs, cap_cmim wcs"),
+    ("slow_cold", "ss, -40 C, 1.08 V, rppd wcs, cap_cmim wcs"),
     ("fast_cold", "ff, -40 C, 1.32 V, rppd wcs, cap_cmim bcs"),
 )
+ALL_CODES = "code=" + ",".join(str(code) for code in range(16))
 SAMPLES = 20
 ROW_ORDER = ("s11", "stability", "stability_mu", "s21", "noise_figure", "trim_drift", "trim_yield",
              "flatness", "trim_reach_high", "trim_reach_low", "m5_vds")
@@ -91,10 +97,14 @@ class Job:
 def crossing_jobs():
     names = tuple(name for name, _ in CROSSINGS)
     jobs = [Job("crossings_sparam", "crossings", CROSSINGS_CONFIG, ("sparam",), names,
-                at="code=0,15", runs=(("sparam", 2 * len(names)),))]
-    jobs += [Job(f"crossings_{name}", "crossings", CROSSINGS_CONFIG, ("tone", "trim"), (name,),
-                 runs=(("tone", 2), ("trim", SAMPLES + 1)))
-             for name in names]
+                at=ALL_CODES, runs=(("sparam", 16 * len(names)),))]
+    for name in names:
+        if name in TONE_CROSSINGS:
+            jobs.append(Job(f"crossings_{name}", "crossings", CROSSINGS_CONFIG, ("tone", "trim"), (name,),
+                            runs=(("tone", 2), ("trim", 1))))
+        else:
+            jobs.append(Job(f"crossings_{name}", "crossings", CROSSINGS_CONFIG, ("trim",), (name,),
+                            runs=(("trim", 1),)))
     return jobs
 
 
@@ -102,9 +112,10 @@ def mismatch_jobs():
     jobs = [Job(f"mismatch_sparam_{name}", "mismatch", MISMATCH_CONFIG, ("sparam",), (name,),
                 runs=(("sparam", 16 * SAMPLES),))
             for name, _ in MISMATCH_CORNERS]
+    # slow_cold and fast_cold carry M5's thinnest headroom, so their tone runs go first.
     jobs += [Job(f"mismatch_tone_{name}", "mismatch", MISMATCH_CONFIG, ("tone",), (name,),
                  runs=(("tone", SAMPLES),))
-             for name, _ in MISMATCH_CORNERS]
+             for name in ("slow_cold", "fast_cold", "slow_hot")]
     return jobs
 
 
