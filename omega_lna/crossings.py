@@ -221,6 +221,10 @@ def still_running(job, entry, work):
 
 
 def run_job(job, record, stop_at, work, cores=CORES):
+    # Another runner may have started this job since the record was read.
+    on_disk = load_record(work).get(job.name)
+    if on_disk:
+        record[job.name] = on_disk
     if adopt(job, record.get(job.name, {}), work):
         save_entry(record, job.name, work)
     if finished(job, record.get(job.name, {}), work):
@@ -368,31 +372,6 @@ def describe_where(where):
     return ", ".join(words)
 
 
-def trim_samples(out, corner, count):
-    """(sample, S21, in_window) of each trim sample at a corner that printed both."""
-    found = []
-    for sample in range(1, count + 1):
-        figures = read_figures(out / "spec" / "trim" / f"{corner}_sample_{sample}" / "command.log")
-        if "s21_db" in figures and "in_window" in figures:
-            found.append((sample, figures["s21_db"], figures["in_window"]))
-    return found
-
-
-def worst_trim_sample(out, corner, count, window):
-    samples = trim_samples(out, corner, count)
-    if not samples:
-        return "no sample printed s21_db and in_window"
-    low, high = window
-    sample, s21, _ = min(samples, key=lambda item: min(item[1] - low, high - item[1]))
-    outside = sum(1 for _, _, inside in samples if inside < 0.5)
-    text = f"sample {sample}, S21 {s21:.2f} dB"
-    if outside:
-        text += f", {outside} of {len(samples)} outside"
-    if len(samples) < count:
-        text += f", {count - len(samples)} samples printed nothing"
-    return text
-
-
 @dataclasses.dataclass
 class Line:
     case: str
@@ -407,7 +386,6 @@ class Line:
 def lines_of_job(job, work, rows):
     """One Line for each case and row that the job covers."""
     rows = [row for row in rows if row.bench in job.benches]
-    window = next(((row.min, row.max) for row in rows if row.name == "s21"), (11.5, 15.5))
     out = job.out(work)
     printed = read_row_lines(job.log(work))
     try:
@@ -430,10 +408,8 @@ def lines_of_job(job, work, rows):
                 line.worst, where = min(found, key=lambda item: row.margin(item[0]))
                 line.where = describe_where(where)
                 line.status = "pass" if row.margin(line.worst) >= 0 else "fail"
-                if row.samples and row.statistic == "worst":
+                if row.samples:
                     line.sample = line.where
-                elif row.samples:
-                    line.sample = worst_trim_sample(out, corner, row.samples, window)
             if row.stretch:
                 line.status += " (stretch)"
             lines.append(line)
@@ -542,7 +518,7 @@ def document(record, work):
         f"tone and trim benches repeated in ``{CROSSINGS_CONFIG}``. The model bench's rows (iip3 and "
         f"model_agreement) were not run at the crossings, and the rows held at typ only (power, "
         f"function_typical, noise_figure_typical) do not apply. Mismatch was run with {SAMPLES} "
-        f"fixed-seed samples at the two extreme locked corners from ``{MISMATCH_CONFIG}``. Neither "
+        f"fixed-seed samples at three locked corners from ``{MISMATCH_CONFIG}``. Neither "
         f"configuration is run by CI.")
     text += paragraph(
         "Every ngspice run used one thread. Each job ran as many runs at a time as the -j of its "
@@ -552,25 +528,26 @@ def document(record, work):
     text += ["Crossings", "---------", ""]
     text += paragraph(
         "Every crossing has vddb equal to vdd and typical passives unless named. At each one the "
-        "sparam bench ran at codes 0 and 15, the tone transient at codes 0 and 15, and the trim "
-        f"bench on the nominal part and on {SAMPLES} mismatch samples (seeds 1 to {SAMPLES}).")
+        "sparam bench ran at every code (0 to 15) and the trim bench on the nominal part. The tone "
+        f"transient ran at codes 0 and 15 at {', '.join(TONE_CROSSINGS)} only, where its rows were "
+        "thinnest in the earlier full set of crossings: M5's headroom (m5_vds) at typ_cold_low, the "
+        "gain at code 15 (trim_reach_high) at slow_hot_res_bcs_cap_bcs, and the gain at code 0 "
+        "(trim_reach_low) at fast_cold_res_bcs_cap_wcs. trim_yield needs mismatch samples and is "
+        "judged at the locked corners only.")
     text += table(("Case", "Devices, temperature, supply, passives"), CROSSINGS) + [""]
-    text += paragraph(
-        "The worst figure of each row is given with the code where it fell. For trim_yield the "
-        "figure is the share of samples whose trimmed S21 lies in the window, and the worst "
-        "sample is the one closest to, or furthest outside, its edges.")
+    text += paragraph("The worst figure of each row is given with the code where it fell.")
     text += (case_table(crossings) if crossings else ["No crossing has results."]) + [""]
 
     text += ["Mismatch", "--------", ""]
+    corners = ", ".join(name for name, _ in MISMATCH_CORNERS)
     text += paragraph(
         f"The sparam bench ran at every code (0 to 15) and the tone transient at code 15, each "
-        f"with {SAMPLES} samples (seeds 1 to {SAMPLES}) at slow_hot and at fast_cold. Every "
-        "sample must hold, so the worst sample is the figure of the row.")
+        f"with {SAMPLES} samples (seeds 1 to {SAMPLES}) at {corners}. Every sample must hold, so "
+        "the worst sample is the figure of the row.")
     text += paragraph(
         "The tone at code 0 was left out. Its row (trim_reach_low, at most 15.5 dB) keeps about "
         "9 dB of margin at every corner, while code 15 carries the thin rows: trim_reach_high (at "
-        "least 11.5 dB) and the headroom of M5, m5_vds (at least 0.2 V, with 0.22 V on the nominal "
-        "part).")
+        "least 11.5 dB) and the headroom of M5, m5_vds (at least 0.2 V).")
     text += table(("Case", "Devices, temperature, supply, passives"), MISMATCH_CORNERS) + [""]
     text += (case_table(mismatch) if mismatch else ["No mismatch case has results."]) + [""]
 

@@ -100,16 +100,27 @@ def test_missing_values_file_fails_every_row():
     assert all(line.status == "fail" and "values.csv is missing" in line.note for line in lines)
 
 
-def test_tone_and_trim_rows_and_the_worst_trim_sample():
-    job = job_named("crossings_fast_hot_low")
+def test_tone_and_trim_rows_at_a_tone_crossing():
+    job = job_named("crossings_typ_cold_low")
     lines = lines_by_row(crossings.lines_of_job(job, CASES / "finished", crossings.config_rows(job.config)),
-                         "fast_hot_low")
+                         "typ_cold_low")
     assert lines["m5_vds"].status == "fail" and lines["m5_vds"].where == "code 15"
     assert lines["trim_reach_high"].status == "pass"
-    assert lines["trim_yield"].worst == 0.95 and lines["trim_yield"].status == "pass"
-    assert lines["trim_yield"].sample == "sample 3, S21 11.20 dB, 1 of 3 outside, 17 samples printed nothing"
     assert lines["flatness"].status == "fail (stretch)"
-    assert lines["s21"].sample == ""
+    assert lines["s21"].sample == "" and "trim_yield" not in lines
+
+
+def test_tone_runs_only_at_its_crossings():
+    tone = [job.corners[0] for job in crossings.crossing_jobs() if "tone" in job.benches]
+    assert sorted(tone) == sorted(crossings.TONE_CROSSINGS)
+    trim = [job.corners[0] for job in crossings.crossing_jobs() if "trim" in job.benches]
+    assert sorted(trim) == sorted(name for name, _ in crossings.CROSSINGS)
+
+
+def test_sparam_runs_every_code_at_every_crossing():
+    job = job_named("crossings_sparam")
+    assert job.at == "code=" + ",".join(str(code) for code in range(16))
+    assert set(job.corners) == {name for name, _ in crossings.CROSSINGS}
 
 
 def test_mismatch_row_names_its_worst_sample():
@@ -134,8 +145,8 @@ def test_document_says_it_is_generated(text):
 
 def test_document_lists_failures(text):
     assert "- fast_hot_low, stability: 0.96 at code 15 against at least 1." in text
-    assert "- fast_hot_low, m5_vds: 0.19 V at code 15 against at least 0.2 V." in text
-    assert "- fast_hot_low, flatness: 3.4 dB against at most 3 dB." in text
+    assert "- typ_cold_low, m5_vds: 0.19 V at code 15 against at least 0.2 V." in text
+    assert "- typ_cold_low, flatness: 3.4 dB against at most 3 dB." in text
 
 
 def test_document_lists_jobs_not_run_with_their_reason(text):
@@ -223,7 +234,7 @@ def test_job_still_running_is_not_adopted():
 
 
 def test_deadline_follows_the_last_like_job():
-    job = job_named("crossings_typ_hot_high")
+    job = job_named("crossings_slow_hot_res_bcs_cap_bcs")
     record = {"crossings_typ_cold_low": {"status": "finished", "started": "2026-01-05 10:00 UTC",
                                          "finished": "2026-01-05 10:40 UTC"}}
     assert crossings.minutes_to_last_start(job, record) == pytest.approx(37.5)
@@ -243,3 +254,17 @@ def test_a_job_whose_run_folders_are_still_written_counts_as_running(tmp_path):
         if tmp_path in path.parents:
             os.utime(path, (quiet, quiet))
     assert not crossings.still_running(job, {"status": "running"}, tmp_path)
+
+
+def test_job_started_by_another_runner_is_not_started_again(tmp_path, monkeypatch):
+    def refuse(*args, **kwargs):
+        raise AssertionError("a job that another runner had started was started again")
+
+    monkeypatch.setattr(crossings.subprocess, "run", refuse)
+    job = job_named("mismatch_sparam_slow_cold")
+    wave = job.out(tmp_path) / "spec" / "sparam" / "slow_cold_sample_1" / "run.sp"
+    wave.parent.mkdir(parents=True)
+    wave.write_text("")
+    crossings.save_entry({job.name: {"status": "running", "started": "2026-01-05 10:00 UTC"}}, job.name, tmp_path)
+    entry = crossings.run_job(job, {}, None, tmp_path)
+    assert entry["status"] == "running"
