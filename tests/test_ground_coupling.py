@@ -5,7 +5,8 @@ import pytest
 from omega_lna import ground_coupling
 
 CELLS = (Path(__file__).parent / "cases" / "ground_coupling" / "cells.spice").read_text()
-DECK = "Lbond_vssb vssb vssb_wire 1n\n.control\nquit\n.endc\n"
+DECK = (".param lvss=0.3n lvssi=0.3n lvssb=0.5n\nLbond_vssb vssb vssb_wire {lvssb}\n"
+        ".control\nquit\n.endc\n")
 
 
 def changed_lines(before, after):
@@ -39,9 +40,9 @@ def test_shunt_goes_inside_the_core():
     assert cells.splitlines()[-2:] == ["Cshunt out2 vss 1p", ".ends lna_core"]
 
 
-def test_vssb_wire_is_changed_in_the_deck():
-    deck, cells = ground_coupling.vssb_wire("0.5n")(DECK, CELLS)
-    assert deck.startswith("Lbond_vssb vssb vssb_wire 0.5n\n") and cells == CELLS
+def test_vssb_wire_is_changed_on_the_param_line():
+    deck, cells = ground_coupling.vssb_wire("1n")(DECK, CELLS)
+    assert changed_lines(DECK, deck) == [".param lvss=0.3n lvssi=0.3n lvssb=1n"] and cells == CELLS
 
 
 @pytest.mark.parametrize("edit", [ground_coupling.damper_removed, ground_coupling.vddb_bank_on_vss,
@@ -54,4 +55,9 @@ def test_a_netlist_without_the_element_fails(edit):
 
 def test_a_deck_without_the_wire_fails():
     with pytest.raises(ground_coupling.CouplingError, match="Lbond_vssb"):
-        ground_coupling.vssb_wire("0.5n")("* no wires\n", CELLS)
+        ground_coupling.vssb_wire("1n")("* no wires\n", CELLS)
+
+
+def test_a_second_lvssb_line_fails():
+    with pytest.raises(ground_coupling.CouplingError, match="2 lines match"):
+        ground_coupling.vssb_wire("1n")(DECK + ".param lvssb=0.4n\n", CELLS)
