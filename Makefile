@@ -17,7 +17,7 @@ $(VENV)/.done: requirements.txt
 setup: $(VENV)/.done
 
 # TYPICAL CHARACTERIZATION
-typical: setup
+typical: setup layout
 	@for bench in $(BENCHES); do \
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/lna.toml $$bench --corner typ || exit 1; \
 	done
@@ -73,8 +73,11 @@ touchstone: setup layout
 	  --at code=$(ALL_CODES) -j 2 --out $(TOUCHSTONE_DIR)/runs
 	$(VPY) -m omega_lna.touchstone $(TOUCHSTONE_DIR)/runs $(TOUCHSTONE_DIR)
 
+# The same run rewrites doc/release_record.csv and the README's results table. SKIP=linearity
+# leaves out the linearity figure where LINEARITY_DIR holds no records.
 datasheet: setup
-	$(VPY) -m omega_lna.datasheet --run $(RUN_DIR) --linearity $(LINEARITY_DIR)
+	$(VPY) -m omega_lna.datasheet --run $(RUN_DIR) --linearity $(LINEARITY_DIR) --readme README.md \
+	  $(addprefix --skip ,$(SKIP))
 
 # LINEARITY
 # Two-tone IIP3 on transistors at the four corners beside the model's, outside CI.

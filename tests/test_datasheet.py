@@ -1,11 +1,13 @@
 import json
 import re
 import shutil
+import textwrap
 from pathlib import Path
 
 import pytest
 
 from omega_lna import datasheet
+from test_readme_results import assert_record_is_generated, assert_sentence_names_run, assert_table_matches
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
 CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
@@ -105,6 +107,19 @@ def make_run(folder, model=False, netlist="configured"):
             sample = spec / "trim" / f"{corner}_sample_{index + 1}"
             sample.mkdir()
             (sample / "command.log").write_text(trim_log(code, sample_figures(corner, index)))
+
+        if model:
+            bench = spec / "model" / corner
+            bench.mkdir(parents=True)
+            (bench / "command.log").write_text(f"code = {code}\niip3_dbm = -5.0000\n")
+            (bench / "command.log.cmd").write_text("python3 benches/model.py\n")
+    return folder
+
+
+def make_release_run(folder):
+    make_run(folder, model=True)
+    report = {"version": "1.6c", "name": "lna", "verdict": "PASS", "release": True}
+    (folder / "report.json").write_text(json.dumps(report))
     return folder
 
 
@@ -269,8 +284,170 @@ def test_trim_log_without_code(run, tmp_path):
 
 
 def test_missing_run_folder(tmp_path, capsys):
-    assert datasheet.main(["--run", str(tmp_path / "none"), "--doc", str(tmp_path / "doc")]) == 1
+    readme = shutil.copy(CASES / "readme.md", tmp_path / "README.md")
+    assert datasheet.main(["--run", str(tmp_path / "none"), "--doc", str(tmp_path / "doc"), "--readme", str(readme)]) == 1
     assert "run folder" in capsys.readouterr().err
+
+
+# RELEASE RECORD AND README
+@pytest.fixture
+def release(tmp_path):
+    run = make_release_run(tmp_path / "run")
+    readme = shutil.copy(CASES / "readme.md", tmp_path / "README.md")
+    return run, readme
+
+
+def table_cells(readme, label):
+    line = next(line for line in readme.read_text().splitlines() if line.startswith(f"| {label} |"))
+    return [cell.strip() for cell in line.strip("|").split("|")][1:]
+
+
+def test_readme_table_and_record_from_run(release, tmp_path):
+    run, readme = release
+    written = build(run, tmp_path, readme=readme)
+    record = tmp_path / "doc" / datasheet.RECORD_FILE
+    assert written[-2:] == [record, readme]
+    assert_record_is_generated(record)
+    assert_table_matches(readme, record)
+    assert_sentence_names_run(readme, record)
+
+    # The text around the markers stays as it was
+    before, after = (CASES / "readme.md").read_text().split(datasheet.TABLE_START)
+    text = readme.read_text()
+    assert text.startswith(before + datasheet.TABLE_START)
+    assert text.endswith(datasheet.TABLE_END + after.split(datasheet.TABLE_END)[1])
+    assert "-10.5 dB" not in text
+
+    assert "over one `signoff run signoff/lna.toml --release` on the extracted layout" in text
+    assert "whose verdict was SIGNOFF PASS." in text
+    assert table_cells(readme, "S21 at 1.6 GHz after trim, nominal part") == [
+        "11.5 to 15.5 dB", "12.6 dB low, 14.4 dB high", "slow_hot at code 12 (low), fast_cold at code 7 (high)"]
+    # 12.35 in the record rounds down, as Python prints it
+    assert table_cells(readme, "S21 at 1.6 GHz after trim, 20 mismatch samples a corner") == [
+        "11.5 to 15.5 dB", "12.3 dB low, 14.6 dB high",
+        "slow_hot sample 1 at code 12 (low), fast_cold sample 20 at code 7 (high)"]
+    assert table_cells(readme, "Noise figure, 0.8 to 2.4 GHz, trimmed code, nominal part")[1:] == [
+        "3.90 dB", "slow_hot at code 12"]
+    assert table_cells(readme, "Trim yield, 20 mismatch samples a corner") == [
+        "at least 0.95", "0.95", "slow_hot, mean of 20 samples"]
+    assert table_cells(readme, "Drift of a frozen code from 27 C, 1.20 V (own row)")[0] == "within 2 dB"
+    assert table_cells(readme, "Rollett K with margin, 0.1 to 10 GHz, every code (own row)")[:2] == [
+        "at least 1.2 (stretch)", "-5.000"]
+    assert table_cells(readme, "Tone gain from power-up, typ, code 8")[1:] == ["-4.9 dB", "typ at code 8"]
+    assert table_cells(readme, "IIP3 from the model, trimmed code")[1:] == ["-5.00 dBm", "typ at code 10"]
+    assert table_cells(readme, "Model against transistors, S21 at 1.6 GHz, every code")[1:] == [
+        "-2.000 dB", "fast_cold"]
+
+    rows = [line.split(",")[0] for line in record.read_text().splitlines() if not line.startswith("#")][1:]
+    specs, _ = datasheet.read_config(datasheet.ROOT / datasheet.CONFIG)
+    assert set(rows) == {spec["name"] for spec in specs}
+    assert rows.count("s21") == rows.count("noise_figure") == 2
+
+
+def test_readme_rewrite_is_repeatable(release, tmp_path):
+    run, readme = release
+    build(run, tmp_path, readme=readme)
+    first = readme.read_text()
+    build(run, tmp_path, readme=readme)
+    assert readme.read_text() == first
+
+
+def test_tied_yield_names_every_corner(release, tmp_path):
+    run, readme = release
+    path = run / "spec/values.csv"
+    path.write_text(path.read_text().replace('"slow_hot, mean of 20 samples",0.95', '"slow_hot, mean of 20 samples",1'))
+    build(run, tmp_path, readme=readme)
+    assert table_cells(readme, "Trim yield, 20 mismatch samples a corner")[1:] == [
+        "1.00", "every corner, mean of 20 samples"]
+
+
+def test_main_writes_readme_and_record(release, tmp_path, capsys):
+    run, readme = release
+    arguments = ["--run", str(run), "--linearity", str(CASES), "--doc", str(tmp_path / "doc"), "--readme", str(readme)]
+    assert datasheet.main(arguments + ["--skip", "linearity"]) == 0
+    out = capsys.readouterr().out
+    assert f"wrote {tmp_path / 'doc' / datasheet.RECORD_FILE}" in out
+    assert f"wrote {readme}" in out
+
+
+def assert_release_fails(run, readme, tmp_path, match):
+    original = readme.read_text()
+    with pytest.raises(datasheet.RecordError, match=match):
+        build(run, tmp_path, readme=readme)
+    assert readme.read_text() == original
+    assert not (tmp_path / "doc").exists() or not any((tmp_path / "doc").iterdir())
+
+
+def test_readme_without_markers(release, tmp_path):
+    run, readme = release
+    readme.write_text(readme.read_text().replace(datasheet.TABLE_END + "\n", ""))
+    assert_release_fails(run, readme, tmp_path, "must hold the line .* around the results table")
+
+
+def test_missing_readme(release, tmp_path):
+    run, readme = release
+    readme.unlink()
+    with pytest.raises(datasheet.RecordError, match="README.md is missing"):
+        build(run, tmp_path, readme=readme)
+
+
+def test_readme_row_missing_from_run(release, tmp_path):
+    run, readme = release
+    path = run / "spec/values.csv"
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines()
+                            if not line.startswith("trim_reach_low,")))
+    assert_release_fails(run, readme, tmp_path, "no value of row trim_reach_low")
+
+
+def test_readme_needs_model_rows(tmp_path):
+    run = make_run(tmp_path / "run")
+    (run / "report.json").write_text(json.dumps({"version": "1.6c", "name": "lna", "verdict": "PASS"}))
+    readme = shutil.copy(CASES / "readme.md", tmp_path / "README.md")
+    assert_release_fails(run, readme, tmp_path, "no value of row iip3")
+
+
+def test_readme_needs_model_code(release, tmp_path):
+    run, readme = release
+    (run / "spec/model/slow_cold/command.log").unlink()
+    assert_release_fails(run, readme, tmp_path, "model's trimmed code at slow_cold is unknown")
+
+
+def test_readme_needs_signoff_run(release, tmp_path):
+    run, readme = release
+    (run / "report.json").unlink()
+    assert_release_fails(run, readme, tmp_path, "holds no report.json with a verdict")
+
+
+def test_signoff_row_without_readme_line(release, tmp_path):
+    run, readme = release
+    config = tmp_path / "lna.toml"
+    config.write_text((datasheet.ROOT / datasheet.CONFIG).read_text() + textwrap.dedent("""
+        [[spec]]
+        name = "core_power_high"
+        figure = "power.core_mw"
+        max = 25
+        unit = "mW"
+        at = {code = 15}
+        corners = ["typ"]
+        """))
+    with pytest.raises(datasheet.RecordError, match="no line for row core_power_high"):
+        build(run, tmp_path, readme=readme, config=config)
+
+
+def test_hand_edit_of_readme_is_caught(release, tmp_path):
+    run, readme = release
+    build(run, tmp_path, readme=readme)
+    record = tmp_path / "doc" / datasheet.RECORD_FILE
+    text = readme.read_text()
+    readme.write_text(text.replace("| 12.6 dB low, 14.4 dB high |", "| 12.7 dB low, 14.4 dB high |"))
+    with pytest.raises(AssertionError):
+        assert_table_matches(readme, record)
+    readme.write_text(text.replace("SIGNOFF PASS", "SIGNOFF OPEN"))
+    with pytest.raises(AssertionError):
+        assert_sentence_names_run(readme, record)
+    readme.write_text("".join(line + "\n" for line in text.splitlines() if not line.startswith("| Tone gain at code 0")))
+    with pytest.raises(AssertionError):
+        assert_table_matches(readme, record)
 
 
 # PARTS
