@@ -22,10 +22,10 @@ Block diagram
                  input ladder                  stage 1                    stage 2                  test buffer
    rfin --+-- L1 || C1 --+-- Lg -- DC block --> g1 +-----------------+ out1 +-----------------+ out2 +-----------------+
           |              |                         | M1 with cascode |----->| M3, load R2     |----->| M4 source       |--> rfout
-         vss            vss                        | M2, load R1     |      | current set by  |      | follower, M5    |
+         vssi           vssi                       | M2, load R1     |      | current set by  |      | follower, M5    |
                                                    | and coil Lp     |      | the trim code   |      | sink (vddb,vssb)|
                                                    +--+--------------+      +-------^---------+      +-------^---------+
-                                                   s1 | Ls to vss                   | vb2                    | vbb, vbs
+                                                   s1 | Ls to vssi                  | vb2                    | vbb, vbs
                                                    +--+-----------------------------+------------------------+--------+
                  iref, trim[3:0] ----------------->| bias mirror: vb1, vcas, buffer bias, 4-bit DAC into the M3       |
                                                    | replica (base leg plus 1, 2, 4, 8 units)                         |
@@ -50,7 +50,7 @@ The macro, subcircuit ``lna`` in circuits/lna.sp:
      - Description
    * - rfin
      - RF in
-     - 50 ohm, 0.8 to 2.4 GHz, DC path to vss through L1
+     - 50 ohm, 0.8 to 2.4 GHz, DC path to vssi through L1
    * - rfout
      - RF out
      - test buffer output, drives 50 ohm through a bias tee
@@ -72,10 +72,15 @@ The macro, subcircuit ``lna`` in circuits/lna.sp:
      - substrate, stages, bias and the vdd decoupling bank
    * - vssb
      - ground
-     - test buffer return (M5 and the vddb bank), with no substrate tie
+     - test buffer return (M5 and the vddb bank), with no substrate tie, bonded by two
+       wires
+   * - vssi
+     - ground
+     - return of the input network (Ls and the ladder's shunt arm L1 and C1), with no
+       substrate tie, bonded by a pair of wires beside rfin
 
 The drawn core, subcircuit ``lna_core`` in circuits/lna_core.sp, has the same ports
-except rfin, and three more that reach the parts outside it:
+except rfin and vssi, and three more that reach the parts outside it:
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +91,7 @@ except rfin, and three more that reach the parts outside it:
    * - g1
      - gate of M1, from the ladder's DC block
    * - s1
-     - source of M1, to vss through the degeneration coil Ls
+     - source of M1, to vssi through the degeneration coil Ls
    * - pk
      - stage 1 load, to vdd through the shunt-peaking coil Lp
 

@@ -5,8 +5,10 @@ The plan was reviewed before any circuit was drawn, working only from the
 specification and the plan, with each case worked out in closed form. A second
 reading of the plan added one more case (row 10). A review of the first cut on the
 schematic added rows 11 to 15 before the core was drawn. Rows 16 to 20 came with the
-model and its benches. The table keeps each failing case, its severity, the fix, and
-what now covers it. No limit was eased.
+model and its benches. Rows 21 to 27 come from a review of the drawn and extracted design
+after the crossings were run, whose findings 14 to 20 they follow in order. The table
+keeps each failing case, its severity, the fix, and what now covers it. No limit was
+eased.
 
 .. list-table::
    :header-rows: 1
@@ -186,6 +188,64 @@ what now covers it. No limit was eased.
      - Mpbs, which sets the buffer's sink current, drawn as one DAC unit
        (40 um) instead of eight, in the schematic and the layout.
      - narrow_sink_copy fault, caught by the iip3 row
+   * - 21
+     - The fixture returned the output pad's ESD diodes and pad capacitance to
+       vssb. Their VSS pin is the p-substrate, which is vss on silicon, so every
+       stability figure left out about 150 fF from rfout and vddb to vss.
+     - blocks stability
+     - Every ESD cell and pad returns to vss in benches/fixture.inc, and
+       antiparallel diode pairs join vssb and vssi to vss. Every stability figure
+       was made again.
+     - stability and stability_mu rows at the four corners (signoff run) and at
+       the seven crossings (doc/crossings.rst)
+   * - 22
+     - Mismatch was sampled at slow_hot and fast_cold only, while K, mu and M5's
+       headroom were thinnest at slow_cold.
+     - risks stability and m5_vds
+     - slow_cold joins verify/lna_mismatch.toml, with s11, stability and
+       stability_mu at every code and m5_vds at code 15, 20 samples each.
+     - make mismatch (doc/crossings.rst)
+   * - 23
+     - K held above 1 at the locked corners by about 0.02 nH of vss wire, and
+       no other wire had been swept.
+     - risks stability
+     - K of at least 1.2 and mu of at least 1.05 as stretch rows, and a sweep
+       of every bond wire 20% either side of the fixture's value.
+     - stability_margin and stability_mu_margin rows in signoff/lna.toml;
+       make ground-sweep (doc/ground_sweep.rst)
+   * - 24
+     - The model's gain per code cuts the transistors' S21 at two nodes, so
+       model_agreement cannot fail for a wrong model.
+     - the model row checks little
+     - Comes next: stage 2's gain per code from gm3 at each code's operating
+       point and the loads at 1.6 GHz.
+     - not covered yet
+   * - 25
+     - The README's results table came from an earlier run than the release run
+       it named, and its schematic column mixed two changes.
+     - the documents misstate their runs
+     - omega_lna/datasheet.py writes the README's results table and
+       doc/release_record.csv from one release run, and the schematic column
+       is gone.
+     - tests/test_readme_results.py
+   * - 26
+     - K 0.709 near 4.7 GHz and 0.815 near 2.2 GHz at the crossing of fast
+       devices, -40 C, 1.32 V, rppd bcs and cap_cmim wcs, code 15. vssb's bounce
+       reached vss through the vddb bank's 0.68 pF to the substrate, and Ls
+       carried it to M1's source.
+     - blocks stability
+     - Ls and the ladder's shunt arm return on vssi, with its 0.3 nH bond
+       counted in the match, and vssb has a second bond (doc/failures.rst).
+     - stability rows at every corner and crossing; make ground-sweep; S11 at
+       vssi wires of 0.24 and 0.36 nH (doc/ground_sweep.rst)
+   * - 27
+     - M1's replica runs at Vds = Vgs while M1 sits near 0.3 V, so the 1:73
+       ratio holds at typ only, and the buffer's comment on vssb's bounce leaves
+       out M5's body effect.
+     - costs noise and gain margin; a false comment
+     - Comes next: M1's replica under a cascode replica, and the comment
+       corrected.
+     - not covered yet
 
 With the code frozen at 27 C and 1.20 V, the slow_hot part drops from about
 13.4 dB at trim to 12.2 to 12.7 dB, and the fast_cold part rises to 14.2 to

@@ -167,7 +167,44 @@ vssb at these frequencies, so swapping the bank's plates does not help. The mend
 in the layout: the capacitance of the vddb and vssb domain to the substrate must fall well
 under half (a smaller bank, with the supply resonance that it sets checked again), or the
 loop gain above the band must fall without costing gain in the band. Every corner and
-crossing must then be run again. It stays in signoff/pending.
+crossing must then be run again. The mend that was made instead is in the next note.
+
+The input network on a ground of its own
+----------------------------------------
+Ls, and then the ladder's shunt arm, were moved to vssi, a ground pin with its own 0.3 nH
+and 0.05 ohm bond and no substrate tie. At the same time the output pad's ESD cells and pad
+capacitance went to vss, where their p-substrate pin lies on silicon, and antiparallel
+diode pairs joined vssb and vssi to vss. Each case below is the sparam bench at the crossing
+above (ff, -40 C, 1.32 V, rppd bcs, cap_cmim wcs), code 15, on the extracted core, with the
+match not yet re-centred.
+
+- Ls alone on vssi, the ladder on vss, one 1 nH bond on vssb: K 0.953 at 2.24 GHz and 1.029
+  near 5 GHz. The ladder's shunt current still rides on vss.
+- Ls and the ladder's shunt arm on vssi, one bond on vssb: the dip above the band is gone
+  (K above 3.5 from 3.5 GHz up), but K reads 0.976 at 2.4 GHz and mu 0.997.
+- The dip near 2.3 GHz follows every wire that carries the buffer's current. With vss's
+  wire at 0.1 nH K reads 3.3, at 0.5 nH 0.42. vssb at 0.5 nH gives K 1.77 and mu 1.079,
+  vdd's wire at 0.5 nH 1.38, and vddb's 1.70. The output is nearly lossless there (|S22|
+  about -1 dB), so little loss closes the loop.
+- A smaller ground damper in the extracted netlist helps but does not reach the margin:
+  14 ohm gives K 1.235, 25 ohm 1.17, and 100 ohm 0.705. It would also change the layout.
+- A series rppd at rfout and a smaller gm4 were not tried, because the second bond below
+  reached the margin without costing gain.
+
+Fix: vssb gets a second bond (0.5 nH and 0.1 ohm in the fixture), with the ladder's shunt
+arm and Ls on vssi. The 16 codes at the crossing then gave K of at least 1.73 and mu of at
+least 1.074.
+
+The shared vssi wire closes the low band edge. M1's source current, about gm1/(w*Ct)
+times the gate current, flows in the wire under the shunt arm, and S11 at 0.8 GHz rose to
+-8.3 dB at slow_hot (limit -8) with the old L1, C1, Lg and Ls. The match was re-centred
+by sweeping the four values. Lg 5.4 nH with L1 8 nH and Ls 1.2 nH gave S11 -10.1 dB at
+slow_hot, but the noise figure at typ rose from 3.42 dB to 3.92 dB at 2.4 GHz, from Lg's
+loss and the lower series resonance. Ls 1 nH took S21's ripple to 3.2 dB at fast_cold,
+over the 3 dB flatness row. The values kept (L1 9 nH, C1 28 um square, Lg 4.7 nH, Ls
+1.2 nH, so 1.5 nH with the wire) gave, on the nominal part, S11 -9.16 dB at slow_hot and
+code 0, ripple 2.76 dB at fast_cold, and a noise figure of 3.56 dB at typ, 0.06 dB over
+the 3.5 dB stretch row, which stays missed.
 
 Tone window before M1's gate had settled
 ----------------------------------------

@@ -15,9 +15,9 @@ source-follower test buffer into 50 ohm. One bias block mirrors every current fr
         L1 || C1     Lg    DC block                      Lp to vdd
  rfin --+-----------+--coil--||--> g1 +------------+ out1 +------------+ out2 +------------+
         |  lna_match                  | lna_stage1 |----->| lna_stage2 |----->| lna_buffer |--> rfout
-       vss                            | M1, M2, R1 |      | M3, R2     |      | M4, M5     |   (vddb, vssb)
+       vssi                           | M1, M2, R1 |      | M3, R2     |      | M4, M5     |   (vddb, vssb)
                                       +-----+------+      +-----^------+      +-----^------+
-                                         s1 | Ls to vss         | vb2               | vbb, vbs
+                                         s1 | Ls to vssi        | vb2               | vbb, vbs
                                       +-----+-------------------+-------------------+------+
            iref, trim[3:0] ---------->| lna_bias: mirrors, vb1, vcas, Widlar leg, 4-bit DAC |
                                       +-----------------------------------------------------+
@@ -38,14 +38,15 @@ stage 2 and the buffer are stacked above it with their RF ports on the west edge
 
 | Port | Type | Description |
 |---|---|---|
-| rfin | RF in | 50 ohm, 0.8 to 2.4 GHz, DC path to vss through L1 |
+| rfin | RF in | 50 ohm, 0.8 to 2.4 GHz, DC path to vssi through L1 |
 | rfout | RF out | test buffer output, about 0.3 V DC, into 50 ohm through a bias tee |
 | iref | current in | 100 uA sunk by the macro, at one NMOS Vgs |
 | trim[3:0] | digital in | static CMOS code, binary weighted, a weak pull-down on each |
 | vdd | supply | 1.08 to 1.32 V, stages, bias and DAC |
 | vddb | supply | 1.08 to 1.32 V, test buffer only |
 | vss | ground | substrate, stages, bias and the vdd bank |
-| vssb | ground | test buffer return (M5 and the vddb bank), no substrate tie |
+| vssb | ground | test buffer return (M5 and the vddb bank), no substrate tie, two bond wires |
+| vssi | ground | input network return (Ls and the ladder's shunt arm), no substrate tie, a pair of bond wires beside rfin |
 
 ## Results
 
