@@ -172,14 +172,46 @@ build/touchstone/CORNER_code_N.s2p, which are not kept in the repository.
 Ground and stability
 --------------------
 
-The benches give vss, the ground of the input and both stages, 0.3 nH and 0.05 ohm to
-the board, and vssb, the test buffer's return, 1 nH and 0.2 ohm. A sweep of the shared
-vss inductance on the extracted core (``make ground-sweep``, doc/ground_sweep.rst)
-keeps K and mu above 1 in every case it ran up to 0.32 nH. The board must
-therefore hold the shared ground below 0.32 nH, which leaves little margin over the
-0.3 nH of the benches. At one crossing outside the locked corners (fast devices,
--40 C, 1.32 V, rppd low, cap_cmim high) K fell to 0.709 at code 15 near 4.7 GHz
-(doc/crossings.rst), which is not mended yet.
+The core has three grounds, each on bond wires of its own (benches/supply.inc). vss,
+the substrate with both stages, the bias and the vdd bank, has 0.3 nH and 0.05 ohm to
+the board. vssi, the input network's return, takes Ls and the ladder's shunt arm on a
+pair of down-bonds beside rfin, 0.3 nH and 0.05 ohm, with no substrate tie. vssb, the
+test buffer's return, has two wires of 1 nH and 0.2 ohm, 0.5 nH and 0.1 ohm together.
+Each supply has 1 nH and 0.2 ohm. The board must give vssb both of its wires and vssi
+its own pair.
+
+vssi's wire is part of the source degeneration: Ls is 1.2 nH on the core side, so M1's
+source sees 1.5 nH with the wire, and the ladder was re-centred with it counted. The
+ESD cells of both pads return their VSS pin to vss, since the kit's N+ diode sits in
+the p-substrate and the P+ diode's nwell faces it. vssb and vssi each join vss
+through an antiparallel pair of the kit's diodes (benches/fixture.inc).
+
+The loop that made K fall below 1 ran from the buffer's return on vssb into vss
+through the 0.68 pF between the vddb bank and the substrate, and through Ls to M1's
+source, where gm1 amplified it (doc/ground_coupling.rst, doc/failures.rst). With Ls
+and the shunt arm on vssi and vssb on two wires, K and mu stay above 1 in every run
+below. The stretch rows stability_margin (K at least 1.2) and
+stability_mu_margin (mu at least 1.05) print the margin over the locked limits, and
+the s22 row prints the buffer's output reflection over the band; none of them gates.
+
+Three sets of runs on the extracted core, all of 2026-12-25, test the margin beyond the
+locked corners:
+
+- the seven crossings at all 16 codes (``make crossings``, doc/crossings.rst), whose
+  lowest K was 1.859 and lowest mu 1.079, both at fast devices, -40 C, 1.32 V, rppd
+  bcs and cap_cmim wcs, code 15;
+- 20 fixed-seed mismatch samples at slow_hot, slow_cold and fast_cold, at all 16
+  codes (``make mismatch``, doc/crossings.rst), whose lowest K was 2.164 and lowest mu
+  1.103, both at fast_cold and code 15;
+- each bond wire 20% either side of its fixture value, one at a time, at codes 0 and
+  15 at slow_hot, slow_cold, fast_cold and that crossing (``make ground-sweep``,
+  doc/ground_sweep.rst), whose lowest K was 1.545 and lowest mu 1.054, both at the
+  crossing with vss's wire at 0.36 nH, and whose highest S11 was -8.80 dB (slow_hot,
+  code 0, vssi's wire at 0.36 nH).
+
+The figures at the locked corners are in the results below. ``make ground-coupling``
+(doc/ground_coupling.rst) shows the same loop with vssb on one wire of 1 nH, where K
+falls to 0.985: the board needs both of vssb's wires.
 
 Model
 -----
@@ -208,9 +240,9 @@ Results
 build/signoff/lna (``make datasheet RUN_DIR=...`` for another), and the two-tone records
 under build/linearity. It stops with an error when a record is missing.
 
-The transient tone figures below were measured in the window of that run, 880 to 900 ns
-after power-up, when M1's gate had not quite settled. The tone bench now measures at 1180
-to 1200 ns. At slow_cold and code 15 the old window read 0.096 dB under the settled gain
-and the new one 0.008 dB under (doc/failures.rst).
+The results below were drawn with ``--skip linearity``: the two-tone records of ``make
+linearity`` (doc/linearity.rst) come from 2026-12-24, on the design before vssi and the
+re-centred ladder, and were not run again on this one. The model's IIP3 in the table is
+from the release run itself.
 
 .. include:: datasheet_results.rst

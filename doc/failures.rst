@@ -176,7 +176,9 @@ and 0.05 ohm bond and no substrate tie. At the same time the output pad's ESD ce
 capacitance went to vss, where their p-substrate pin lies on silicon, and antiparallel
 diode pairs joined vssb and vssi to vss. Each case below is the sparam bench at the crossing
 above (ff, -40 C, 1.32 V, rppd bcs, cap_cmim wcs), code 15, on the extracted core, with the
-match not yet re-centred.
+match not yet re-centred: ``signoff sim verify/lna_crossings.toml sparam`` at that crossing on
+a working copy that held the change, 2026-12-24 and 2026-12-25, whose run folders were not
+kept.
 
 - Ls alone on vssi, the ladder on vss, one 1 nH bond on vssb: K 0.953 at 2.24 GHz and 1.029
   near 5 GHz. The ladder's shunt current still rides on vss.
@@ -193,7 +195,9 @@ match not yet re-centred.
 
 Fix: vssb gets a second bond (0.5 nH and 0.1 ohm in the fixture), with the ladder's shunt
 arm and Ls on vssi. The 16 codes at the crossing then gave K of at least 1.73 and mu of at
-least 1.074.
+least 1.074 (the same kind of run, before the re-centring below). After it, ``make
+crossings`` of 2026-12-25 (doc/crossings.rst) read K of at least 1.859 and mu of at least
+1.079 there.
 
 The shared vssi wire closes the low band edge. M1's source current, about gm1/(w*Ct)
 times the gate current, flows in the wire under the shunt arm, and S11 at 0.8 GHz rose to
@@ -204,7 +208,8 @@ loss and the lower series resonance. Ls 1 nH took S21's ripple to 3.2 dB at fast
 over the 3 dB flatness row. The values kept (L1 9 nH, C1 28 um square, Lg 4.7 nH, Ls
 1.2 nH, so 1.5 nH with the wire) gave, on the nominal part, S11 -9.16 dB at slow_hot and
 code 0, ripple 2.76 dB at fast_cold, and a noise figure of 3.56 dB at typ, 0.06 dB over
-the 3.5 dB stretch row, which stays missed.
+the 3.5 dB stretch row, which stays missed (``signoff sim signoff/lna.toml`` with the sparam
+and trim benches at those corners, 2026-12-25, run folders not kept).
 
 Tone window before M1's gate had settled
 ----------------------------------------
