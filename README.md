@@ -188,7 +188,7 @@ Each sets up its own virtual environment with pinned packages on first use.
 commit 41d66ae with an empty HOME, passed on 2026-12-25 from 04:43 to 05:18 UTC (34 min
 25 s) on 8 cores with no other runs on the machine, and both of its `signoff run`
 commands ended in SIGNOFF PASS. Most of its time goes to the trim bench's 84 runs and
-the nine tone transients on the extracted core, at about 10 minutes each.
+the nine tone transients on the extracted core, at about 8 minutes each in that run.
 `make oppoint` prints every device's operating point at typ and code 8,
 `make gmid` writes the gm/ID tables that the sizes were read from,
 `make ground-sweep` sets each bond wire 20% either side of its fixture value and
