@@ -177,11 +177,13 @@ the substrate with both stages, the bias and the vdd bank, has 0.3 nH and 0.05 o
 the board. vssi, the input network's return, takes Ls and the ladder's shunt arm on a
 pair of down-bonds beside rfin, 0.3 nH and 0.05 ohm, with no substrate tie. vssb, the
 test buffer's return, has two wires of 1 nH and 0.2 ohm, 0.5 nH and 0.1 ohm together.
-Each supply has 1 nH and 0.2 ohm. The board must give vssb both of its wires and vssi
-its own pair.
+Each supply has 1 nH and 0.2 ohm. The board must give vssi its own pair and vssb both
+of its wires.
+Inside the core, a 50 ohm rppd resistor joins vss and vssb and damps the loop that the
+vddb bank's capacitance to the substrate closes between them.
 
-vssi's wire is part of the source degeneration: Ls is 1.2 nH on the core side, so M1's
-source sees 1.5 nH with the wire, and the ladder was re-centred with it counted. The
+vssi's wire is part of the source degeneration: Ls is 1.2 nH, so M1's source sees
+1.5 nH with the wire, and the ladder was re-centred with it counted. The
 ESD cells of both pads return their VSS pin to vss, since the kit's N+ diode sits in
 the p-substrate and the P+ diode's nwell faces it. vssb and vssi each join vss
 through an antiparallel pair of the kit's diodes (benches/fixture.inc).
@@ -201,8 +203,10 @@ locked corners:
   lowest K was 1.859 and lowest mu 1.079, both at fast devices, -40 C, 1.32 V, rppd
   bcs and cap_cmim wcs, code 15;
 - 20 fixed-seed mismatch samples at slow_hot, slow_cold and fast_cold, at all 16
-  codes (``make mismatch``, doc/crossings.rst), whose lowest K was 2.164 and lowest mu
-  1.103, both at fast_cold and code 15;
+  codes and with the tone on at code 15 (``make mismatch``, doc/crossings.rst), whose
+  lowest K was 2.164 and lowest mu 1.103, both at fast_cold and code 15, and whose
+  thinnest tone rows were a gain of 13.52 dB at code 15 (slow_hot, against 11.5 dB) and
+  M5's Vds of 0.211 V (slow_cold, against 0.2 V);
 - each bond wire 20% either side of its fixture value, one at a time, at codes 0 and
   15 at slow_hot, slow_cold, fast_cold and that crossing (``make ground-sweep``,
   doc/ground_sweep.rst), whose lowest K was 1.545 and lowest mu 1.054, both at the
@@ -210,8 +214,9 @@ locked corners:
   code 0, vssi's wire at 0.36 nH).
 
 The figures at the locked corners are in the results below. ``make ground-coupling``
-(doc/ground_coupling.rst) shows the same loop with vssb on one wire of 1 nH, where K
-falls to 0.985: the board needs both of vssb's wires.
+(doc/ground_coupling.rst) shows what each part of the mend is worth at the worst
+crossing and code 15: with vssb on one wire of 1 nH, K falls to 0.985, and without the
+ground damper to 1.506.
 
 Model
 -----

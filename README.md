@@ -86,11 +86,12 @@ The drawn core on its own (`signoff run signoff/lna_core.toml --release`, 2026-1
 03:24 UTC, build/signoff/lna_core) ended in SIGNOFF PASS: DRC, LVS, extraction, its planted
 fault, and 17.47 mW of core power at typ and code 8 against 20 mW.
 
-The fixture gives vss and vssi 0.3 nH and 0.05 ohm each, vssb two wires of 1 nH and
-0.2 ohm (0.5 nH and 0.1 ohm together), and each supply 1 nH and 0.2 ohm. The pads' ESD
-cells return to vss, and vssb and vssi each join vss through an antiparallel diode pair.
-vssi's wire is part of M1's source degeneration, and the input ladder was re-centred with
-it counted.
+In the fixture vss, vssi and vssb each reach the board on bond wires of their own, the
+pads' ESD cells return to vss, and vssb and vssi join vss through antiparallel diode
+pairs. vssi's wire is part of M1's source degeneration, and the input ladder was
+re-centred with it counted. A 50 ohm resistor in the core between vss and vssb damps
+the loop that the vddb bank's capacitance to the substrate closes between the grounds.
+The datasheet's section Ground and stability gives the wires' values.
 
 The Python model (omega_lna/model.py, described in doc/model.rst) cascades the
 ladder with stage 1, stage 2 and the buffer as memoryless polynomials at 1.6 GHz,
@@ -104,19 +105,13 @@ checks little; row 24 of doc/design_review.rst is open for it. The two-tone tran
 of `make linearity` (doc/linearity.rst) were made on 2026-12-24 on the design before vssi
 and the re-centred ladder, and were not run again; they describe that design.
 
-Beyond the locked corners, `make crossings` ran the sparam bench at all 16 codes and the
-trim bench at the seven crossings of doc/crossings.rst, and the tone bench at codes 0 and
-15 at three of them. Its runs of 2026-12-25 met every row they repeat: the lowest K was
-1.859 and the lowest mu 1.079, both at fast devices, -40 C, 1.32 V, rppd bcs and
-cap_cmim wcs, code 15, and the worst S11 was -8.66 dB at slow devices, 85 C, 1.08 V,
-rppd and cap_cmim bcs, code 0. `make mismatch` ran 20 fixed-seed samples at slow_hot,
-slow_cold and fast_cold on the same date: the lowest K was 2.164 and the lowest mu 1.103
-(fast_cold), and the worst S11 -9.14 dB (slow_hot). With the tone on at code 15 over the same samples, the lowest gain was 13.52 dB
-(slow_hot, against 11.5 dB) and M5's Vds fell to 0.211 V (slow_cold, against 0.2 V). `make ground-sweep` set each
-bond wire 20% either side of its fixture value at fast_cold, slow_cold, slow_hot and the
-crossing above, at codes 0 and 15, on 2026-12-25. K stayed at or above 1.545 and mu at or above 1.054,
-both at the crossing, code 15, with vss's wire at 0.36 nH, and S11 at or below -8.80 dB
-(slow_hot, code 0, vssi's wire at 0.36 nH) (doc/ground_sweep.rst).
+Beyond the locked corners, three sets of runs of 2026-12-25 on the extracted core met
+every row they repeat: the seven crossings at every code (`make crossings`), 20
+fixed-seed mismatch samples at slow_hot, slow_cold and fast_cold (`make mismatch`),
+both in doc/crossings.rst, and each bond wire 20% either side of its fixture value
+(`make ground-sweep`, doc/ground_sweep.rst). Their lowest K was 1.545 and lowest mu
+1.054, at fast devices, -40 C, 1.32 V, rppd bcs and cap_cmim wcs, code 15, with vss's
+wire at 0.36 nH. The datasheet's section Ground and stability gives each set's figures.
 
 Extraction costs about 1 dB of gain at a given code, mostly from the finger straps of
 M1 and M2 (0.22 pF from mid to s1), and the trim takes it up: slow parts trim near
