@@ -180,8 +180,8 @@ Runs outside CI, each writing its own document:
 
 Each sets up its own virtual environment with pinned packages on first use.
 `bash .ci/run` runs `make test` from a clean clone. Its last run, on a clean clone of
-commit 41d66ae with an empty HOME, passed on 2026-12-25 from 04:43 to 05:18 UTC (34 min
-25 s) on 8 cores with no other runs on the machine, and both of its `signoff run`
+commit 5561fe7 with an empty HOME, passed on 2026-12-25 from 05:27 to 06:00 UTC (32 min
+37 s) on 8 cores with no other runs on the machine, and both of its `signoff run`
 commands ended in SIGNOFF PASS. Most of its time goes to the trim bench's 84 runs and
 the nine tone transients on the extracted core, at about 8 minutes each in that run.
 `make oppoint` prints every device's operating point at typ and code 8,
