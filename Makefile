@@ -5,7 +5,7 @@ BENCHES := sparam tone power trim
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup typical test pytest layout layout-plot rules signoff gmid oppoint ground-sweep ground-coupling crossings mismatch crossings-report clean touchstone datasheet linearity
+.PHONY: all setup typical test pytest layout layout-plot rules signoff gmid oppoint mirrors ground-sweep ground-coupling crossings mismatch crossings-report clean touchstone datasheet linearity
 
 all: typical
 
@@ -53,6 +53,9 @@ gmid: setup
 
 oppoint: setup
 	$(VPY) -m omega_lna.oppoint --corner typ --code 8
+
+mirrors: setup
+	$(VPY) -m omega_lna.oppoint --mirrors --code 8
 
 ground-sweep: setup layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VPY) -m omega_lna.ground_sweep

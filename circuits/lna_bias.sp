@@ -24,8 +24,14 @@ XMp7 vbp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 XMp8 vbp vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 
 * INPUT DEVICE BIAS
-XMpb1 vb1 vbp vdd vdd sg13_lv_pmos w=400u l=1u ng=40          ; 140 uA; M1 carries 73 times it at its lower Vds
-XM1r vb1 vb1 vss vss sg13_lv_nmos w=15u l=0.13u ng=2          ; two M1 fingers
+* M1r sits under M1rc, a copy of the cascode with its gate on vcas, so its Vds follows
+* M1's and the ratio holds over the corners. M1rc's Vds is Vgs1 - Vds1: 0.32 V at slow_cold
+* against a Vdsat of 0.15 V, 16 to 24 mV above Vdsat at typ and fast_cold, and below it at
+* 85 C with typical or fast devices. Even there M1r's Vds stays within 40 mV of M1's and
+* the ratio within 1.5 %.
+XMpb1 vb1 vbp vdd vdd sg13_lv_pmos w=320u l=1u ng=32          ; 8 units, 114 uA; M1 carries 91.4 times it
+XM1rc vb1 vcas n1r vss sg13_lv_nmos w=7.5u l=0.13u ng=1       ; one M2 finger, within 10 % of M2's current density
+XM1r n1r vb1 vss vss sg13_lv_nmos w=15u l=0.13u ng=2          ; two M1 fingers; 1:91.4, as s1 sits 7 mV up and Vds is 20 mV below M1's
 XCvb1 vb1 vss cap_cmim w=40u l=40u                           ; 2.4 pF, filters the replica's noise ahead of the gate feed
 
 * CASCODE BIAS
@@ -43,8 +49,10 @@ XM4r vbb vbb nbb vss sg13_lv_nmos w=6u l=0.13u ng=1          ; M4 replica at M4'
 XRbb nbb vss vss rppd w=0.5u l=5.4u                          ; 2.9 kohm, rfout sits near 0.33 V
 
 * TRIM DAC
-* I2 = 27.5 x (17 uA + code x 13.8 uA) by the mirror alone. M3r carries no copy of Rs3,
-* so M3 runs about 10 % lower: 3.2 mA at code 8 at typ instead of 3.5 mA.
+* I2 = 24.7 x (17 uA + code x 13.8 uA) at typ and code 8, so 3.2 mA. The mirror alone
+* gives 1:27.5 at M3's higher Vds, and Rs3's 11 mV drop, which M3r does not copy, takes
+* 10 % off. The ratio falls as the code raises that drop, from 1:29 at code 3 to 1:22 at
+* code 15, and spans 1:22.8 (slow_cold) to 1:25.5 (fast_cold) at code 8.
 * Units are PMOS current sources, each behind its own PMOS switch.
 XMinv0p trim0_n trim0 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMinv0n trim0_n trim0 vss vss sg13_lv_nmos w=1u l=0.13u
@@ -96,6 +104,6 @@ XMu15 u15 vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 XMs15 vb2 trim3_n u15 vdd sg13_lv_pmos w=2u l=0.13u
 
 * STAGE 2 REPLICA
-XM3r vb2 vb2 vss vss sg13_lv_nmos w=5.5u l=0.2u ng=1         ; 1.8 M3 fingers, 1:27.5 in current at M3's higher Vds, 1:25 with Rs3
+XM3r vb2 vb2 vss vss sg13_lv_nmos w=5.5u l=0.2u ng=1         ; 1.8 M3 fingers, 1:24.7 at code 8 with Rs3 under M3 only
 XCvb2 vb2 vss cap_cmim w=30u l=30u
 .ends lna_bias

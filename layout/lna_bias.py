@@ -16,7 +16,7 @@ SIZES = {
     "unit": ("pmos", {"w": "40u", "l": "1u", "ng": "4"}),  # Mp1-Mp8 and Mu1-Mu15
     "base": ("pmos", {"w": "50u", "l": "1u", "ng": "5"}),
     "dummy": ("pmos", {"w": "20u", "l": "1u", "ng": "2"}),
-    "mpb1": ("pmos", {"w": "400u", "l": "1u", "ng": "40"}),
+    "mpb1": ("pmos", {"w": "320u", "l": "1u", "ng": "32"}),
     "mpcas": ("pmos", {"w": "160u", "l": "1u", "ng": "16"}),
     "mpbs": ("pmos", {"w": "320u", "l": "1u", "ng": "32"}),
     "mpbb": ("pmos", {"w": "320u", "l": "1u", "ng": "32"}),

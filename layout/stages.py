@@ -11,6 +11,7 @@ from devices import _boxes, mos, ptap, rect, snap, via_stack  # noqa: E402
 DEVICES = {
     "s1_m1": ("nmos", {"w": "1500u", "l": "0.13u", "ng": "200"}),
     "s1_m1r": ("nmos", {"w": "15u", "l": "0.13u", "ng": "2"}),
+    "s1_m1rc": ("nmos", {"w": "7.5u", "l": "0.13u", "ng": "1"}),
     "s1_m2": ("nmos", {"w": "750u", "l": "0.13u", "ng": "100"}),
     "s1_cp": ("cmim", {"w": "11u", "l": "11u"}),
     "s1_ccas": ("cmim", {"w": "40u", "l": "40u"}),
@@ -144,17 +145,26 @@ def stage1(dev):
     rect(cell, "Metal2", (east, rg_bottom[1], rg_bottom[2], rg_bottom[3]))
     m1r = place_mos(cell, dev["s1_m1r"], "s1_m1r_wired", rg_x + 3.0, y1, gate="top", gate_width=1.2)
     replica_gate = m1r["g"][0]
-    rect(cell, "Metal2", (replica_gate[0], m1r["d"][0][3] - 0.1, replica_gate[2], replica_gate[1] + 0.1))
     via_stack(cell, "Metal1", "Metal2", rg_top)
     edge = x1 + 124.0
     rect(cell, "Metal2", (rg_top[0], rg_top[1], replica_gate[0] + 0.3, rg_top[3]))
-    pins["vb1"] = ("Metal2", rect(cell, "Metal2", (replica_gate[0], rg_top[1], edge, rg_top[1] + 0.5)))
+    vb1 = (replica_gate[0], rg_top[1], replica_gate[2], rg_top[1] + 0.5)
+    via_stack(cell, "Metal2", "Metal3", vb1)
+    pins["vb1"] = ("Metal3", rect(cell, "Metal3", (vb1[0], vb1[1], edge, vb1[3])))
 
     # vss: M1r source, the ties and Ccas's bottom plate
     vss_x = m1r["s"][0][2] + 1.0
     rect(cell, "Metal2", (m1r["s"][0][2] - 0.1, m1r["s"][0][1], vss_x, m1r["s"][0][3]))
     via_stack(cell, "Metal1", "Metal5", (vss_x, y1 - 3.2, vss_x + 2.0, y1 + 3.6))
     pins["vss"] = ("Metal2", rect(cell, "Metal2", (vss_x, y1 - 3.2, edge, y1 - 1.0)))
+
+    # cascode copy M1rc east of the vss stack: the lower band is its drain on vb1, the upper
+    # one its source, joined over the stack to M1r's drain
+    m1rc = place_mos(cell, dev["s1_m1rc"], "s1_m1rc_wired", vss_x + 3.0, y1, gate="top", gate_width=1.2)
+    rect(cell, "Metal2", (m1r["d"][0][2] - 0.1, m1r["d"][0][1], m1rc["d"][0][0] + 0.1, m1r["d"][0][3]))
+    cascode_drain = m1rc["s"][0]
+    via_stack(cell, "Metal2", "Metal3", cascode_drain)
+    rect(cell, "Metal3", (cascode_drain[0], cascode_drain[1], cascode_drain[2], vb1[3]))
 
     # Ccas east of the cascode
     ccas_bottom, ccas_top = cap(cell, dev["s1_ccas"], x2 + m2_width + 3.5, y1 - 1.5)
@@ -164,6 +174,13 @@ def stage1(dev):
     rect(cell, "TopMetal1", (vcas[0], vcas[1], ccas_top[0] + 4.0, vcas[3]))
     vcas_pin = (ccas_top[2] - 4.0, ccas_top[1] + 10.0, edge, ccas_top[1] + 14.0)
     pins["vcas"] = ("TopMetal1", rect(cell, "TopMetal1", vcas_pin))
+
+    # M1rc's gate runs east on Metal2 and rises to vcas beyond Ccas's bottom plate, which is vss
+    cascode_gate = m1rc["g"][0]
+    riser = (ccas_bottom[2] + 0.7, vcas_pin[1], edge, vcas_pin[3])
+    rect(cell, "Metal2", (cascode_gate[0], cascode_gate[1], edge, cascode_gate[3]))
+    rect(cell, "Metal2", (riser[0], cascode_gate[1], edge, riser[3]))
+    via_stack(cell, "Metal2", "TopMetal1", riser)
     return cell, pins
 
 

@@ -3,6 +3,7 @@ import re
 import sys
 import tempfile
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 from omega_lna.gmid import MODELS, ROOT, run_ngspice
@@ -15,6 +16,24 @@ MOSFETS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 QUANTITIES = ("w", "l", "nf", "mult", "ids", "gm", "vgs", "vds", "vdss")
 MARGIN_V = 0.05
 OFF_A = 1e-9  # below this a device is listed as off, not judged on headroom
+TYPICAL = "typ"
+
+
+@dataclass(frozen=True)
+class Mirror:
+    name: str
+    device: str  # instance path below the core
+    replica: str
+    ratio: float  # device current over replica current at typ, code 8
+    cell: str = "sg13_lv_nmos"
+
+
+# The ratios are the netlist's: M1r sits under its cascode copy M1rc, and M3r carries no
+# copy of Rs3, so neither is the width ratio.
+MIRRORS = (
+    Mirror("M1", "xstage1.xm1", "xbias.xm1r", 91.4),
+    Mirror("M3", "xstage2.xm3", "xbias.xm3r", 24.7),
+)
 
 
 class MissingValue(RuntimeError):
@@ -123,7 +142,82 @@ def operating_points(devices, values):
     return rows
 
 
+# MIRRORS
+def locked_corners(limits=LIMITS):
+    names = [corner["name"] for corner in tomllib.loads(Path(limits).read_text())["corner"]]
+    if TYPICAL not in names:
+        raise ValueError(f"no corner {TYPICAL} in {limits}")
+    return names
+
+
+def mirror_devices(mirrors):
+    devices = []
+    for mirror in mirrors:
+        for path in (mirror.replica, mirror.device):
+            devices.append((f"{TOP_INSTANCE}.xcore.{path}", mirror.cell))
+    return devices
+
+
+def mirror_rows(currents, mirrors):
+    """One row a corner and mirror from {corner: {path: drain current}}; typ is the reference."""
+    if TYPICAL not in currents:
+        raise ValueError(f"mirror drift needs the {TYPICAL} corner")
+    typical = currents[TYPICAL]
+    rows = []
+    for corner, values in currents.items():
+        for mirror in mirrors:
+            replica = values[f"{TOP_INSTANCE}.xcore.{mirror.replica}"]
+            device = values[f"{TOP_INSTANCE}.xcore.{mirror.device}"]
+            target = mirror.ratio * replica
+            rows.append({
+                "corner": corner,
+                "mirror": mirror.name,
+                "ratio": mirror.ratio,
+                "replica": replica,
+                "device": device,
+                "target": target,
+                "tracking": device / target - 1,
+                "drift": device / typical[f"{TOP_INSTANCE}.xcore.{mirror.device}"] - 1,
+                "reference_drift": replica / typical[f"{TOP_INSTANCE}.xcore.{mirror.replica}"] - 1,
+            })
+    return rows
+
+
+def mirror_currents(files, corners, code, mirrors=MIRRORS):
+    devices = mirror_devices(mirrors)
+    currents = {}
+    for corner in corners:
+        rows, _ = simulate(files, devices, code, corner)
+        currents[corner] = {row["path"]: row["ids"] for row in rows}
+    return currents
+
+
 # REPORT
+def format_mirrors(rows):
+    header = ["corner", "mirror", "replica/uA", "device/mA", "ratio", "target/mA", "tracking/%",
+              "device drift/%", "replica drift/%"]
+    lines = [header]
+    for row in rows:
+        lines.append([
+            row["corner"],
+            row["mirror"],
+            f"{row['replica'] * 1e6:.1f}",
+            f"{row['device'] * 1e3:.3f}",
+            f"{row['ratio']:.1f}",
+            f"{row['target'] * 1e3:.3f}",
+            f"{row['tracking'] * 100:+.1f}",
+            f"{row['drift'] * 100:+.1f}",
+            f"{row['reference_drift'] * 100:+.1f}",
+        ])
+    widths = [max(len(line[column]) for line in lines) for column in range(len(header))]
+    text = []
+    for line in lines:
+        cells = [line[0].ljust(widths[0]), line[1].ljust(widths[1])]
+        cells += [cell.rjust(width) for cell, width in zip(line[2:], widths[2:])]
+        text.append("  ".join(cells).rstrip())
+    return "\n".join(text)
+
+
 def format_table(rows):
     header = ["device", "type", "W/um", "L/um", "ng", "m", "ID/mA", "gm/mS", "gm/ID",
               "Vgs/V", "Vds/V", "Vdsat/V", "Vds-Vdsat/V", ""]
@@ -187,8 +281,24 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m omega_lna.oppoint")
     parser.add_argument("--circuits", type=Path, default=ROOT / "circuits")
     parser.add_argument("--code", type=int, default=8, choices=range(16), metavar="0..15")
-    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--corner", default=TYPICAL)
+    parser.add_argument("--mirrors", action="store_true",
+                        help="M1's and M3's currents against their replicas at every locked corner")
     args = parser.parse_args(argv)
+
+    if args.mirrors:
+        try:
+            corners = locked_corners()
+            rows = mirror_rows(mirror_currents(circuit_files(args.circuits), corners, args.code), MIRRORS)
+        except (OSError, ValueError, RuntimeError) as error:
+            print(f"oppoint: {error}", file=sys.stderr)
+            return 1
+        print(f"mirrors of {TOP} at code {args.code}, corners {', '.join(corners)}")
+        print()
+        print(format_mirrors(rows))
+        print()
+        print(f"target is the ratio times the replica's current, drift is against {TYPICAL}")
+        return 0
 
     try:
         files = circuit_files(args.circuits)

@@ -134,3 +134,103 @@ def test_report_flags_low_margin(capsys):
     assert lines[1].endswith("LOW")
     assert lines[2].endswith("0.051")
     assert lines[3].endswith("off")
+
+
+# MIRRORS
+MIRROR_CASE = CASES.parent / "oppoint_mirror"
+CASE_MIRRORS = (
+    oppoint.Mirror("M1", "xstage1.xm1", "xbias.xm1r", 4.0),
+    oppoint.Mirror("M3", "xstage2.xm3", "xbias.xm3r", 2.0),
+)
+
+
+def currents(m1r, m1, m3r, m3):
+    return {"xlna.xcore.xbias.xm1r": m1r, "xlna.xcore.xstage1.xm1": m1,
+            "xlna.xcore.xbias.xm3r": m3r, "xlna.xcore.xstage2.xm3": m3}
+
+
+def test_locked_corners_come_from_the_limits():
+    assert oppoint.locked_corners() == ["typ", "slow_hot", "slow_cold", "fast_cold"]
+
+
+def test_limits_without_typ_fail(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "slow_hot"\nprocess = "ss"\nvdd = 1.08\ntemp = 85\n')
+    with pytest.raises(ValueError, match="no corner typ"):
+        oppoint.locked_corners(limits)
+
+
+def test_mirror_devices_list_replica_then_copy():
+    assert oppoint.mirror_devices(CASE_MIRRORS) == [
+        ("xlna.xcore.xbias.xm1r", "sg13_lv_nmos"),
+        ("xlna.xcore.xstage1.xm1", "sg13_lv_nmos"),
+        ("xlna.xcore.xbias.xm3r", "sg13_lv_nmos"),
+        ("xlna.xcore.xstage2.xm3", "sg13_lv_nmos"),
+    ]
+
+
+def test_mirror_rows_split_tracking_from_reference_drift():
+    # slow_cold: the reference falls 20 %, M1 follows it 2 % high and M3 5 % low
+    values = {
+        "typ": currents(100e-6, 400e-6, 50e-6, 100e-6),
+        "slow_cold": currents(80e-6, 326.4e-6, 40e-6, 76e-6),
+    }
+    rows = {(row["corner"], row["mirror"]): row for row in oppoint.mirror_rows(values, CASE_MIRRORS)}
+    assert list(rows) == [("typ", "M1"), ("typ", "M3"), ("slow_cold", "M1"), ("slow_cold", "M3")]
+
+    typical = rows["typ", "M1"]
+    assert typical["target"] == pytest.approx(400e-6)
+    assert typical["tracking"] == pytest.approx(0, abs=1e-12)
+    assert typical["drift"] == typical["reference_drift"] == 0
+
+    cold = rows["slow_cold", "M1"]
+    assert cold["target"] == pytest.approx(320e-6)
+    assert cold["tracking"] == pytest.approx(0.02)
+    assert cold["drift"] == pytest.approx(-0.184)
+    assert cold["reference_drift"] == pytest.approx(-0.2)
+
+    cold = rows["slow_cold", "M3"]
+    assert cold["target"] == pytest.approx(80e-6)
+    assert cold["tracking"] == pytest.approx(-0.05)
+    assert cold["drift"] == pytest.approx(-0.24)
+
+
+def test_mirror_rows_need_typ():
+    with pytest.raises(ValueError, match="typ"):
+        oppoint.mirror_rows({"slow_cold": currents(1e-4, 4e-4, 5e-5, 1e-4)}, CASE_MIRRORS)
+
+
+def test_mirror_table():
+    values = {"typ": currents(113.8e-6, 10.4e-3, 130.1e-6, 3.208e-3)}
+    lines = oppoint.format_mirrors(oppoint.mirror_rows(values, oppoint.MIRRORS)).splitlines()
+    assert lines[0].split()[:2] == ["corner", "mirror"]
+    assert lines[1].split() == ["typ", "M1", "113.8", "10.400", "91.4", "10.401", "-0.0", "+0.0", "+0.0"]
+    assert lines[2].split() == ["typ", "M3", "130.1", "3.208", "24.7", "3.213", "-0.2", "+0.0", "+0.0"]
+
+
+def test_mirror_currents_of_case_split_by_fingers():
+    # four diodes on iref, so the currents stand 1:4:1:2 at every corner and sum to iref
+    # less what the fixture's 1 Mohm shunt takes
+    corners = oppoint.locked_corners()
+    values = oppoint.mirror_currents(oppoint.circuit_files(MIRROR_CASE), corners, 8, CASE_MIRRORS)
+    assert list(values) == corners
+    for row in oppoint.mirror_rows(values, CASE_MIRRORS):
+        assert row["tracking"] == pytest.approx(0, abs=1e-3)
+        assert row["reference_drift"] == pytest.approx(0, abs=2e-3)
+    for point in values.values():
+        total = sum(point.values())
+        assert 99.0e-6 < total < 100e-6
+        assert point["xlna.xcore.xbias.xm1r"] == pytest.approx(total / 8, rel=1e-3)
+
+
+def test_mirror_mode_reports_every_corner(capsys):
+    assert oppoint.main(["--circuits", str(MIRROR_CASE), "--mirrors"]) == 0
+    text = capsys.readouterr().out
+    rows = [line.split()[:2] for line in text.splitlines() if line.split()[:1] and line.split()[0] in
+            ("typ", "slow_hot", "slow_cold", "fast_cold")]
+    assert rows == [[corner, name] for corner in ("typ", "slow_hot", "slow_cold", "fast_cold")
+                    for name in ("M1", "M3")]
+
+
+def test_mirror_mode_without_circuits_fails(tmp_path):
+    assert oppoint.main(["--circuits", str(tmp_path), "--mirrors"]) == 1
