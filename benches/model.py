@@ -26,8 +26,9 @@ READ_INDEX = trim_bench.READ_INDEX
 # sweeps hold the gates behind them (g3, g4). The extracted core names a child's net
 # xstage2_g3 where the schematic has xstage2.g3.
 NETS = {"g1": "xlna.g1", "s1": "xlna.s1", "out1": "xlna.xcore.out1", "out2": "xlna.xcore.out2",
-        "rfout": "rfout", "load": "load"}
-GATES = {"g3": ("xstage2", "g3"), "g4": ("xbuffer", "g4")}
+        "rfout": "rfout", "load": "load", "vss": "vss"}
+GATES = {"g3": ("xstage2", "g3"), "g4": ("xbuffer", "g4"), "s3": ("xstage2", "s3")}
+STAGE2_QUANTITIES = ("gm", "gmb", "gds", "ids")
 
 # TRANSFER SWEEPS
 # g2 and g3 come from DC transfer sweeps rather than small-tone transients. A sweep takes
@@ -59,6 +60,31 @@ def net_names(netlist_text):
     return nets
 
 
+def stage2_devices(netlist_text):
+    """ngspice paths of M3's devices: every sg13_lv_nmos whose gate is g3.
+
+    The extracted core is flat and draws M3 finger by finger (gate xstage2_g3), while the
+    schematic holds one XM3 inside lna_stage2."""
+    scopes = {"lna_core": ("xstage2_g3", "xlna.xcore."), "lna_stage2": ("g3", "xlna.xcore.xstage2.")}
+    devices = []
+    scope = None
+    for line in netlist_text.lower().splitlines():
+        fields = line.split(";")[0].split()
+        if not fields:
+            continue
+        if fields[0] == ".subckt":
+            scope = scopes.get(fields[1]) if len(fields) > 1 else None
+        elif fields[0] == ".ends":
+            scope = None
+        elif scope and fields[0].startswith("x") and len(fields) > 5 and fields[5] == "sg13_lv_nmos":
+            gate, prefix = scope
+            if fields[2] == gate:
+                devices.append(prefix + fields[0])
+    if not devices:
+        raise BenchError("the netlist holds no sg13_lv_nmos with its gate on g3 (M3)")
+    return devices
+
+
 def environment():
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP",
              "SIGNOFF_VDD", "SIGNOFF_VDDB")
@@ -82,6 +108,15 @@ def corner_lines(env, code):
             f"alterparam code={code}", "reset", f"option temp={float(env['SIGNOFF_TEMP']):g}"]
 
 
+def condition_lines(vdd, vddb, temp):
+    return [f"alter vvdd dc={vdd}", f"alter vvddb dc={vddb}", f"option temp={temp:g}"]
+
+
+def code_lines(code, vdd):
+    # A trim pin's high level follows vdd, as supply.inc has it
+    return [f"alter vtrim{bit} dc={float(vdd) * ((code >> bit) & 1):g}" for bit in range(4)]
+
+
 def emf_source_lines():
     # As in the trim bench's noise run: Vport1 becomes a bare EMF behind Rsource at 290 K
     return ["alter vport1 z0=1m", "alter rsource resistance=50"]
@@ -91,20 +126,12 @@ def write_lines(name, vectors):
     return ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {' '.join(vectors)}"]
 
 
-# WHOLE MACRO AND BLOCKS
-# Stage 2 and the buffer are each driven alone through 1 uF from an ideal source on their
-# input net, loaded by the next stage as in the macro. The capacitor leaves the operating
-# point alone and is 0.1 mohm in the band; switched off it is 1 aF.
-
-def ac_driving_lines(nets):
+def sum_lines(name, terms, chunk=8):
     lines = []
-    for net in DRIVEN_BLOCKS:
-        lines += [f"Vdrive_{net} drive_{net} 0 dc 0 ac 0", f"Cdrive_{net} drive_{net} {nets[net]} 1e-18"]
+    for start in range(0, len(terms), chunk):
+        head = [name] if start else []
+        lines.append(f"let {name} = {' + '.join(head + terms[start:start + chunk])}")
     return lines
-
-
-def drive_lines(net, on):
-    return [f"alter cdrive_{net} = {'1e-6' if on else '1e-18'}", f"alter vdrive_{net} acmag = {int(on)}"]
 
 
 def complex_lines(names):
@@ -114,42 +141,37 @@ def complex_lines(names):
     return lines
 
 
-def macro_deck(env, nets):
-    lines = netlist_lines(env, "whole macro and blocks") + ac_driving_lines(nets) + [".control"]
+def complex_names(name):
+    return [f"{name}_re", f"{name}_im"]
+
+
+# MACRO AT EVERY CODE
+# One session without resets: codes, supplies and temperature move by alter, and each
+# code gives M3's operating point and the transistors' S21 at 1.6 GHz.
+
+def macro_deck(env, nets, devices):
+    lines = netlist_lines(env, "operating points and S21 at every code") + [".control"]
 
     # PRODUCTION READS
-    lines += [f"alterparam vdd={trim_bench.TRIM_SUPPLY}", f"alterparam vddb={trim_bench.TRIM_SUPPLY}"]
+    supply = trim_bench.TRIM_SUPPLY
+    lines += condition_lines(supply, supply, trim_bench.TRIM_TEMP)
     for code in CODES:
-        lines += [f"alterparam code={code}", "reset", f"option temp={trim_bench.TRIM_TEMP}",
-                  "destroy all", f"sp lin 1 {trim_bench.READ_HZ:g} {trim_bench.READ_HZ:g}",
+        lines += code_lines(code, supply)
+        lines += ["destroy all", f"sp lin 1 {trim_bench.READ_HZ:g} {trim_bench.READ_HZ:g}",
                   f"let trim_s21_{code} = db(s_2_1)", f"print trim_s21_{code}"]
 
+    # CORNER CONDITIONS
+    lines += condition_lines(env["SIGNOFF_VDD"], env["SIGNOFF_VDDB"], float(env["SIGNOFF_TEMP"]))
     for code in CODES:
-        # OPERATING POINT AND S21
-        lines += corner_lines(env, code) + ["destroy all", "op"]
+        lines += code_lines(code, env["SIGNOFF_VDD"]) + ["destroy all", "op"]
         for net in OPERATING_NETS:
             lines += [f"let op_{net}_{code} = v({nets[net]})", f"print op_{net}_{code}"]
+        for quantity in STAGE2_QUANTITIES:
+            terms = [f"@n.{device}.nsg13_lv_nmos[{quantity}]" for device in devices]
+            lines += sum_lines(f"m3_{quantity}_{code}", terms) + [f"print m3_{quantity}_{code}"]
+        lines += [f"let rs3_drop_{code} = v({nets['s3']}) - v({nets['vss']})", f"print rs3_drop_{code}"]
         lines += [f"sp lin 1 {trim_bench.READ_HZ:g} {trim_bench.READ_HZ:g}",
                   f"let s21_{code} = db(s_2_1)", f"print s21_{code}"]
-
-        # LADDER WITH STAGE 1, FROM THE EMF
-        lines += emf_source_lines() + ["destroy all", f"ac {BAND}"]
-        lines += complex_lines([("out", f"v({nets['out1']})"),
-                                ("drive", f"v({nets['g1']}) - v({nets['s1']})")])
-        lines += write_lines(f"ac_input_{code}", ["out_re", "out_im", "drive_re", "drive_im"])
-        lines += [f"noise v({nets['out1']}) vport1 {BAND}", "setplot noise1",
-                  "let density = inoise_spectrum^2"]
-        lines += write_lines(f"noise_input_{code}", ["density"])
-
-        # STAGE 2 AND THE BUFFER, EACH DRIVEN ALONE
-        lines.append("alter vport1 acmag = 0")
-        for net, (output, gate) in DRIVEN_BLOCKS.items():
-            lines += drive_lines(net, True) + ["destroy all", f"ac {BAND}"]
-            lines += complex_lines([("out", f"v({nets[output]})"), ("drive", f"v({nets[gate]})")])
-            lines += write_lines(f"ac_{net}_{code}", ["out_re", "out_im", "drive_re", "drive_im"])
-            lines += [f"noise v({nets[output]}) vdrive_{net} {BAND}", "setplot noise1",
-                      "let density = inoise_spectrum^2"]
-            lines += write_lines(f"noise_{net}_{code}", ["density"]) + drive_lines(net, False)
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
@@ -159,9 +181,82 @@ OPERATING_NETS = ("g1", "g3", "g4", "rfout")
 def macro_names():
     names = []
     for code in CODES:
-        names += [f"trim_s21_{code}", f"s21_{code}"]
+        names += [f"trim_s21_{code}", f"s21_{code}", f"rs3_drop_{code}"]
         names += [f"op_{net}_{code}" for net in OPERATING_NETS]
+        names += [f"m3_{quantity}_{code}" for quantity in STAGE2_QUANTITIES]
     return names
+
+
+# BLOCKS AT THE TRIMMED CODE
+# Stage 2 and the buffer are each driven alone through 1 uF from an ideal source on their
+# input net, loaded by the next stage as in the macro. The capacitor leaves the operating
+# point alone and is 0.1 mohm in the band; switched off it is 1 aF. With the EMF on and
+# the source at 0 V, the same capacitor shorts out1 for stage 1's Norton current.
+
+def ac_driving_lines(nets):
+    lines = []
+    for net in DRIVEN_BLOCKS:
+        lines += [f"Vdrive_{net} drive_{net} 0 dc 0 ac 0", f"Cdrive_{net} drive_{net} {nets[net]} 1e-18"]
+    return lines
+
+
+def drive_lines(net, on, acmag=None):
+    acmag = int(on) if acmag is None else acmag
+    return [f"alter cdrive_{net} = {'1e-6' if on else '1e-18'}", f"alter vdrive_{net} acmag = {acmag}"]
+
+
+def read_point_lines(names):
+    # The block figures at 1.6 GHz, printed from the band sweep's read point
+    index = trim_bench.READ_INDEX
+    lines = []
+    for name, expression in names:
+        lines += [f"let {name}_band = {expression}",
+                  f"let {name}_re = real({name}_band[{index}])", f"let {name}_im = imag({name}_band[{index}])",
+                  f"print {name}_re {name}_im"]
+    return lines
+
+
+BLOCK_FIGURES = ("norton", "out1_admittance", "coupling", "out2_admittance", "buffer_gain", "front_end")
+
+
+def block_lines(nets):
+    band = f"ac {BAND}"
+    out1, out2 = nets["out1"], nets["out2"]
+    lines = []
+
+    # FRONT END: LADDER AND STAGE 1 FROM THE EMF
+    lines += emf_source_lines() + ["destroy all", band]
+    lines += complex_lines([("out", f"v({out1})"), ("drive", f"v({nets['g1']}) - v({nets['s1']})")])
+    lines += write_lines("ac_input", ["out_re", "out_im", "drive_re", "drive_im"])
+    lines += read_point_lines([("front_end", f"v({out1})")])
+    lines += [f"noise v({out1}) vport1 {BAND}", "setplot noise1", "let density = inoise_spectrum^2"]
+    lines += write_lines("noise_input", ["density"])
+
+    # Norton current into out1 held at AC ground
+    lines += drive_lines("out1", True, acmag=0) + ["destroy all", band]
+    lines += read_point_lines([("norton", "i(vdrive_out1)")])
+    lines += ["alter vport1 acmag = 0"]
+
+    # STAGE 2 AND THE BUFFER, EACH DRIVEN ALONE
+    # out1's admittance and the gate divider come with stage 2's drive, out2's admittance
+    # with the buffer's, each as current out of the drive per volt on the net.
+    figures = {"out1": [("out1_admittance", f"-i(vdrive_out1) / v({out1})"),
+                        ("coupling", f"v({nets['g3']}) / v({out1})")],
+               "out2": [("out2_admittance", f"-i(vdrive_out2) / v({out2})"),
+                        ("buffer_gain", f"v({nets['load']}) / v({out2})")]}
+    for net, (output, gate) in DRIVEN_BLOCKS.items():
+        lines += drive_lines(net, True) + ["destroy all", band]
+        lines += complex_lines([("out", f"v({nets[output]})"), ("drive", f"v({nets[gate]})")])
+        lines += write_lines(f"ac_{net}", ["out_re", "out_im", "drive_re", "drive_im"])
+        lines += read_point_lines(figures[net])
+        lines += [f"noise v({nets[output]}) vdrive_{net} {BAND}", "setplot noise1",
+                  "let density = inoise_spectrum^2"]
+        lines += write_lines(f"noise_{net}", ["density"]) + drive_lines(net, False)
+    return lines
+
+
+def block_names():
+    return [name for figure in BLOCK_FIGURES for name in complex_names(figure)]
 
 
 # TRANSFER SWEEPS
@@ -188,8 +283,16 @@ def force_setup(net, levels):
     return flags
 
 
-def sweep_deck(env, nets, levels, code):
-    lines = netlist_lines(env, "transfer sweeps") + dc_forcing_lines(nets) + [".control"]
+def blocks_deck(env, nets, levels, code):
+    lines = netlist_lines(env, "blocks and transfer sweeps at the trimmed code")
+    lines += ac_driving_lines(nets) + dc_forcing_lines(nets) + [".control"]
+
+    # BLOCKS
+    lines += corner_lines(env, code) + ["destroy all", "op", f"let check_blocks = v({nets['rfout']})",
+                                        "print check_blocks"]
+    lines += block_lines(nets)
+
+    # TRANSFER SWEEPS
     for net, (half_width, points) in SWEEPS.items():
         centre = levels[net]
         step = 2 * half_width / (points - 1)
@@ -202,8 +305,11 @@ def sweep_deck(env, nets, levels, code):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def sweep_names():
-    return [f"check_{net}" for net in SWEEPS]
+CHECKS = ("blocks",) + tuple(SWEEPS)
+
+
+def blocks_deck_names():
+    return [f"check_{name}" for name in CHECKS] + block_names()
 
 
 # RECORDS
@@ -230,17 +336,16 @@ def read_table(path, columns, rows=None):
 
 # MODEL
 
-def blocks_at(folder, code):
+def blocks_at_trimmed_code(folder):
     points = trim_bench.BAND_POINTS
     columns = ["out_re", "out_im", "drive_re", "drive_im"]
-    tables = [read_table(folder / f"ac_{name}_{code}.txt", columns, points)
-              for name in ("input", "out1", "out2")]
+    tables = [read_table(folder / f"ac_{name}.txt", columns, points) for name in ("input", "out1", "out2")]
     frequency = tables[0][:, 0]
     gains = [table[:, 1] + 1j * table[:, 2] for table in tables]
     # The first block's drive is M1's gate-source voltage per volt of EMF; the later
     # blocks' is the gate behind the coupling capacitor per volt on the input net.
     drives = [table[:, 3] + 1j * table[:, 4] for table in tables]
-    densities = [read_table(folder / f"noise_{name}_{code}.txt", ["density"], points)[:, 1]
+    densities = [read_table(folder / f"noise_{name}.txt", ["density"], points)[:, 1]
                  for name in ("input", "out1", "out2")]
     return frequency, gains, drives, densities
 
@@ -257,44 +362,66 @@ def polynomial_blocks(folder, gains, drives):
     return blocks
 
 
+def stage2_point(values, code):
+    current = values[f"m3_ids_{code}"]
+    if current <= 0:
+        raise BenchError(f"M3 carries {current:g} A at code {code}")
+    return model.Stage2Point(gm=values[f"m3_gm_{code}"], gmb=values[f"m3_gmb_{code}"],
+                             gds=values[f"m3_gds_{code}"], source_ohm=values[f"rs3_drop_{code}"] / current)
+
+
+def figure(values, name):
+    return complex(values[f"{name}_re"], values[f"{name}_im"])
+
+
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
-    nets = net_names(Path(env["SIGNOFF_NETLIST"]).read_text())
+    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+    nets = net_names(netlist)
 
-    # WHOLE MACRO AND BLOCKS
-    values = run_deck(macro_deck(env, nets), folder, macro_names(), deck_name="model_macro.sp")
+    # OPERATING POINTS AND S21 AT EVERY CODE
+    values = run_deck(macro_deck(env, nets, stage2_devices(netlist)), folder, macro_names(),
+                      deck_name="model_macro.sp")
     # An untrimmable part is modelled at the code where production leaves it, as in the trim bench
     result = trim.trim(lambda code: values[f"trim_s21_{code}"])
     code = result.code
     levels = {net: values[f"op_{net}_{code}"] for net in OPERATING_NETS}
 
-    # TRANSFER SWEEPS
-    # A source held at the macro's operating point must leave rfout where it was; this
-    # also shows that the second session drew the same mismatch sample.
-    checks = run_deck(sweep_deck(env, nets, levels, code), folder, sweep_names(),
-                      deck_name="model_sweeps.sp")
-    for net in SWEEPS:
-        shift = checks[f"check_{net}"] - levels["rfout"]
+    # BLOCKS AND TRANSFER SWEEPS
+    # Every operating point of the second session must leave rfout where the first left it
+    # at this code; this also shows that the second session drew the same mismatch sample.
+    blocks_values = run_deck(blocks_deck(env, nets, levels, code), folder, blocks_deck_names(),
+                             deck_name="model_blocks.sp")
+    for name in CHECKS:
+        shift = blocks_values[f"check_{name}"] - levels["rfout"]
         if abs(shift) > OP_TOLERANCE_V:
-            raise BenchError(f"holding {net} at its operating point moved rfout by {shift * 1e3:.1f} mV")
+            raise BenchError(f"the {name} run moved rfout from the first session's by {shift * 1e3:.1f} mV")
 
     # GAIN PER CODE
-    model_s21 = {}
-    for index in CODES:
-        _, gains, _, _ = blocks_at(folder, index)
-        model_s21[index] = model.s21_db([gain[READ_INDEX] for gain in gains])
+    # The front end, stage 2's gate divider, the load at out2 and the buffer come from the
+    # block runs at the trimmed code; M3 from each code's own operating point.
+    front_end = figure(blocks_values, "norton") / figure(blocks_values, "out1_admittance")
+    coupling = figure(blocks_values, "coupling")
+    buffer = figure(blocks_values, "buffer_gain")
+    points = {index: stage2_point(values, index) for index in CODES}
+    load = model.load_admittance(figure(blocks_values, "out2_admittance"), points[code])
+    model_s21 = model.s21_per_code(front_end, coupling, load, buffer, points)
     error = max(abs(model_s21[index] - values[f"s21_{index}"]) for index in CODES)
 
     # TRIMMED CODE
-    frequency, gains, drives, densities = blocks_at(folder, code)
+    frequency, gains, drives, densities = blocks_at_trimmed_code(folder)
     if abs(frequency[READ_INDEX] - trim_bench.READ_HZ) > 1.0:
         raise BenchError(f"band point {READ_INDEX} lies at {frequency[READ_INDEX]:g} Hz, not 1.6 GHz")
     blocks = polynomial_blocks(folder, gains, drives)
     noise_figures = [model.noise_figure_db([density[index] for density in densities],
                                            [gain[index] for gain in gains])
                      for index in range(len(frequency))]
-    write_record(folder, result, blocks, model_s21, values, noise_figures, frequency)
+    stage2 = {"front end, v(out1) per V of EMF": (front_end, gains[0][READ_INDEX]),
+              "stage 2, v(out2) per V at out1": (model.stage2_gain(coupling, points[code], load),
+                                                 gains[1][READ_INDEX])}
+    write_record(folder, result, blocks, model_s21, values, noise_figures, frequency,
+                 points, load, coupling, buffer, stage2)
 
     print(f"code = {code}")
     print(f"iip3_dbm = {model.iip3_dbm(blocks):.4f}")
@@ -304,8 +431,10 @@ def main():
     print(f"nf_db = {max(noise_figures):.4f}")
 
 
-def write_record(folder, result, blocks, model_s21, values, noise_figures, frequency):
+def write_record(folder, result, blocks, model_s21, values, noise_figures, frequency,
+                 points, load, coupling, buffer, stage2):
     cascade = model.cascade(blocks)
+    omega = 2 * np.pi * trim_bench.READ_HZ
     lines = [f"trimmed code {result.code}"]
     if not result.trimmable:
         lines.append(f"untrimmable: {result.untrimmable_reason}")
@@ -314,8 +443,19 @@ def write_record(folder, result, blocks, model_s21, values, noise_figures, frequ
               f"  iip3 {model.available_power_dbm(model.iip3_amplitude(block)):8.2f} dBm at its input"
               if block.a3 else f"  {block.name:8s} {block.a1:12.5g} linear" for block in blocks]
     lines.append(f"  cascade  {cascade.a1:12.5g} {cascade.a2:12.5g} {cascade.a3:12.5g}")
-    lines.append("S21 at 1.6 GHz (code, model dB, transistors dB)")
-    lines += [f"  {index:2d}  {model_s21[index]:8.3f}  {values[f's21_{index}']:8.3f}" for index in CODES]
+    lines.append("linear blocks at 1.6 GHz, at the trimmed code (model, transistors)")
+    lines += [f"  {name}: {abs(ours):.4f} / {abs(theirs):.4f} ({20 * np.log10(abs(ours / theirs)):+.3f} dB)"
+              for name, (ours, theirs) in stage2.items()]
+    lines.append(f"  gate divider v(g3)/v(out1) {abs(coupling):.4f}, buffer v(load)/v(out2) {abs(buffer):.4f}")
+    lines.append(f"  load at out2 without M3: {1 / load.real:.2f} ohm in parallel with "
+                 f"{load.imag / omega * 1e15:.1f} fF")
+    lines.append("S21 at 1.6 GHz (code, M3 gm mS, gmb mS, gds mS, Rs3 ohm, Id mA, model dB, transistors dB, model less transistors dB)")
+    for index in CODES:
+        point = points[index]
+        lines.append(f"  {index:2d}  {point.gm * 1e3:7.3f}  {point.gmb * 1e3:6.3f}  {point.gds * 1e3:6.3f}"
+                     f"  {point.source_ohm:6.3f}  {values[f'm3_ids_{index}'] * 1e3:6.3f}"
+                     f"  {model_s21[index]:8.3f}  {values[f's21_{index}']:8.3f}"
+                     f"  {model_s21[index] - values[f's21_{index}']:+7.3f}")
     lines.append("model noise figure at the trimmed code (GHz, dB)")
     lines += [f"  {hertz / 1e9:6.3f}  {figure:6.3f}" for hertz, figure in zip(frequency, noise_figures)]
     (folder / "model_record.txt").write_text("\n".join(lines) + "\n")

@@ -218,3 +218,12 @@ The two-tone runs found 110 ns at typ and 130 ns at slow_cold, and the tone deck
 to 1500 ns at slow_cold, code 15 (extracted, 2026-12-24) showed the 880 ns window
 0.096 dB under the settled gain, and m5_vds 2.7 mV under. The window now ends at
 1200 ns, where the same run read 0.008 dB under.
+
+A note on stderr split a printed value
+--------------------------------------
+The first run of the new model bench on the schematic at slow_cold stopped with "ngspice
+printed no value for op_g1_7". The runner sent ngspice's stdout and stderr to one file.
+ngspice buffers its printed values but writes notes such as "dc value used for op" on
+stderr at once, so a note landed inside the line "op_g1_7 = 5.805650e-01". The runner now
+writes the two streams to two files, reads values from stdout alone and searches both for
+errors (tests/test_spice.py).

@@ -30,13 +30,52 @@ Blocks
      - out2 to the 50 ohm load
      - The buffer's input is again a gate behind a coupling capacitor.
 
-The first block is measured in the whole macro from a 50 ohm source. Stage 2 and the
-buffer are each driven alone by an ideal source on their input net through 1 uF,
-which leaves the operating point alone and is 0.1 mohm in the band, while the next
-stage stays attached as the load. Each block's linear gain comes from that AC
-analysis at 1.6 GHz, so the cascade's S21 is twice the product of the three gains
-(the incident wave is half the EMF). The transistors' S21 comes from the same
-session's S-parameter analysis of the macro, at every code.
+The bench runs two ngspice sessions on signoff's netlist. The first loads the deck once
+and moves code, supplies and temperature by `alter`: it reads S21 at 27 C and 1.20 V at
+every code for the production trim, and then, at the corner's supply and temperature,
+M3's operating point and the transistors' S21 at every code. The second session sits at
+the trimmed code and runs the blocks and the transfer sweeps below. Every operating point
+of the second session must leave rfout within 2 mV of the first session's, which also
+shows that both drew the same mismatch sample.
+
+Gain per code
+-------------
+
+The blocks are measured at the trimmed code, and only M3 is taken at each code:
+
+- Front end. With the source as a bare EMF behind 50 ohm, out1 is held at AC ground
+  through 1 uF for stage 1's Norton current Gm1 (per volt of EMF), and out1 is then
+  driven alone for its admittance Y1, which holds R1 with Lp, M2's output and stage 2's
+  input. The front end gives Gm1 / Y1 volts at out1 per volt of EMF.
+- Stage 2's gate divider k = v(g3) / v(out1), from the same drive of out1.
+- The load at out2. out2 is driven alone for its admittance, and M3's output conductance
+  at the trimmed code comes off, which leaves R2, the buffer's input and the wiring (YL).
+  M3's drain capacitances stay in YL, since they barely move with code.
+- The buffer, v(load) / v(out2), from the same drive of out2.
+
+M3's gm, gmb and gds are summed over its fingers at each code's operating point, and Rs3
+is its source's drop over its current. With the body on vss,
+
+    gm_eff = gm / (1 + (gm + gmb + gds) Rs3)
+    g_out  = gds / (1 + (gm + gmb + gds) Rs3)
+    A2     = -k gm_eff / (YL + g_out)
+    S21    = 20 log10(2 |Gm1 / Y1 A2 A_buf|)
+
+The incident wave is half the EMF, hence the 2. The model_agreement row takes the largest
+distance between this S21 and the transistors' over the 16 codes. The model leaves out
+what moves with code other than M3's own parameters: the gate divider, which Cgs3 lowers
+as the current grows, the Miller feedback through Cgd3, and stage 2's loading of out1. At
+typ on the extracted core the model reads 0.135 dB under the transistors at code 0 and
+0.082 dB over at code 15 (the code the part trims to is the reference, where it reads
+0.056 dB over), from `signoff sim signoff/lna.toml model --corner typ` before the changes of
+the same day to the bias and the straps. Stage 2's own gain at the trimmed code reads
+0.128 dB over the transistors', most of it the feed-forward through Cgd3 and the source
+node's capacitance.
+
+The noise cascade and the third-order terms below use the blocks' gains as measured at
+the trimmed code: stage 2 and the buffer each driven alone by an ideal source on their
+input net through 1 uF, which leaves the operating point alone and is 0.1 mohm in the
+band, while the next stage stays attached as the load.
 
 Third-order terms
 -----------------

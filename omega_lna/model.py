@@ -98,6 +98,55 @@ def s21_db(gains):
     return 20 * math.log10(2 * abs(np.prod(np.asarray(gains, dtype=complex))))
 
 
+# STAGE 2 PER CODE
+# M3 drives out2 over its source resistor Rs3. With v(s3) = Rs3 i_d and the body on vss,
+#   i_d = (gm v(g3) + gds v(out2)) / (1 + (gm + gmb + gds) Rs3)
+# so the stage is a transconductance gm_eff into the load in parallel with g_out.
+
+@dataclass(frozen=True)
+class Stage2Point:
+    """M3's small-signal parameters at one code's operating point, summed over its fingers."""
+    gm: float
+    gmb: float
+    gds: float
+    source_ohm: float
+
+
+def degenerated(point):
+    """M3's transconductance and output conductance over its source resistor."""
+    if point.gm <= 0 or point.gds < 0 or point.source_ohm < 0:
+        raise ModelError(f"M3 at gm {point.gm:g} S, gds {point.gds:g} S and Rs3 {point.source_ohm:g} ohm "
+                         "is not a biased device")
+    loop = 1 + (point.gm + point.gmb + point.gds) * point.source_ohm
+    return point.gm / loop, point.gds / loop
+
+
+def load_admittance(node_admittance, point):
+    """The load at out2 alone (R2, the buffer's input and the wiring).
+
+    node_admittance is out2's admittance measured with M3 biased at point, so M3's output
+    conductance comes off. M3's drain capacitances stay in the load, since they barely move with code."""
+    return complex(node_admittance) - degenerated(point)[1]
+
+
+def stage2_gain(coupling, point, load):
+    """v(out2) / v(out1): the gate divider, then gm_eff into the load beside g_out."""
+    transconductance, output = degenerated(point)
+    node = complex(load) + output
+    if node == 0:
+        raise ModelError("out2 has no admittance")
+    return -complex(coupling) * transconductance / node
+
+
+def s21_per_code(front_end, coupling, load, buffer, points):
+    """The model's S21 in dB at each code from M3's operating point at that code.
+
+    front_end is v(out1) per volt of EMF, coupling v(g3) / v(out1), load the admittance at
+    out2 without M3 and buffer the load's voltage per volt at out2, all at 1.6 GHz."""
+    return {code: s21_db([front_end, stage2_gain(coupling, point, load), buffer])
+            for code, point in points.items()}
+
+
 # NOISE
 
 def noise_figure_db(input_noise, gains):

@@ -80,11 +80,13 @@ def run_deck(deck_text, folder, names, deck_name="deck.sp", log_name=None,
     (folder / ".spiceinit").write_text(spiceinit_text(osdi_dir))
     deck_path.write_text(deck_text)
 
-    # Both streams go to one file, since ngspice reports control-block errors on stderr and still exits 0
-    with open(log_path, "w") as log:
+    # The streams go to two files. ngspice buffers its output but writes its notes on stderr
+    # at once, so in one file a note could split a printed value. Errors in a control block
+    # come on stderr with exit code 0, so both files are searched for them.
+    error_path = log_path.with_suffix(".stderr")
+    with open(log_path, "w") as log, open(error_path, "w") as errors:
         process = subprocess.Popen([executable, "-b", deck_path.name], cwd=folder,
-                                   stdin=subprocess.DEVNULL, stdout=log,
-                                   stderr=subprocess.STDOUT)
+                                   stdin=subprocess.DEVNULL, stdout=log, stderr=errors)
         for _ in range(polls):
             if process.poll() is not None:
                 break
@@ -99,4 +101,5 @@ def run_deck(deck_text, folder, names, deck_name="deck.sp", log_name=None,
     if process.returncode != 0:
         raise SpiceError(f"ngspice exited with code {process.returncode} ({log_path})")
     check_log(text)
+    check_log(error_path.read_text(errors="replace"))
     return parse_values(text, names)

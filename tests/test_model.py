@@ -145,3 +145,60 @@ def test_noise_figure_refuses_bad_input():
         model.noise_figure_db([SOURCE_DENSITY], [1.0, 2.0])
     with pytest.raises(ModelError):
         model.noise_figure_db([-1.0, 0.0], [1.0, 2.0])
+
+
+# STAGE 2 PER CODE
+
+def test_degeneration_matches_the_textbook_output_resistance():
+    point = model.Stage2Point(gm=40e-3, gmb=5e-3, gds=1e-3, source_ohm=3.0)
+    transconductance, output = model.degenerated(point)
+    assert transconductance == pytest.approx(40e-3 / (1 + 46e-3 * 3))
+    # ro (1 + (gm + gmb) Rs) + Rs
+    assert 1 / output == pytest.approx(1000 * (1 + 45e-3 * 3) + 3)
+
+
+def test_load_of_known_impedance_gives_known_gain():
+    omega = 2 * math.pi * 1.6e9
+    point = model.Stage2Point(gm=30e-3, gmb=0.0, gds=0.0, source_ohm=0.0)
+    load = 1 / 65 + 1j * omega * 0.4e-12
+    gain = model.stage2_gain(0.9, point, load)
+    assert abs(gain) == pytest.approx(0.9 * 30e-3 * 65 / math.hypot(1, omega * 65 * 0.4e-12))
+    # Inverting, with the load's pole lagging the output by its angle
+    assert np.angle(-gain) == pytest.approx(-math.atan(omega * 65 * 0.4e-12))
+
+
+def test_load_without_the_device():
+    point = model.Stage2Point(gm=30e-3, gmb=4e-3, gds=1.2e-3, source_ohm=3.3)
+    load = 1 / 62.0 + 3.9e-3j
+    node = load + model.degenerated(point)[1]
+    assert model.load_admittance(node, point) == pytest.approx(load)
+
+
+def test_square_law_stage_gives_known_gain_per_code():
+    # gm = sqrt(2 K I) with I = 0.5 mA + code x 0.4 mA into 65 ohm, no degeneration
+    k_prime = 0.2
+    points = {code: model.Stage2Point(gm=math.sqrt(2 * k_prime * (0.5e-3 + code * 0.4e-3)),
+                                      gmb=0.0, gds=0.0, source_ohm=0.0) for code in range(16)}
+    s21 = model.s21_per_code(front_end=3.0, coupling=0.85, load=1 / 65, buffer=0.6, points=points)
+    for code, point in points.items():
+        expected = 20 * math.log10(2 * 3.0 * 0.85 * point.gm * 65 * 0.6)
+        assert s21[code] == pytest.approx(expected)
+    # gm follows the square root of the current, so S21 moves by 10 log10 of the current ratio
+    assert s21[15] - s21[0] == pytest.approx(10 * math.log10((0.5e-3 + 15 * 0.4e-3) / 0.5e-3))
+
+
+def test_degenerated_stage_per_code():
+    points = {0: model.Stage2Point(gm=10e-3, gmb=1e-3, gds=0.3e-3, source_ohm=3.0),
+              15: model.Stage2Point(gm=40e-3, gmb=5e-3, gds=1.5e-3, source_ohm=3.0)}
+    s21 = model.s21_per_code(front_end=2.0, coupling=1.0, load=1 / 65, buffer=0.5, points=points)
+    for code, point in points.items():
+        transconductance = point.gm / (1 + (point.gm + point.gmb + point.gds) * 3.0)
+        output = point.gds / (1 + (point.gm + point.gmb + point.gds) * 3.0)
+        assert s21[code] == pytest.approx(20 * math.log10(2 * 2.0 * transconductance / (1 / 65 + output) * 0.5))
+
+
+@pytest.mark.parametrize("gm, gds, source_ohm", [(0.0, 1e-3, 3.0), (-1e-3, 1e-3, 3.0),
+                                                  (30e-3, -1e-3, 3.0), (30e-3, 1e-3, -3.0)])
+def test_unbiased_stage_is_refused(gm, gds, source_ohm):
+    with pytest.raises(ModelError):
+        model.degenerated(model.Stage2Point(gm=gm, gmb=0.0, gds=gds, source_ohm=source_ohm))

@@ -84,6 +84,15 @@ def test_error_on_stderr_raises(tmp_path, monkeypatch):
         spice.run_deck("* deck\n.end\n", tmp_path / "run", ["x"])
 
 
+def test_values_are_read_from_stdout_alone(tmp_path, monkeypatch):
+    script = "echo 'x = 1.0'\necho 'Note: dc value used for op' >&2\necho 'y = 2.0' >&2"
+    bin_dir = fake_ngspice(tmp_path / "bin", script)
+    monkeypatch.setenv("PATH", str(bin_dir))
+    assert spice.run_deck("* deck\n.end\n", tmp_path / "run", ["x"]) == {"x": 1.0}
+    with pytest.raises(SpiceError, match="no value for y"):
+        spice.run_deck("* deck\n.end\n", tmp_path / "run", ["y"])
+
+
 def test_time_out_raises(tmp_path, monkeypatch):
     bin_dir = fake_ngspice(tmp_path / "bin", "exec /bin/sleep 30")
     monkeypatch.setenv("PATH", str(bin_dir))
