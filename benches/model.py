@@ -28,7 +28,7 @@ READ_INDEX = trim_bench.READ_INDEX
 NETS = {"g1": "xlna.g1", "s1": "xlna.s1", "out1": "xlna.xcore.out1", "out2": "xlna.xcore.out2",
         "rfout": "rfout", "load": "load", "vss": "vss"}
 GATES = {"g3": ("xstage2", "g3"), "g4": ("xbuffer", "g4"), "s3": ("xstage2", "s3")}
-STAGE2_QUANTITIES = ("gm", "gmb", "gds", "ids")
+STAGE2_QUANTITIES = ("gm", "gmb", "gds", "ids", "cgg", "cgd", "cgs", "cgsol", "cgdol")
 
 # TRANSFER SWEEPS
 # g2 and g3 come from DC transfer sweeps rather than small-tone transients. A sweep takes
@@ -61,12 +61,12 @@ def net_names(netlist_text):
 
 
 def stage2_devices(netlist_text):
-    """ngspice paths of M3's devices: every sg13_lv_nmos whose gate is g3.
+    """ngspice paths of M3's devices and of the coupling capacitor Cc from out1 to g3.
 
     The extracted core is flat and draws M3 finger by finger (gate xstage2_g3), while the
-    schematic holds one XM3 inside lna_stage2."""
+    schematic holds one XM3 and one XCc inside lna_stage2."""
     scopes = {"lna_core": ("xstage2_g3", "xlna.xcore."), "lna_stage2": ("g3", "xlna.xcore.xstage2.")}
-    devices = []
+    devices, capacitors = [], []
     scope = None
     for line in netlist_text.lower().splitlines():
         fields = line.split(";")[0].split()
@@ -76,13 +76,17 @@ def stage2_devices(netlist_text):
             scope = scopes.get(fields[1]) if len(fields) > 1 else None
         elif fields[0] == ".ends":
             scope = None
-        elif scope and fields[0].startswith("x") and len(fields) > 5 and fields[5] == "sg13_lv_nmos":
+        elif scope and fields[0].startswith("x"):
             gate, prefix = scope
-            if fields[2] == gate:
+            if len(fields) > 5 and fields[5] == "sg13_lv_nmos" and fields[2] == gate:
                 devices.append(prefix + fields[0])
+            elif len(fields) > 3 and fields[3] == "cap_cmim" and sorted(fields[1:3]) == sorted(["out1", gate]):
+                capacitors.append(prefix + fields[0])
     if not devices:
         raise BenchError("the netlist holds no sg13_lv_nmos with its gate on g3 (M3)")
-    return devices
+    if not capacitors:
+        raise BenchError("the netlist holds no cap_cmim from out1 to g3 (Cc)")
+    return devices, capacitors
 
 
 def environment():
@@ -149,7 +153,7 @@ def complex_names(name):
 # One session without resets: codes, supplies and temperature move by alter, and each
 # code gives M3's operating point and the transistors' S21 at 1.6 GHz.
 
-def macro_deck(env, nets, devices):
+def macro_deck(env, nets, devices, capacitors):
     lines = netlist_lines(env, "operating points and S21 at every code") + [".control"]
 
     # PRODUCTION READS
@@ -162,6 +166,9 @@ def macro_deck(env, nets, devices):
 
     # CORNER CONDITIONS
     lines += condition_lines(env["SIGNOFF_VDD"], env["SIGNOFF_VDDB"], float(env["SIGNOFF_TEMP"]))
+    lines += ["destroy all", "op"]
+    lines += sum_lines("coupling_farad", [f"@c.{capacitor}.c1[capacitance]" for capacitor in capacitors])
+    lines.append("print coupling_farad")
     for code in CODES:
         lines += code_lines(code, env["SIGNOFF_VDD"]) + ["destroy all", "op"]
         for net in OPERATING_NETS:
@@ -179,7 +186,7 @@ OPERATING_NETS = ("g1", "g3", "g4", "rfout")
 
 
 def macro_names():
-    names = []
+    names = ["coupling_farad"]
     for code in CODES:
         names += [f"trim_s21_{code}", f"s21_{code}", f"rs3_drop_{code}"]
         names += [f"op_{net}_{code}" for net in OPERATING_NETS]
@@ -366,8 +373,11 @@ def stage2_point(values, code):
     current = values[f"m3_ids_{code}"]
     if current <= 0:
         raise BenchError(f"M3 carries {current:g} A at code {code}")
-    return model.Stage2Point(gm=values[f"m3_gm_{code}"], gmb=values[f"m3_gmb_{code}"],
-                             gds=values[f"m3_gds_{code}"], source_ohm=values[f"rs3_drop_{code}"] / current)
+    m3 = {quantity: values[f"m3_{quantity}_{code}"] for quantity in STAGE2_QUANTITIES}
+    return model.Stage2Point(gm=m3["gm"], gmb=m3["gmb"], gds=m3["gds"],
+                             source_ohm=values[f"rs3_drop_{code}"] / current,
+                             gate_total=m3["cgg"] + m3["cgsol"] + m3["cgdol"],
+                             gate_drain=m3["cgd"] + m3["cgdol"], gate_source=m3["cgs"] + m3["cgsol"])
 
 
 def figure(values, name):
@@ -381,7 +391,7 @@ def main():
     nets = net_names(netlist)
 
     # OPERATING POINTS AND S21 AT EVERY CODE
-    values = run_deck(macro_deck(env, nets, stage2_devices(netlist)), folder, macro_names(),
+    values = run_deck(macro_deck(env, nets, *stage2_devices(netlist)), folder, macro_names(),
                       deck_name="model_macro.sp")
     # An untrimmable part is modelled at the code where production leaves it, as in the trim bench
     result = trim.trim(lambda code: values[f"trim_s21_{code}"])
@@ -401,12 +411,13 @@ def main():
     # GAIN PER CODE
     # The front end, stage 2's gate divider, the load at out2 and the buffer come from the
     # block runs at the trimmed code; M3 from each code's own operating point.
-    front_end = figure(blocks_values, "norton") / figure(blocks_values, "out1_admittance")
-    coupling = figure(blocks_values, "coupling")
-    buffer = figure(blocks_values, "buffer_gain")
+    blocks_around = model.ReferenceBlocks(
+        norton=figure(blocks_values, "norton"), out1_admittance=figure(blocks_values, "out1_admittance"),
+        coupling=figure(blocks_values, "coupling"), coupling_farad=values["coupling_farad"],
+        out2_admittance=figure(blocks_values, "out2_admittance"), buffer=figure(blocks_values, "buffer_gain"),
+        omega=2 * np.pi * trim_bench.READ_HZ)
     points = {index: stage2_point(values, index) for index in CODES}
-    load = model.load_admittance(figure(blocks_values, "out2_admittance"), points[code])
-    model_s21 = model.s21_per_code(front_end, coupling, load, buffer, points)
+    model_s21 = model.s21_per_code(blocks_around, points, code)
     error = max(abs(model_s21[index] - values[f"s21_{index}"]) for index in CODES)
 
     # TRIMMED CODE
@@ -417,11 +428,8 @@ def main():
     noise_figures = [model.noise_figure_db([density[index] for density in densities],
                                            [gain[index] for gain in gains])
                      for index in range(len(frequency))]
-    stage2 = {"front end, v(out1) per V of EMF": (front_end, gains[0][READ_INDEX]),
-              "stage 2, v(out2) per V at out1": (model.stage2_gain(coupling, points[code], load),
-                                                 gains[1][READ_INDEX])}
     write_record(folder, result, blocks, model_s21, values, noise_figures, frequency,
-                 points, load, coupling, buffer, stage2)
+                 points, blocks_around, gains)
 
     print(f"code = {code}")
     print(f"iip3_dbm = {model.iip3_dbm(blocks):.4f}")
@@ -432,9 +440,11 @@ def main():
 
 
 def write_record(folder, result, blocks, model_s21, values, noise_figures, frequency,
-                 points, load, coupling, buffer, stage2):
+                 points, around, gains):
     cascade = model.cascade(blocks)
-    omega = 2 * np.pi * trim_bench.READ_HZ
+    load = model.load_admittance(around.out2_admittance, points[result.code])
+    front_end = around.norton / around.out1_admittance
+    stage2 = model.stage2_gain(around.coupling, points[result.code], load)
     lines = [f"trimmed code {result.code}"]
     if not result.trimmable:
         lines.append(f"untrimmable: {result.untrimmable_reason}")
@@ -443,17 +453,23 @@ def write_record(folder, result, blocks, model_s21, values, noise_figures, frequ
               f"  iip3 {model.available_power_dbm(model.iip3_amplitude(block)):8.2f} dBm at its input"
               if block.a3 else f"  {block.name:8s} {block.a1:12.5g} linear" for block in blocks]
     lines.append(f"  cascade  {cascade.a1:12.5g} {cascade.a2:12.5g} {cascade.a3:12.5g}")
-    lines.append("linear blocks at 1.6 GHz, at the trimmed code (model, transistors)")
-    lines += [f"  {name}: {abs(ours):.4f} / {abs(theirs):.4f} ({20 * np.log10(abs(ours / theirs)):+.3f} dB)"
-              for name, (ours, theirs) in stage2.items()]
-    lines.append(f"  gate divider v(g3)/v(out1) {abs(coupling):.4f}, buffer v(load)/v(out2) {abs(buffer):.4f}")
+    lines.append("linear blocks at 1.6 GHz at the trimmed code (model, transistors)")
+    for name, ours, theirs in (("front end, v(out1) per V of EMF", front_end, gains[0][READ_INDEX]),
+                               ("stage 2, v(out2) per V at out1", stage2, gains[1][READ_INDEX])):
+        lines.append(f"  {name}: {abs(ours):.4f} / {abs(theirs):.4f} ({20 * np.log10(abs(ours / theirs)):+.3f} dB)")
+    lines.append(f"  Gm1 {abs(around.norton) * 1e3:.2f} mS per V of EMF, out1's admittance "
+                 f"{around.out1_admittance.real * 1e3:.2f} {around.out1_admittance.imag * 1e3:+.2f}j mS")
+    lines.append(f"  gate divider v(g3)/v(out1) {abs(around.coupling):.4f} with Cc {around.coupling_farad * 1e12:.3f} pF, "
+                 f"buffer v(load)/v(out2) {abs(around.buffer):.4f}")
     lines.append(f"  load at out2 without M3: {1 / load.real:.2f} ohm in parallel with "
-                 f"{load.imag / omega * 1e15:.1f} fF")
-    lines.append("S21 at 1.6 GHz (code, M3 gm mS, gmb mS, gds mS, Rs3 ohm, Id mA, model dB, transistors dB, model less transistors dB)")
+                 f"{load.imag / around.omega * 1e15:.1f} fF")
+    lines.append("S21 at 1.6 GHz (code, M3 gm mS, gmb mS, gds mS, Rs3 ohm, Id mA, Cin fF, "
+                 "model dB, transistors dB, model less transistors dB)")
     for index in CODES:
         point = points[index]
         lines.append(f"  {index:2d}  {point.gm * 1e3:7.3f}  {point.gmb * 1e3:6.3f}  {point.gds * 1e3:6.3f}"
                      f"  {point.source_ohm:6.3f}  {values[f'm3_ids_{index}'] * 1e3:6.3f}"
+                     f"  {abs(model.input_capacitance(point, load)) * 1e15:6.1f}"
                      f"  {model_s21[index]:8.3f}  {values[f's21_{index}']:8.3f}"
                      f"  {model_s21[index] - values[f's21_{index}']:+7.3f}")
     lines.append("model noise figure at the trimmed code (GHz, dB)")

@@ -105,11 +105,34 @@ def s21_db(gains):
 
 @dataclass(frozen=True)
 class Stage2Point:
-    """M3's small-signal parameters at one code's operating point, summed over its fingers."""
+    """M3 at one code's operating point, summed over its fingers.
+
+    gate_total is the gate's capacitance with the other terminals held (cgg and both
+    overlaps); gate_drain and gate_source are the parts that the drain and source take
+    back as they move (cgd and cgs, each with its overlap)."""
     gm: float
     gmb: float
     gds: float
     source_ohm: float
+    gate_total: float = 0.0
+    gate_drain: float = 0.0
+    gate_source: float = 0.0
+
+
+@dataclass(frozen=True)
+class ReferenceBlocks:
+    """The blocks around M3, measured at one code (the reference) at 1.6 GHz.
+
+    norton is stage 1's current into out1 held at AC ground per volt of EMF, out1_admittance
+    out1's admittance, coupling v(g3) / v(out1), coupling_farad the coupling capacitor Cc,
+    out2_admittance out2's admittance and buffer the load's voltage per volt at out2."""
+    norton: complex
+    out1_admittance: complex
+    coupling: complex
+    coupling_farad: float
+    out2_admittance: complex
+    buffer: complex
+    omega: float
 
 
 def degenerated(point):
@@ -129,22 +152,46 @@ def load_admittance(node_admittance, point):
     return complex(node_admittance) - degenerated(point)[1]
 
 
-def stage2_gain(coupling, point, load):
-    """v(out2) / v(out1): the gate divider, then gm_eff into the load beside g_out."""
+def drain_gain(point, load):
+    """v(out2) / v(g3): gm_eff into the load beside g_out."""
     transconductance, output = degenerated(point)
     node = complex(load) + output
     if node == 0:
         raise ModelError("out2 has no admittance")
-    return -complex(coupling) * transconductance / node
+    return -transconductance / node
 
 
-def s21_per_code(front_end, coupling, load, buffer, points):
-    """The model's S21 in dB at each code from M3's operating point at that code.
+def stage2_gain(coupling, point, load):
+    """v(out2) / v(out1): the gate divider, then M3 into its load."""
+    return complex(coupling) * drain_gain(point, load)
 
-    front_end is v(out1) per volt of EMF, coupling v(g3) / v(out1), load the admittance at
-    out2 without M3 and buffer the load's voltage per volt at out2, all at 1.6 GHz."""
-    return {code: s21_db([front_end, stage2_gain(coupling, point, load), buffer])
-            for code, point in points.items()}
+
+def input_capacitance(point, load):
+    """M3's capacitance at g3, with the drain and the source moving as the stage sets them."""
+    transconductance, output = degenerated(point)
+    drain = drain_gain(point, load)
+    source = point.source_ohm * (transconductance + output * drain)
+    return point.gate_total - point.gate_drain * drain - point.gate_source * source
+
+
+def s21_per_code(blocks, points, reference):
+    """The model's S21 in dB at each code, from M3's operating point at that code.
+
+    The gate divider and out1's admittance follow M3's input capacitance from the
+    reference code: 1/k = 1/k_ref + (C_in - C_in,ref) / Cc, and stage 2's input admittance
+    at out1, jw Cc (1 - k), moves out1's admittance with it."""
+    if blocks.coupling == 0 or blocks.coupling_farad <= 0:
+        raise ModelError("stage 2's gate divider needs a coupling capacitor and a nonzero ratio")
+    load = load_admittance(blocks.out2_admittance, points[reference])
+    reference_capacitance = input_capacitance(points[reference], load)
+    gains = {}
+    for code, point in points.items():
+        shift = input_capacitance(point, load) - reference_capacitance
+        coupling = 1 / (1 / complex(blocks.coupling) + shift / blocks.coupling_farad)
+        out1 = complex(blocks.out1_admittance) + 1j * blocks.omega * blocks.coupling_farad * (blocks.coupling - coupling)
+        front_end = complex(blocks.norton) / out1
+        gains[code] = s21_db([front_end, stage2_gain(coupling, point, load), blocks.buffer])
+    return gains
 
 
 # NOISE

@@ -162,6 +162,7 @@ def test_load_of_known_impedance_gives_known_gain():
     point = model.Stage2Point(gm=30e-3, gmb=0.0, gds=0.0, source_ohm=0.0)
     load = 1 / 65 + 1j * omega * 0.4e-12
     gain = model.stage2_gain(0.9, point, load)
+    assert gain == pytest.approx(0.9 * model.drain_gain(point, load))
     assert abs(gain) == pytest.approx(0.9 * 30e-3 * 65 / math.hypot(1, omega * 65 * 0.4e-12))
     # Inverting, with the load's pole lagging the output by its angle
     assert np.angle(-gain) == pytest.approx(-math.atan(omega * 65 * 0.4e-12))
@@ -174,12 +175,22 @@ def test_load_without_the_device():
     assert model.load_admittance(node, point) == pytest.approx(load)
 
 
+OMEGA = 2 * math.pi * 1.6e9
+
+
+def blocks_around(coupling=0.85, out1_admittance=1 / 40, coupling_farad=2.4e-12):
+    # A front end of 3 V per V of EMF at the reference, a 65 ohm load and a buffer of 0.6
+    return model.ReferenceBlocks(norton=3.0 * out1_admittance, out1_admittance=out1_admittance,
+                                 coupling=coupling, coupling_farad=coupling_farad,
+                                 out2_admittance=1 / 65, buffer=0.6, omega=OMEGA)
+
+
 def test_square_law_stage_gives_known_gain_per_code():
-    # gm = sqrt(2 K I) with I = 0.5 mA + code x 0.4 mA into 65 ohm, no degeneration
+    # gm = sqrt(2 K I) with I = 0.5 mA + code x 0.4 mA into 65 ohm, no degeneration or capacitance
     k_prime = 0.2
     points = {code: model.Stage2Point(gm=math.sqrt(2 * k_prime * (0.5e-3 + code * 0.4e-3)),
                                       gmb=0.0, gds=0.0, source_ohm=0.0) for code in range(16)}
-    s21 = model.s21_per_code(front_end=3.0, coupling=0.85, load=1 / 65, buffer=0.6, points=points)
+    s21 = model.s21_per_code(blocks_around(), points, reference=8)
     for code, point in points.items():
         expected = 20 * math.log10(2 * 3.0 * 0.85 * point.gm * 65 * 0.6)
         assert s21[code] == pytest.approx(expected)
@@ -190,11 +201,43 @@ def test_square_law_stage_gives_known_gain_per_code():
 def test_degenerated_stage_per_code():
     points = {0: model.Stage2Point(gm=10e-3, gmb=1e-3, gds=0.3e-3, source_ohm=3.0),
               15: model.Stage2Point(gm=40e-3, gmb=5e-3, gds=1.5e-3, source_ohm=3.0)}
-    s21 = model.s21_per_code(front_end=2.0, coupling=1.0, load=1 / 65, buffer=0.5, points=points)
+    s21 = model.s21_per_code(blocks_around(coupling=1.0), points, reference=15)
+    load = 1 / 65 - 1.5e-3 / (1 + 46.5e-3 * 3.0)
     for code, point in points.items():
         transconductance = point.gm / (1 + (point.gm + point.gmb + point.gds) * 3.0)
         output = point.gds / (1 + (point.gm + point.gmb + point.gds) * 3.0)
-        assert s21[code] == pytest.approx(20 * math.log10(2 * 2.0 * transconductance / (1 / 65 + output) * 0.5))
+        assert s21[code] == pytest.approx(20 * math.log10(2 * 3.0 * transconductance / (load + output) * 0.6))
+
+
+def test_input_capacitance_with_miller_and_bootstrap():
+    # Drain gain -2 takes the gate-drain part three times; a source at 0.1 of the gate takes 0.9 of cgs
+    point = model.Stage2Point(gm=20e-3, gmb=0.0, gds=0.0, source_ohm=0.1 / 20e-3 / 0.9,
+                              gate_total=150e-15, gate_drain=50e-15, gate_source=100e-15)
+    transconductance = model.degenerated(point)[0]
+    load = transconductance / 2
+    assert model.drain_gain(point, load) == pytest.approx(-2.0)
+    assert point.source_ohm * transconductance == pytest.approx(0.1)
+    assert model.input_capacitance(point, load) == pytest.approx(150e-15 + 2 * 50e-15 - 0.1 * 100e-15)
+
+
+def test_gate_divider_follows_the_input_capacitance():
+    # 40 fF more at g3 than at the reference: 1/k = 1/0.85 + 40 fF / 2.4 pF
+    reference = model.Stage2Point(gm=30e-3, gmb=0.0, gds=0.0, source_ohm=0.0, gate_total=100e-15)
+    larger = model.Stage2Point(gm=30e-3, gmb=0.0, gds=0.0, source_ohm=0.0, gate_total=140e-15)
+    around = blocks_around()
+    s21 = model.s21_per_code(around, {0: reference, 1: larger}, reference=0)
+    coupling = 1 / (1 / 0.85 + 40e-15 / 2.4e-12)
+    out1 = 1 / 40 + 1j * OMEGA * 2.4e-12 * (0.85 - coupling)
+    front_end = 3.0 / 40 / out1
+    assert s21[0] == pytest.approx(20 * math.log10(2 * 3.0 * 0.85 * 30e-3 * 65 * 0.6))
+    assert s21[1] == pytest.approx(20 * math.log10(2 * abs(front_end) * coupling * 30e-3 * 65 * 0.6))
+    assert s21[1] < s21[0]
+
+
+def test_divider_without_a_capacitor_is_refused():
+    point = model.Stage2Point(gm=30e-3, gmb=0.0, gds=0.0, source_ohm=0.0)
+    with pytest.raises(ModelError):
+        model.s21_per_code(blocks_around(coupling_farad=0.0), {0: point}, reference=0)
 
 
 @pytest.mark.parametrize("gm, gds, source_ohm", [(0.0, 1e-3, 3.0), (-1e-3, 1e-3, 3.0),

@@ -47,7 +47,7 @@ def test_stage2_devices_of_the_extracted_core():
         "X51 out2 xstage2_g3 xstage2_s3 vss sg13_lv_pmos w=3u l=0.2u",
         "X0 out1 xstage2_g3 cap_cmim l=40u w=40u",
         ".ends lna_core"])
-    assert model_bench.stage2_devices(netlist) == ["xlna.xcore.x45", "xlna.xcore.x49"]
+    assert model_bench.stage2_devices(netlist) == (["xlna.xcore.x45", "xlna.xcore.x49"], ["xlna.xcore.x0"])
 
 
 def test_stage2_devices_of_the_schematic():
@@ -59,12 +59,18 @@ def test_stage2_devices_of_the_schematic():
         ".subckt lna_bias iref vb2 vss",
         "XM3r vb2 vb2 vss vss sg13_lv_nmos w=5.5u l=0.2u ng=1",
         ".ends lna_bias"])
-    assert model_bench.stage2_devices(netlist) == ["xlna.xcore.xstage2.xm3"]
+    assert model_bench.stage2_devices(netlist) == (["xlna.xcore.xstage2.xm3"], ["xlna.xcore.xstage2.xcc"])
 
 
 def test_netlist_without_m3_fails():
     with pytest.raises(model_bench.BenchError, match="M3"):
         model_bench.stage2_devices(".subckt lna_core a b\nX1 a b c vss sg13_lv_nmos\n.ends lna_core")
+
+
+def test_netlist_without_cc_fails():
+    netlist = ".subckt lna_stage2 out1 out2 vb2 vdd vss\nXM3 out2 g3 s3 vss sg13_lv_nmos\n.ends lna_stage2"
+    with pytest.raises(model_bench.BenchError, match="Cc"):
+        model_bench.stage2_devices(netlist)
 
 
 def test_trim_pins_follow_the_supply():
