@@ -152,14 +152,16 @@ def _boxes(cell, layer):
     return sorted(found)
 
 
-def mos(device, name, gate="both", straps=True, gate_width=0.5, split=0.5):
+def mos(device, name, gate="both", straps=True, gate_width=0.5, split=0.5, strap_height=None, strap_inset=0.1):
     """Wrap a PCell nmos/pmos with gate bars and optional Metal2 source/drain straps.
 
     Stripes are counted from the left: even ones are "s", odd ones "d". The gate
     bar at each chosen end ("top", "bottom" or "both") carries Metal1 and a Metal2
     strap gate_width tall that points away from the device. The straps are two
     Metal2 bands across the device, "s" below and "d" above, meeting at split
-    (a fraction of the finger length). Pins are {"g": [...], "s": [...], "d": [...]}
+    (a fraction of the finger length). With strap_height given, each strap is that tall
+    instead and sits strap_inset from its own end of the fingers, which keeps the two
+    terminals and the gate straps apart. Pins are {"g": [...], "s": [...], "d": [...]}
     with (layer, box) entries.
     """
     cell = gdstk.Cell(name)
@@ -202,9 +204,13 @@ def mos(device, name, gate="both", straps=True, gate_width=0.5, split=0.5):
             pins["d" if index % 2 else "s"].append(("Metal1", stripe))
         return cell, pins
 
-    gap = 0.3
-    middle = activ[1] + split * (activ[3] - activ[1])
-    bands = {"s": (activ[1] + 0.1, middle - gap / 2), "d": (middle + gap / 2, activ[3] - 0.1)}
+    if strap_height is None:
+        gap = 0.3
+        middle = activ[1] + split * (activ[3] - activ[1])
+        bands = {"s": (activ[1] + 0.1, middle - gap / 2), "d": (middle + gap / 2, activ[3] - 0.1)}
+    else:
+        low, high = activ[1] + strap_inset, activ[3] - strap_inset
+        bands = {"s": (low, low + strap_height), "d": (high - strap_height, high)}
     centres = [(stripe[0] + stripe[2]) / 2 for stripe in stripes]
     for terminal, (y0, y1) in bands.items():
         pins[terminal].append(("Metal2", rect(cell, "Metal2", (centres[0] - 0.15, y0, centres[-1] + 0.15, y1))))

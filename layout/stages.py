@@ -80,6 +80,11 @@ def cap(cell, device, x, y):
 
 # STAGE 1
 
+# Source and drain straps of M1 and M2 sit at opposite ends of the fingers, clear of each other
+# and of the gate straps, since the gate-drain coupling of M1 costs gain through the Miller effect.
+STRAPS = {"strap_height": 1.0, "strap_inset": 1.5}
+
+
 def stage1(dev):
     """Input device M1 with its replica, cascode M2, Cp, Ccas, R1 and the gate feed."""
     cell = gdstk.Cell("lna_stage1")
@@ -87,7 +92,7 @@ def stage1(dev):
     x1, y1 = 8.0, 32.0
 
     # input device, gate contacted at both ends
-    m1 = place_mos(cell, dev["s1_m1"], "s1_m1_wired", x1, y1, gate="both", gate_width=2.0)
+    m1 = place_mos(cell, dev["s1_m1"], "s1_m1_wired", x1, y1, gate="both", gate_width=2.0, **STRAPS)
     source, drain = m1["s"][0], m1["d"][0]
     gate_top, gate_bottom = m1["g"]
     west, east = x1 - 5.0, drain[2] + 1.0
@@ -114,7 +119,7 @@ def stage1(dev):
     # cascode, mid node on Metal4
     m2_width = outline(dev["s1_m2"], "Activ")[2]
     x2, y2 = snap(x1 + (source[2] - source[0] - m2_width) / 2), y1 + 11.0
-    m2 = place_mos(cell, dev["s1_m2"], "s1_m2_wired", x2, y2, gate="top", gate_width=2.0)
+    m2 = place_mos(cell, dev["s1_m2"], "s1_m2_wired", x2, y2, gate="top", gate_width=2.0, **STRAPS)
     via_stack(cell, "Metal2", "Metal4", drain)
     via_stack(cell, "Metal2", "Metal4", m2["s"][0])
     rect(cell, "Metal4", (m2["s"][0][0], drain[1], m2["s"][0][2], m2["s"][0][3]))
