@@ -76,26 +76,37 @@ def band_file(quantity, code):
     return f"{quantity}_band_{code}.txt"
 
 
+def condition_lines(supply, buffer_supply, temp):
+    return [f"alter vvdd dc={supply:g}", f"alter vvddb dc={buffer_supply:g}", f"option temp={temp:g}"]
+
+
+def code_lines(code, supply):
+    # A trim pin's high level follows the supply, as {vdd*bitK} in supply.inc
+    return [f"alter vtrim{bit} dc={supply * ((code >> bit) & 1):g}" for bit in range(4)]
+
+
 def control_lines(env):
-    # Every read happens in one session, so every read sees the same mismatch sample. A reset after
-    # alterparam re-parses the deck with the header's seed, and a transistor's ids came back to
-    # the same digits after code, supply and temperature changes while seeds 3 and 4 differed.
-    # Reset also restores the header's .temp, so option temp follows every reset.
+    # The netlist is loaded once, and code, supplies and temperature change by alter and option
+    # temp, because a reset re-parses the extracted core (about 1.3 s each). The session keeps
+    # its mismatch sample throughout. In all 84 runs of a sign-off, every value in the log came
+    # back within 1e-5 dB of alterparam with a reset before each sweep. The noise sweeps leave
+    # the ports altered, so every S-parameter sweep runs before them.
     corner_temp = float(env["SIGNOFF_TEMP"])
+    corner_supply = float(env["SIGNOFF_VDD"])
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
 
     # PRODUCTION READS
-    lines += [f"alterparam vdd={TRIM_SUPPLY}", f"alterparam vddb={TRIM_SUPPLY}"]
+    lines += condition_lines(TRIM_SUPPLY, TRIM_SUPPLY, TRIM_TEMP)
     for code in CODES:
-        lines += [f"alterparam code={code}", "reset", f"option temp={TRIM_TEMP}",
-                  "destroy all", f"sp lin 1 {READ_HZ:g} {READ_HZ:g}",
+        lines += code_lines(code, TRIM_SUPPLY)
+        lines += ["destroy all", f"sp lin 1 {READ_HZ:g} {READ_HZ:g}",
                   f"let trim_s21_{code} = db(s_2_1)", f"print trim_s21_{code}"]
 
     # CORNER CONDITIONS
-    lines += [f"alterparam vdd={env['SIGNOFF_VDD']}", f"alterparam vddb={env['SIGNOFF_VDDB']}"]
+    lines += condition_lines(corner_supply, float(env["SIGNOFF_VDDB"]), corner_temp)
     for code in CODES:
-        lines += [f"alterparam code={code}", "reset", f"option temp={corner_temp:g}",
-                  "destroy all",
+        lines += code_lines(code, corner_supply)
+        lines += ["destroy all",
                   f"sp lin {BAND_POINTS} {BAND_START_HZ:g} {BAND_STOP_HZ:g}",
                   "let s21_band = db(s_2_1)",
                   f"let s21_{code} = s21_band[{READ_INDEX}]",
@@ -104,6 +115,8 @@ def control_lines(env):
                   f"wrdata {band_file('s21', code)} s21_band"]
         if code == CODES[0]:
             lines += [f"let read_hz = real(frequency[{READ_INDEX}])", "print read_hz"]
+    for code in CODES:
+        lines += code_lines(code, corner_supply)
         lines += noise_figure_lines(f"nf_max_{code}", band_file("nf", code))
     return lines + [".endc", ".end"]
 

@@ -1,0 +1,48 @@
+import importlib.util
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("trim_bench_deck", ROOT / "benches" / "trim.py")
+trim_bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(trim_bench)
+
+CORNER = {"SIGNOFF_TEMP": "-40", "SIGNOFF_VDD": "1.08", "SIGNOFF_VDDB": "1.32"}
+READ = "sp lin 1 1.6e+09 1.6e+09"
+BAND = "sp lin 33 8e+08 2.4e+09"
+
+
+def analyses_with_conditions(lines):
+    # (analysis, code, supply, buffer supply, temperature) as each analysis finds them
+    state, pins, found = {}, {}, []
+    for line in lines:
+        if line.startswith("alter vtrim"):
+            pins[int(line[len("alter vtrim")])] = float(line.split("=")[1])
+        elif line.startswith(("alter vvdd ", "alter vvddb ", "option temp=")):
+            state[line.split("=")[0]] = float(line.split("=")[1])
+        elif line.startswith(("sp ", "noise ")):
+            code = sum(1 << bit for bit, level in pins.items() if level > 0)
+            assert all(level in (0, state["alter vvdd dc"]) for level in pins.values())
+            found.append((line.split()[0] + (" read" if line == READ else ""), code,
+                          state["alter vvdd dc"], state["alter vvddb dc"], state["option temp"]))
+    return found
+
+
+def test_trim_pins_follow_the_supply():
+    assert trim_bench.code_lines(5, 1.08) == ["alter vtrim0 dc=1.08", "alter vtrim1 dc=0",
+                                              "alter vtrim2 dc=1.08", "alter vtrim3 dc=0"]
+
+
+def test_session_is_never_reloaded():
+    lines = trim_bench.control_lines(CORNER)
+    assert "reset" not in lines
+    assert not any(line.startswith("alterparam") for line in lines)
+
+
+def test_every_analysis_runs_at_its_code_and_conditions():
+    lines = trim_bench.control_lines(CORNER)
+    assert lines.count(READ) == 16 and lines.count(BAND) == 16
+    codes = list(trim_bench.CODES)
+    expected = [("sp read", code, 1.2, 1.2, 27.0) for code in codes]
+    expected += [("sp", code, 1.08, 1.32, -40.0) for code in codes]
+    expected += [("noise", code, 1.08, 1.32, -40.0) for code in codes]
+    assert analyses_with_conditions(lines) == expected
