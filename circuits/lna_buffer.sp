@@ -1,7 +1,7 @@
 .subckt lna_buffer out2 rfout vbb vbs vddb vss vssb
 
 * COUPLING AND GATE FEED
-XCc out2 g4 cap_cmim w=50u l=50u                        ; 3.8 pF
+XCc g4 out2 cap_cmim w=50u l=50u                        ; 3.8 pF, bottom plate on the driving side (out2)
 XRg vbb g4 vss rppd w=0.5u l=20u                        ; 10 kohm
 
 * SOURCE FOLLOWER

@@ -1,7 +1,9 @@
 .subckt lna_stage2 out1 out2 vb2 vdd vss
 
 * COUPLING AND GATE FEED
-XCc out1 g3 cap_cmim w=40u l=40u                        ; 2.4 pF, 40 ohm at 1.6 GHz into a high-impedance gate
+* Cc's bottom plate sits on out1, the low-impedance driving side, so its capacitance to the
+* substrate stays off the gate.
+XCc g3 out1 cap_cmim w=40u l=40u                        ; 2.4 pF, 40 ohm at 1.6 GHz into a high-impedance gate
 XRg vb2 g3 vss rppd w=0.5u l=20u                        ; 10 kohm
 
 * GAIN DEVICE

@@ -197,21 +197,23 @@ def stage2(dev):
     pins = {}
     xm, ym = 76.0, 14.0
 
-    # coupling cap, out1 arrives on Metal3 from below
+    # coupling cap, out1 on Metal3 from below
+    # The bottom plate goes on out1 and the top plate on g3, because the bottom plate's
+    # capacitance to the substrate would divide the signal at the high-impedance gate.
     cc_bottom, cc_top = cap(cell, dev["s2_cc"], 26.0, 6.0)
-    via_stack(cell, "Metal3", "TopMetal1", (63.5, 0, 71.5, 5.0))
-    rect(cell, "TopMetal1", (63.5, 0, 71.5, cc_top[1] + 4.0))
+    via_stack(cell, "Metal3", "Metal5", (63.5, 0, 71.5, 5.0))
+    rect(cell, "Metal5", (63.5, 0, 71.5, cc_bottom[1] + 2.0))
     pins["out1"] = ("Metal3", (63.5, 0, 71.5, 1.0))
 
-    # gain device, gate bars joined at the west and fed from Cc's bottom plate
+    # gain device, gate bars joined at the west and fed from Cc's top plate
     m3 = place_mos(cell, dev["s2_m3"], "s2_m3_wired", xm, ym, gate="both", gate_width=1.0)
     gate_top, gate_bottom = m3["g"]
     source, drain = m3["s"][0], m3["d"][0]
     ring = (xm - 3.0, gate_bottom[1], xm - 1.0, gate_top[3])
     rect(cell, "Metal2", (ring[0], gate_top[1], gate_top[2], gate_top[3]))
     rect(cell, "Metal2", (ring[0], gate_bottom[1], gate_bottom[2], gate_bottom[3]))
-    via_stack(cell, "Metal2", "Metal5", ring)
-    pins["g3"] = ("Metal5", rect(cell, "Metal5", (cc_bottom[2] - 1.0, ring[1], ring[2], ring[3])))
+    via_stack(cell, "Metal2", "TopMetal1", ring)
+    pins["g3"] = ("TopMetal1", rect(cell, "TopMetal1", (cc_top[2] - 4.0, ring[1], ring[2], ring[3])))
 
     # source through Rs3, which lies under M3 and lands on the tie row below it
     rs3 = dev["s2_rs3"]
@@ -271,10 +273,10 @@ def buffer(dev):
     m5_size = outline(dev["bf_m5"], "Activ")
     m4_size = outline(dev["bf_m4"], "Activ")
 
-    # coupling cap east of the replicas, out2 arrives on Metal3 from below
+    # coupling cap east of the replicas, bottom plate on out2 (on Metal3 from below), top plate on g4
     cc_bottom, cc_top = cap(cell, dev["bf_cc"], xa + m4_size[2] + 10.0, 6.0)
-    via_stack(cell, "Metal3", "TopMetal1", (90.0, 0, 98.0, 4.0))
-    rect(cell, "TopMetal1", (90.0, 0, cc_top[0] + 4.0, cc_top[1] + 4.0))
+    via_stack(cell, "Metal3", "Metal5", (90.0, 0, 98.0, 4.0))
+    rect(cell, "Metal5", (90.0, 0, cc_bottom[0] + 2.0, cc_bottom[1] + 2.0))
     pins["out2"] = ("Metal3", (90.0, 0, 98.0, 1.0))
     top, edge = cc_bottom[3] + 1.0, cc_bottom[2] + 1.0
 
@@ -349,7 +351,7 @@ def buffer(dev):
     rect(cell, "Metal2", (nbb[2] - 0.1, rbb_top[1], rbb_top[2], rbb_top[3]))
     rect(cell, "Metal1", (rbb_bottom[0], ties[1], rbb_bottom[2], rbb_bottom[3]))
 
-    # gate feed Rg from vbb into g4, and g4 down from Cc's bottom plate
+    # gate feed Rg from vbb into g4, and g4 from Cc's top plate
     g4 = m4["g"][0]
     rg = dev["bf_rg"]
     rg_x = rbb_x + 2.0
@@ -359,8 +361,8 @@ def buffer(dev):
     via_stack(cell, "Metal1", "Metal2", rg_top)
     rect(cell, "Metal2", (g4[2] - 0.5, g4[1], rg_top[2], g4[3]))
     feed = (xa + m4_size[2] + 1.0, g4[1], xa + m4_size[2] + 5.0, g4[3])
-    via_stack(cell, "Metal2", "Metal5", feed)
-    pins["g4"] = ("Metal5", rect(cell, "Metal5", (feed[0], feed[1], cc_bottom[0] + 1.0, feed[3])))
+    via_stack(cell, "Metal2", "TopMetal1", feed)
+    pins["g4"] = ("TopMetal1", rect(cell, "TopMetal1", (feed[0], feed[1], cc_top[0] + 4.0, feed[3])))
     via_stack(cell, "Metal2", "Metal3", replica_gate)
     via_stack(cell, "Metal1", "Metal3", (rg_bottom[0], rg_bottom[1] - 0.2, rg_bottom[2], rg_bottom[3]))
     rect(cell, "Metal3", (replica_gate[0], rg_bottom[1], replica_gate[0] + 0.5, replica_gate[3]))
