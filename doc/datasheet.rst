@@ -156,7 +156,8 @@ trimmed and its S21 at the corner lies from 11.5 to 15.5 dB.
 
 The trim yield comes from the same bench on 20 fixed-seed mismatch samples at each
 corner, on the extracted core. Every read of one sample happens in one ngspice session,
-so the code changes through alterparam and the sample keeps its mismatch. The yield is
+which loads the netlist once and changes the code, the supplies and the temperature by
+alter on the trim pins' and supplies' sources, so the sample keeps its mismatch. The yield is
 the share of samples inside the window. The bench also writes the S21 and the noise
 figure over the band at every code into band_record.csv beside trim_record.txt in its
 run folder.
@@ -223,8 +224,10 @@ Model
 
 The Python model of the cascade (omega_lna/model.py, doc/model.rst) gives IIP3, the
 gain per code and the noise figure from block simulations of the extracted core at
-each corner. Its IIP3 at the trimmed code is the specification's IIP3 figure, and its
-S21 at 1.6 GHz is compared with the transistors' at every code. A two-tone transient of
+each corner. Its IIP3 at the trimmed code is the specification's IIP3 figure. Its gain
+per code comes from M3's gm, gmb, gds and input capacitance at each code's operating
+point, with the blocks around M3 measured at the trimmed code, and its S21 at 1.6 GHz is
+compared with the transistors' at every code. A two-tone transient of
 the whole macro (``make linearity``, doc/linearity.rst) stands beside it.
 
 Layout

@@ -217,9 +217,14 @@ eased.
      - The model's gain per code cuts the transistors' S21 at two nodes, so
        model_agreement cannot fail for a wrong model.
      - the model row checks little
-     - Comes next: stage 2's gain per code from gm3 at each code's operating
-       point and the loads at 1.6 GHz.
-     - not covered yet
+     - Stage 2's gain per code from M3's gm, gmb, gds and Rs3 at each code's
+       operating point, into the load at out2 (R2, the buffer's input and the
+       wiring) measured once at the trimmed code; the front end as stage 1's
+       Norton current into out1's admittance, and the buffer, from block runs.
+     - benches/model.py and the model_agreement row at every corner and code;
+       known-answer tests of a square-law stage and a load of known impedance
+       (tests/test_model.py); the wide_stage2_replica fault, caught by the s21
+       row
    * - 25
      - The README's results table came from an earlier run than the release run
        it named, and its schematic column mixed two changes.
@@ -243,9 +248,11 @@ eased.
        ratio holds at typ only, and the buffer's comment on vssb's bounce leaves
        out M5's body effect.
      - costs noise and gain margin; a false comment
-     - Comes next: M1's replica under a cascode replica, and the comment
-       corrected.
-     - not covered yet
+     - M1r sits under M1rc, a copy of the cascode with its gate on vcas, and
+       the ratio is 1:91.4. The stage 2 mirror's comments give the 1:24.7 that
+       the operating point shows, and the buffer's comment says what gmb does.
+     - `make mirrors` (M1 against 91.4 times M1r at the four corners, within
+       1.1 %; tests/test_oppoint.py)
 
 With the code frozen at 27 C and 1.20 V, the slow_hot part drops from about
 13.4 dB at trim to 12.2 to 12.7 dB, and the fast_cold part rises to 14.2 to

@@ -122,6 +122,75 @@ extracted core. The finger straps of M1 and M2 add 0.22 pF from mid to s1 and
 0.11 pF from mid to out1, more than the estimates held. The trim takes it up (slow
 parts now trim near code 10), and the noise figure held 3.9 dB at slow_hot.
 
+The straps were not where the gain went
+---------------------------------------
+M1's and M2's source and drain straps were redrawn as narrow bands at opposite ends of
+the fingers, clear of each other and of the gate straps. The extracted capacitance, summed
+over the wiring capacitors between each pair of nets (typ, before and after):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Before (fF)
+     - After (fF)
+   * - mid, s1
+     - 224.7
+     - 176.5
+   * - mid, out1
+     - 111.9
+     - 87.7
+   * - g1, vss
+     - 81.1
+     - 81.7
+   * - g1, s1
+     - 59.0
+     - 47.8
+   * - g1, mid
+     - 47.6
+     - 31.1
+   * - out1, vcas
+     - 24.7
+     - 17.1
+   * - mid, vss
+     - 14.3
+     - 8.9
+
+S21 at typ and code 8 rose only from 12.744 to 12.826 dB, against 14.167 dB on the
+schematic, while the noise figure at the trimmed code fell from 3.563 to 3.526 dB
+(``signoff sim signoff/lna.toml sparam --corner typ --at code=8`` and ``trim --corner
+typ``, before and after, 2026-12-25). Heights of 0.6 and 1.0 um and insets of 0.5 to
+1.5 um for the straps gave results within 0.03 dB of each other, and a narrower Metal4
+link for mid saved 3 fF of g1 to mid only.
+
+The study behind it edited the extracted netlist of the sparam run and ran ngspice on it
+by hand. Setting mid to s1 and mid to out1 to zero moved S21 by less than 0.1 dB, since
+about 150 fF of mid to s1 is the coupling between M1's own Metal1 fingers, which the kit's
+device draws. Removing every wiring capacitor gave 13.45 dB, so the wiring costs about
+0.7 dB spread over many nets: g1 to mid about 0.21 dB, the buffer's gate to vss 0.16 dB,
+g1 to vss 0.08 dB, and g1 to s1, out1 to vcas and stage 2's gate to vss about 0.06 dB
+each. The other 0.72 dB is in the transistor models. signoff simulates the extracted
+transistors finger by finger, and M1 split into 200 devices of one finger in the
+schematic reads 13.80 dB, with M2 split as well 13.71 dB, at the same operating point.
+The aim of an extracted S21 within 0.5 dB of the schematic's is therefore out of reach of
+the straps alone.
+
+Two more levers were drawn. The coupling capacitors of stage 2 and the buffer had their
+bottom plates, which face the substrate, on the gates. With the bottom plates on out1 and
+out2 instead, g3 to vss fell from 30.6 to 19.7 fF and g4 to vss from 46.6 to 30.3 fF,
+and S21 at typ and code 8 rose from 12.801 to 12.874 dB, with the noise figure at the
+trimmed code at 3.535 dB and K, mu and S11 unchanged (``signoff sim`` sparam and trim at
+typ, and sparam at fast_cold and slow_cold at codes 0 and 15, 2026-12-25). For g1, taking
+off M1's upper gate bar cut g1 to vss from 81.7 to 68.8 fF and g1 to mid from 31.1 to
+26.7 fF, but it quadruples each finger's gate resistance, whose noise a capacitance-only
+extraction does not show, so it was not kept. A narrower mid crossover and a tie moved
+0.8 um up each gave under 0.02 dB. About 24 fF of g1 to mid lies between the kit device's
+drain stripes and the gate fingers. After the three attempts the extracted S21 at typ and
+code 8 stands about 1.3 dB under the schematic's 14.17 dB and about 0.85 dB under the
+schematic with M1 and M2 split into single fingers, and the aim stays unmet. What is left
+is in the finger-by-finger device model and in the device's own wiring, which a device
+drawn by the project rather than by the kit's PCell would have to address.
+
 Model swept the wrong nets
 --------------------------
 The first model bench held out1 and out2 with ideal sources for the DC transfer

@@ -58,19 +58,36 @@ is its source's drop over its current. With the body on vss,
 
     gm_eff = gm / (1 + (gm + gmb + gds) Rs3)
     g_out  = gds / (1 + (gm + gmb + gds) Rs3)
-    A2     = -k gm_eff / (YL + g_out)
-    S21    = 20 log10(2 |Gm1 / Y1 A2 A_buf|)
+    Ad     = -gm_eff / (YL + g_out)                  (v(out2) per volt at g3)
+
+M3's input capacitance also moves with code, since Cgs grows with the current and the
+Miller part with the gain. From the operating point's cgg, cgs and cgd and the two
+overlaps, summed over the fingers, with the drain at Ad and the source at
+Rs3 (gm_eff + g_out Ad) times the gate,
+
+    Cin = (cgg + cgsol + cgdol) - (cgd + cgdol) Ad - (cgs + cgsol) Rs3 (gm_eff + g_out Ad)
+
+The gate divider and out1's admittance follow it from the reference code, with Cc read
+from the coupling capacitor's operating point:
+
+    1/k = 1/k_ref + (Cin - Cin_ref) / Cc
+    Y1  = Y1_ref + jw Cc (k_ref - k)
+    S21 = 20 log10(2 |Gm1 / Y1 k Ad A_buf|)
 
 The incident wave is half the EMF, hence the 2. The model_agreement row takes the largest
-distance between this S21 and the transistors' over the 16 codes. The model leaves out
-what moves with code other than M3's own parameters: the gate divider, which Cgs3 lowers
-as the current grows, the Miller feedback through Cgd3, and stage 2's loading of out1. At
-typ on the extracted core the model reads 0.135 dB under the transistors at code 0 and
-0.082 dB over at code 15 (the code the part trims to is the reference, where it reads
-0.056 dB over), from `signoff sim signoff/lna.toml model --corner typ` before the changes of
-the same day to the bias and the straps. Stage 2's own gain at the trimmed code reads
-0.128 dB over the transistors', most of it the feed-forward through Cgd3 and the source
-node's capacitance.
+distance between this S21 and the transistors' over the 16 codes. Between the lowest and
+the highest code, M3's input capacitance moves by about 130 fF, which alone moves the
+divider by about 0.3 dB. Left out are the feedback of out2 onto g3 through Cgd when out2
+is driven for its admittance, and whatever else sets stage 2's own gain apart from
+gm_eff over out2's admittance: at the trimmed code, that gain reads over the transistors'
+by 0.02 dB at fast_cold to 0.18 dB at slow_hot, a cause not traced further.
+
+In the release run of 2026-12-25 (08:07 UTC, extracted core) the model's S21 lay within
+0.16, 0.19, 0.10 and 0.09 dB of the transistors' over the 16 codes at typ, slow_hot,
+slow_cold and fast_cold. Without the input capacitance term, with the divider and out1
+held at the trimmed code's values, the same bench had read 0.26 dB under the
+transistors at code 0 at slow_cold (``signoff sim`` on the design before the redrawn
+straps and coupling capacitors).
 
 The noise cascade and the third-order terms below use the blocks' gains as measured at
 the trimmed code: stage 2 and the buffer each driven alone by an ideal source on their
