@@ -21,23 +21,17 @@ Rload load 0 50
 
 * ANALYSIS
 * The window is the last 32 periods (1180 to 1200 ns), 8 of M1's gate time constants after
-* the supply ramp. With the tone from 600 ns and the run taken on to 1500 ns at slow_cold,
-* code 15 (extracted), the gain in this window read 0.008 dB under the gain at 1480 ns and
-* rfout's mean 0.3 mV under, and a window at 880 ns read 0.096 dB under.
-* The step is limited to 1 ns only, so the error control sets it. It takes about 1 ns while
-* the bias settles and about 27 ps with the tone on (44 ps at most in the window, where the
-* post allows 62 ps).
-* The tone starts at 900 ns, 280 ns before the window. Against a start at 600 ns with the same
-* steps (slow_cold, code 15, extracted), the gain moved by 0.0002 dB and rfout's mean by
-* -0.08 mV, where a start at 1000 ns moved the mean by -0.29 mV.
-* Against the tone from 600 ns with the step held to 40 ps, in all nine runs of a sign-off
-* (extracted), the gain moved by at most 0.0007 dB and m5_vds by at most 0.36 mV (slow_cold
-* code 15), and a run takes 3 minutes instead of 8. m5_vds is the lowest sample, so it moves
-* by some tenths of a mV with where the steps fall on the trough.
-* spur_dbc sits on a floor of what has not settled (the 50 MHz line) and of numerical lines
-* from the step pattern. It read -72 to -62 dBc in those runs, against -78 to -68 dBc with
-* 40 ps steps. At typ, code 8 the steps lock to a pattern that repeats every two periods,
-* which puts lines at 0.8 and 2.4 GHz.
+* the supply ramp: with the tone from 600 ns and the run taken on to 1500 ns at slow_cold,
+* code 15 (extracted), it read 0.008 dB under the gain at 1480 ns, where a window at 880 ns
+* read 0.096 dB under.
+* The step limit of 1 ns leaves the step to the error control: about 1 ns while the bias
+* settles and about 27 ps with the tone on (44 ps at most in the window, where the post
+* allows 62 ps). With the tone from 900 ns instead of 600 ns and the step no longer held to
+* 40 ps, the nine runs of a sign-off (extracted) moved by at most 0.0007 dB of gain and
+* 0.36 mV of m5_vds, and a run takes 3 minutes instead of 8. m5_vds is the lowest sample, so
+* it moves by some tenths of a mV with where the steps fall on the trough.
+* spur_dbc now sits on a floor of the tone's start (its 50 MHz line) and of lines from the
+* step pattern, -72 to -62 dBc in those runs against -78 to -68 dBc with 40 ps steps.
 .tran 20p 1200n 1175n 1n
 .save v(rfout) v(emf) v(vssb)
 
