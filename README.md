@@ -199,7 +199,9 @@ commit 5561fe7 with an empty HOME, passed on 2026-12-25 from 05:27 to 06:00 UTC 
 37 s) on 8 cores with no other runs on the machine, and both of its `signoff run`
 commands ended in SIGNOFF PASS. Most of its time goes to the trim bench's 84 runs and
 the nine tone transients on the extracted core, at about 8 minutes each in that run.
-`make oppoint` prints every device's operating point at typ and code 8,
+`make oppoint` prints every device's operating point at typ and code 8, `make mirrors`
+prints M1 and M3 beside their replicas' currents times their ratios at the four locked
+corners,
 `make gmid` writes the gm/ID tables that the sizes were read from,
 `make ground-sweep` sets each bond wire 20% either side of its fixture value and
 rewrites doc/ground_sweep.rst, and `make ground-coupling` rewrites
