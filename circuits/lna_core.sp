@@ -14,8 +14,8 @@ Xbias iref trim0 trim1 trim2 trim3 vb1 vcas vb2 vbb vbs vdd vss lna_bias
 * GROUND DAMPER
 * The vddb bank's plates see the substrate through about 0.7 pF, which joins vssb's
 * bounce to vss. 50 ohm between the grounds damps the loop that this closes: at the
-* worst crossing and code 15, K reads 1.859 with it, 1.506 without, 1.875 at 25 ohm and
-* 1.778 at 100 ohm (make ground-coupling). At DC the grounds sit within millivolts.
+* worst crossing and code 15, K reads 1.818 with it, 1.468 without, 1.832 at 25 ohm and
+* 1.739 at 100 ohm (make ground-coupling). At DC the grounds sit within millivolts.
 XRgnd vss vssb vss rppd w=10u l=1.8u
 
 * SUPPLY DECOUPLING

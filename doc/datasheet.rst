@@ -197,27 +197,28 @@ below. The stretch rows stability_margin (K at least 1.2) and
 stability_mu_margin (mu at least 1.05) print the margin over the locked limits, and
 the s22 row prints the buffer's output reflection over the band; none of them gates.
 
-Three sets of runs on the extracted core, all of 2026-12-25, test the margin beyond the
-locked corners:
+Three sets of runs on the extracted core, all of 2026-12-25 from 08:29 to 09:07 UTC,
+test the margin beyond the locked corners:
 
 - the seven crossings at all 16 codes (``make crossings``, doc/crossings.rst), whose
-  lowest K was 1.859 and lowest mu 1.079, both at fast devices, -40 C, 1.32 V, rppd
-  bcs and cap_cmim wcs, code 15;
+  lowest K was 1.818 and lowest mu 1.076, both at fast devices, -40 C, 1.32 V, rppd
+  bcs and cap_cmim wcs, code 15, and whose highest S11 was -8.42 dB at slow devices,
+  85 C, 1.08 V, rppd bcs and cap_cmim bcs, code 0;
 - 20 fixed-seed mismatch samples at slow_hot, slow_cold and fast_cold, at all 16
   codes and with the tone on at code 15 (``make mismatch``, doc/crossings.rst), whose
-  lowest K was 2.164 and lowest mu 1.103, both at fast_cold and code 15, and whose
-  thinnest tone rows were a gain of 13.52 dB at code 15 (slow_hot, against 11.5 dB) and
-  M5's Vds of 0.211 V (slow_cold, against 0.2 V);
+  lowest K was 2.195 (fast_cold) and lowest mu 1.104 (fast_cold), both at code 15, and
+  whose thinnest tone rows were a gain of 13.69 dB at code 15 (slow_hot, against
+  11.5 dB) and M5's Vds of 0.212 V (slow_cold, against 0.2 V);
 - each bond wire 20% either side of its fixture value, one at a time, at codes 0 and
   15 at slow_hot, slow_cold, fast_cold and that crossing (``make ground-sweep``,
-  doc/ground_sweep.rst), whose lowest K was 1.545 and lowest mu 1.054, both at the
-  crossing with vss's wire at 0.36 nH, and whose highest S11 was -8.80 dB (slow_hot,
+  doc/ground_sweep.rst), whose lowest K was 1.506 and lowest mu 1.051, both at the
+  crossing with vss's wire at 0.36 nH, and whose highest S11 was -8.57 dB (slow_hot,
   code 0, vssi's wire at 0.36 nH).
 
 The figures at the locked corners are in the results below. ``make ground-coupling``
 (doc/ground_coupling.rst) shows what each part of the mend is worth at the worst
-crossing and code 15: with vssb on one wire of 1 nH, K falls to 0.985, and without the
-ground damper to 1.506.
+crossing and code 15: with vssb on one wire of 1 nH, K falls to 0.955 and mu to 0.995,
+and without the ground damper K falls to 1.468 (runs of 2026-12-25, 09:11 UTC).
 
 Model
 -----

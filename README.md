@@ -108,13 +108,16 @@ two-tone transient runs of `make linearity` (doc/linearity.rst) were made on 202
 on the design before vssi and the re-centred ladder, and were not run again; they
 describe that design.
 
-Beyond the locked corners, three sets of runs of 2026-12-25 on the extracted core met
-every row they repeat: the seven crossings at every code (`make crossings`), 20
-fixed-seed mismatch samples at slow_hot, slow_cold and fast_cold (`make mismatch`),
+Beyond the locked corners, three sets of runs of 2026-12-25 (08:29 to 09:07 UTC) on the
+extracted core of this design met every row they repeat: the seven crossings at every
+code (`make crossings`), 20 fixed-seed mismatch samples at slow_hot, slow_cold and
+fast_cold with the sparam bench at every code and the tone at code 15 (`make mismatch`),
 both in doc/crossings.rst, and each bond wire 20% either side of its fixture value
-(`make ground-sweep`, doc/ground_sweep.rst). Their lowest K was 1.545 and lowest mu
-1.054, at fast devices, -40 C, 1.32 V, rppd bcs and cap_cmim wcs, code 15, with vss's
-wire at 0.36 nH. The datasheet's section Ground and stability gives each set's figures.
+(`make ground-sweep`, doc/ground_sweep.rst). Their lowest K was 1.506 and lowest mu
+1.051, at fast devices, -40 C, 1.32 V, rppd bcs and cap_cmim wcs, code 15, with vss's
+wire at 0.36 nH, and their highest S11 -8.42 dB at slow devices, 85 C, 1.08 V, rppd bcs
+and cap_cmim bcs, code 0. The datasheet's section Ground and stability gives each set's
+figures.
 
 Extraction costs about 1.3 dB of gain at a given code (12.87 dB against 14.17 dB on the
 schematic at typ and code 8), and the trim takes it up: the typical part trims at
