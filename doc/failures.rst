@@ -296,3 +296,17 @@ ngspice buffers its printed values but writes notes such as "dc value used for o
 stderr at once, so a note landed inside the line "op_g1_7 = 5.805650e-01". The runner now
 writes the two streams to two files, reads values from stdout alone and searches both for
 errors (tests/test_spice.py).
+
+A planted fault built from old device cells
+-------------------------------------------
+In the first CI run of the tracking bias (clean clone of 26685c5, 2026-12-25 09:11 UTC),
+wide_stage2_replica was not caught: its run read the nominal figures. The faults' layout
+builds run side by side, and the kit's PCell library writes and then removes its
+preprocessed modules in the temp folder under fixed names, so one KLayout run removed a
+file that another was loading ("FileNotFoundError: /tmp/rfpmosHV_code_pre.py"). KLayout
+still exited 0, the device file of that build was not written again, and the layout script
+read the one copied from the clean tree, with M3r at its nominal size. The same fault had
+been caught in the release run, where the builds happened to miss each other. Each KLayout
+run now has a temp folder of its own, the device file is removed before the run, and any
+error that KLayout prints stops the build (tests/test_device_build.py). Three builds run at
+once on copies of the project then finished cleanly.

@@ -3,6 +3,7 @@ import math
 import os
 import re
 import subprocess
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -83,8 +84,18 @@ def make_devices(specs, gds_name):
     script = folder / f"{gds_name}_klayout.py"
     spec_file.write_text(json.dumps(specs, indent=1))
     script.write_text(KLAYOUT_SCRIPT.format(specs=str(spec_file), gds=str(gds)))
-    env = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_TECH))
-    subprocess.run(["klayout", "-zz", "-r", str(script)], check=True, env=env)
+    gds.unlink(missing_ok=True)
+
+    # The kit's PCell library writes and removes its preprocessed modules under the temp
+    # folder by fixed names, so KLayout runs side by side (the planted faults' builds) remove
+    # each other's files. Each run gets a temp folder of its own, and any error it prints stops
+    # the build, since KLayout still exits 0 and an old device file would go unnoticed.
+    with tempfile.TemporaryDirectory(prefix="klayout_") as scratch:
+        env = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_TECH), TMPDIR=scratch)
+        run = subprocess.run(["klayout", "-zz", "-r", str(script)], env=env, capture_output=True, text=True)
+    output = run.stdout + run.stderr
+    if run.returncode != 0 or "ERROR" in output or not gds.is_file():
+        raise RuntimeError(f"KLayout did not draw the devices of {gds_name}:\n{output}")
     library = gdstk.read_gds(str(gds))
     cells = {cell.name: cell for cell in library.cells}
     return {name: cells[name] for name in specs}
