@@ -121,8 +121,9 @@ figures.
 
 Extraction costs about 1.3 dB of gain at a given code (12.87 dB against 14.17 dB on the
 schematic at typ and code 8), and the trim takes it up: the typical part trims at
-code 10 and slow_hot at code 9. About 0.7 dB of it lies in the finger-by-finger transistor models that the
-extracted core is simulated with, and the rest in wiring spread over many nets. Redrawn
+code 10 and slow_hot at code 9. About 0.7 dB of it lies in the finger-by-finger
+transistor models that the extracted core is simulated with, and the rest in wiring
+spread over many nets. Redrawn
 straps on M1 and M2 and the coupling capacitors' bottom plates moved to the driving side
 won back 0.15 dB and 0.03 dB of noise figure, and the aim of coming within 0.5 dB of
 the schematic is not met (doc/failures.rst).
@@ -142,8 +143,9 @@ power row excludes.
 Open items, with their reasons, are listed in `signoff/pending`, which CI prints. Every
 row, cell and fault of the specification is built and its locked rows are met. The list
 holds one row of the project's own, the extracted gain that stays 1.3 dB under the
-schematic's against an aim of 0.5 dB; it is no row of the specification and gates nothing. One stretch row of the specification is missed, and printed as such in every run:
-noise_figure_typical, 3.54 dB at typ against 3.5 dB, which the re-centred ladder cost
+schematic's against an aim of 0.5 dB; it is no row of the specification and gates
+nothing. One stretch row of the specification is missed, and printed as such in every
+run: noise_figure_typical, 3.54 dB at typ against 3.5 dB, which the re-centred ladder cost
 (doc/failures.rst). The project's own stretch rows for margin are met in the release run:
 K of at least 2.442 against 1.2, mu of at least 1.125 against 1.05, and S22 of at most
 -1.53 dB over the band.
@@ -172,9 +174,10 @@ set up its virtual environment and drawn the layout:
 
     make typical
 
-On a fresh clone with an empty HOME it ran to its end in 21 min 46 s on 2026-12-25
-(03:34 to 03:56 UTC), on 8 cores that other runs shared. Of its rows only the noise
-figure's stretch row (3.56 dB at typ against 3.5 dB) is missed.
+In the clean clone of commit a727096, right after its CI run (so with the venv and the
+layout already there), it ran in 6 min 15 s on 2026-12-25 (09:48 to 09:54 UTC) on 8 cores
+with no other runs. Of its rows only the noise figure's stretch row (3.54 dB at typ
+against 3.5 dB) is missed.
 
 The drawn core, its own rule checks and a picture of it:
 
@@ -198,10 +201,29 @@ Runs outside CI, each writing its own document:
 
 Each sets up its own virtual environment with pinned packages on first use.
 `bash .ci/run` runs `make test` from a clean clone. Its last run, on a clean clone of
-commit 5561fe7 with an empty HOME, passed on 2026-12-25 from 05:27 to 06:00 UTC (32 min
-37 s) on 8 cores with no other runs on the machine, and both of its `signoff run`
-commands ended in SIGNOFF PASS. Most of its time goes to the trim bench's 84 runs and
-the nine tone transients on the extracted core, at about 8 minutes each in that run.
+commit a727096 with an empty HOME, passed on 2026-12-25 from 09:31 to 09:47 UTC (15 min
+54 s) on 8 cores with no other runs on the machine, and both of its `signoff run`
+commands ended in SIGNOFF PASS. `time` gave 91.9 CPU-minutes (user plus sys), so on 2
+cores the same work needs about 46 minutes of simulation. `signoff run
+signoff/lna.toml` took 14 min 40 s of it and `signoff run signoff/lna_core.toml` 29 s;
+the venv, the Python tests and the rule checks the rest. The CPU-minutes by bench below
+are summed over the run folders of that CI run, each from its first file to its last,
+one ngspice thread a run:
+
+| Bench | Runs | CPU-minutes |
+|---|---|---|
+| trim (4 corners, and 20 mismatch samples at each) | 84 | 47.6 |
+| tone | 9 | 27.2 |
+| model | 4 | 4.3 |
+| sparam | 64 | 2.8 |
+| power | 1 | 0.2 |
+| planted faults (trim 8 runs, model 4 runs) | 12 | 7.8 |
+
+The trim bench loads its netlist once and moves code, supplies and temperature by
+`alter`, about 20 s a run alone and 30 s with eight at once. The tone transient starts
+its tone at 900 ns and leaves the step to ngspice's error control, about 3 minutes a run.
+signoff starts the tone runs last, so nine of them on 8 cores end in a second wave.
+
 `make oppoint` prints every device's operating point at typ and code 8, `make mirrors`
 prints M1 and M3 beside their replicas' currents times their ratios at the four locked
 corners,
