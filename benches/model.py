@@ -112,15 +112,6 @@ def corner_lines(env, code):
             f"alterparam code={code}", "reset", f"option temp={float(env['SIGNOFF_TEMP']):g}"]
 
 
-def condition_lines(vdd, vddb, temp):
-    return [f"alter vvdd dc={vdd}", f"alter vvddb dc={vddb}", f"option temp={temp:g}"]
-
-
-def code_lines(code, vdd):
-    # A trim pin's high level follows vdd, as supply.inc has it
-    return [f"alter vtrim{bit} dc={float(vdd) * ((code >> bit) & 1):g}" for bit in range(4)]
-
-
 def emf_source_lines():
     # As in the trim bench's noise run: Vport1 becomes a bare EMF behind Rsource at 290 K
     return ["alter vport1 z0=1m", "alter rsource resistance=50"]
@@ -158,19 +149,20 @@ def macro_deck(env, nets, devices, capacitors):
 
     # PRODUCTION READS
     supply = trim_bench.TRIM_SUPPLY
-    lines += condition_lines(supply, supply, trim_bench.TRIM_TEMP)
+    lines += trim_bench.condition_lines(supply, supply, trim_bench.TRIM_TEMP)
     for code in CODES:
-        lines += code_lines(code, supply)
+        lines += trim_bench.code_lines(code, supply)
         lines += ["destroy all", f"sp lin 1 {trim_bench.READ_HZ:g} {trim_bench.READ_HZ:g}",
                   f"let trim_s21_{code} = db(s_2_1)", f"print trim_s21_{code}"]
 
     # CORNER CONDITIONS
-    lines += condition_lines(env["SIGNOFF_VDD"], env["SIGNOFF_VDDB"], float(env["SIGNOFF_TEMP"]))
+    corner_supply = float(env["SIGNOFF_VDD"])
+    lines += trim_bench.condition_lines(corner_supply, float(env["SIGNOFF_VDDB"]), float(env["SIGNOFF_TEMP"]))
     lines += ["destroy all", "op"]
     lines += sum_lines("coupling_farad", [f"@c.{capacitor}.c1[capacitance]" for capacitor in capacitors])
     lines.append("print coupling_farad")
     for code in CODES:
-        lines += code_lines(code, env["SIGNOFF_VDD"]) + ["destroy all", "op"]
+        lines += trim_bench.code_lines(code, corner_supply) + ["destroy all", "op"]
         for net in OPERATING_NETS:
             lines += [f"let op_{net}_{code} = v({nets[net]})", f"print op_{net}_{code}"]
         for quantity in STAGE2_QUANTITIES:

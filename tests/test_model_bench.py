@@ -73,11 +73,6 @@ def test_netlist_without_cc_fails():
         model_bench.stage2_devices(netlist)
 
 
-def test_trim_pins_follow_the_supply():
-    assert model_bench.code_lines(10, "1.08") == ["alter vtrim0 dc=0", "alter vtrim1 dc=1.08",
-                                                  "alter vtrim2 dc=0", "alter vtrim3 dc=1.08"]
-
-
 def test_bench_without_its_environment_fails(tmp_path):
     environment = {"PATH": "/usr/bin:/bin", "HOME": str(tmp_path)}
     run = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], cwd=ROOT,
