@@ -220,7 +220,8 @@ eased.
      - Stage 2's gain per code from M3's gm, gmb, gds and Rs3 at each code's
        operating point, into the load at out2 (R2, the buffer's input and the
        wiring) measured once at the trimmed code; the front end as stage 1's
-       Norton current into out1's admittance, and the buffer, from block runs.
+       Norton current into out1's admittance, and the buffer, from block runs;
+       the gate divider and out1 follow M3's input capacitance from code to code.
      - benches/model.py and the model_agreement row at every corner and code;
        known-answer tests of a square-law stage and a load of known impedance
        (tests/test_model.py); the wide_stage2_replica fault, caught by the s21
