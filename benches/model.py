@@ -45,6 +45,7 @@ SWEEPS = {
 SWEPT_OUTPUT = {"g1": "out1", "g3": "out2", "g4": "rfout"}
 DRIVEN_BLOCKS = {"out1": ("out2", "g3"), "out2": ("load", "g4")}
 OP_TOLERANCE_V = 2e-3
+NORTON_TOLERANCE = 1e-4  # relative; the identity held to 2.3e-6 at the four corners
 
 
 class BenchError(RuntimeError):
@@ -158,11 +159,11 @@ def macro_deck(env, nets, devices, capacitors):
     # CORNER CONDITIONS
     corner_supply = float(env["SIGNOFF_VDD"])
     lines += trim_bench.condition_lines(corner_supply, float(env["SIGNOFF_VDDB"]), float(env["SIGNOFF_TEMP"]))
-    lines += ["destroy all", "op"]
-    lines += sum_lines("coupling_farad", [f"@c.{capacitor}.c1[capacitance]" for capacitor in capacitors])
-    lines.append("print coupling_farad")
     for code in CODES:
         lines += trim_bench.code_lines(code, corner_supply) + ["destroy all", "op"]
+        if code == CODES[0]:
+            lines += sum_lines("coupling_farad", [f"@c.{capacitor}.c1[capacitance]" for capacitor in capacitors])
+            lines.append("print coupling_farad")
         for net in OPERATING_NETS:
             lines += [f"let op_{net}_{code} = v({nets[net]})", f"print op_{net}_{code}"]
         for quantity in STAGE2_QUANTITIES:
@@ -408,6 +409,13 @@ def main():
         coupling=figure(blocks_values, "coupling"), coupling_farad=values["coupling_farad"],
         out2_admittance=figure(blocks_values, "out2_admittance"), buffer=figure(blocks_values, "buffer_gain"),
         omega=2 * np.pi * trim_bench.READ_HZ)
+    # Stage 1's Norton current over out1's admittance must give the voltage that the same
+    # session measured at out1, or one of the two drives was not switched as the deck says
+    measured = figure(blocks_values, "front_end")
+    mismatch = abs(blocks_around.norton / blocks_around.out1_admittance / measured - 1)
+    if mismatch > NORTON_TOLERANCE:
+        raise BenchError(f"stage 1's Norton current over out1's admittance is {mismatch:.2e} away "
+                         "from out1's own voltage")
     points = {index: stage2_point(values, index) for index in CODES}
     model_s21 = model.s21_per_code(blocks_around, points, code)
     error = max(abs(model_s21[index] - values[f"s21_{index}"]) for index in CODES)
@@ -435,7 +443,6 @@ def write_record(folder, result, blocks, model_s21, values, noise_figures, frequ
                  points, around, gains):
     cascade = model.cascade(blocks)
     load = model.load_admittance(around.out2_admittance, points[result.code])
-    front_end = around.norton / around.out1_admittance
     stage2 = model.stage2_gain(around.coupling, points[result.code], load)
     lines = [f"trimmed code {result.code}"]
     if not result.trimmable:
@@ -445,10 +452,10 @@ def write_record(folder, result, blocks, model_s21, values, noise_figures, frequ
               f"  iip3 {model.available_power_dbm(model.iip3_amplitude(block)):8.2f} dBm at its input"
               if block.a3 else f"  {block.name:8s} {block.a1:12.5g} linear" for block in blocks]
     lines.append(f"  cascade  {cascade.a1:12.5g} {cascade.a2:12.5g} {cascade.a3:12.5g}")
-    lines.append("linear blocks at 1.6 GHz at the trimmed code (model, transistors)")
-    for name, ours, theirs in (("front end, v(out1) per V of EMF", front_end, gains[0][READ_INDEX]),
-                               ("stage 2, v(out2) per V at out1", stage2, gains[1][READ_INDEX])):
-        lines.append(f"  {name}: {abs(ours):.4f} / {abs(theirs):.4f} ({20 * np.log10(abs(ours / theirs)):+.3f} dB)")
+    lines.append("linear blocks at 1.6 GHz at the trimmed code")
+    lines.append(f"  front end, v(out1) per V of EMF: {abs(around.norton / around.out1_admittance):.4f}")
+    lines.append(f"  stage 2, v(out2) per V at out1, model / transistors: {abs(stage2):.4f} / "
+                 f"{abs(gains[1][READ_INDEX]):.4f} ({20 * np.log10(abs(stage2 / gains[1][READ_INDEX])):+.3f} dB)")
     lines.append(f"  Gm1 {abs(around.norton) * 1e3:.2f} mS per V of EMF, out1's admittance "
                  f"{around.out1_admittance.real * 1e3:.2f} {around.out1_admittance.imag * 1e3:+.2f}j mS")
     lines.append(f"  gate divider v(g3)/v(out1) {abs(around.coupling):.4f} with Cc {around.coupling_farad * 1e12:.3f} pF, "

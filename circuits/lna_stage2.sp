@@ -11,5 +11,5 @@ XM3 out2 g3 s3 vss sg13_lv_nmos w=144u l=0.2u ng=48     ; gm/ID 9 at 3.2 mA (cod
 XRs3 s3 vss vss rppd w=60u l=0.5u                       ; about 3 ohm; caps the gain at the high codes, where it costs stability above the band
 
 * LOAD
-XR2 vdd out2 vss rppd w=10u l=2.2u                      ; 65 ohm; 0.42 V drop at 6.5 mA (code 15)
+XR2 vdd out2 vss rppd w=10u l=2.2u                      ; 65 ohm; 0.33 V drop at 5.0 mA (code 15, typ)
 .ends lna_stage2

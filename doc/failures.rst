@@ -169,8 +169,8 @@ about 150 fF of mid to s1 is the coupling between M1's own Metal1 fingers, which
 device draws. Removing every wiring capacitor gave 13.45 dB, so the wiring costs about
 0.7 dB spread over many nets: g1 to mid about 0.21 dB, the buffer's gate to vss 0.16 dB,
 g1 to vss 0.08 dB, and g1 to s1, out1 to vcas and stage 2's gate to vss about 0.06 dB
-each. The other 0.72 dB is in the transistor models. signoff simulates the extracted
-transistors finger by finger, and M1 split into 200 devices of one finger in the
+each. The other 0.72 dB stays with the extracted transistors themselves. signoff simulates
+them finger by finger, and M1 split into 200 devices of one finger in the
 schematic reads 13.80 dB, with M2 split as well 13.71 dB, at the same operating point.
 The aim of an extracted S21 within 0.5 dB of the schematic's is therefore out of reach of
 the straps alone.
@@ -186,8 +186,10 @@ off M1's upper gate bar cut g1 to vss from 81.7 to 68.8 fF and g1 to mid from 31
 extraction does not show, so it was not kept. A narrower mid crossover and a tie moved
 0.8 um up each gave under 0.02 dB. About 24 fF of g1 to mid lies between the kit device's
 drain stripes and the gate fingers. After the three attempts the extracted S21 at typ and
-code 8 stands about 1.3 dB under the schematic's 14.17 dB and about 0.85 dB under the
-schematic with M1 and M2 split into single fingers, and the aim stays unmet. What is left
+code 8 reads 12.87 dB in the release run, 1.27 dB under the schematic's 14.14 dB on the
+same design (``signoff sim signoff/lna.toml sparam --corner typ --at code=8 --schematic``,
+2026-12-25 10:25 UTC), and about 0.85 dB under the 13.71 dB of the schematic with M1 and
+M2 split into single fingers (measured before the bias change), so the aim stays unmet. What is left
 is in the finger-by-finger device model and in the device's own wiring, which a device
 drawn by the project rather than by the kit's PCell would have to address.
 

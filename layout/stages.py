@@ -82,6 +82,8 @@ def cap(cell, device, x, y):
 
 # Source and drain straps of M1 and M2 sit at opposite ends of the fingers, clear of each other
 # and of the gate straps, since the gate-drain coupling of M1 costs gain through the Miller effect.
+# 1 um holds two Via1 cuts a finger; heights of 0.6 to 1 um and insets of 0.5 to 1.5 um gave S21
+# within 0.03 dB of each other on the extracted core.
 STRAPS = {"strap_height": 1.0, "strap_inset": 1.5}
 
 

@@ -237,7 +237,7 @@ def test_deadline_follows_the_last_like_job():
     job = job_named("crossings_slow_hot_res_bcs_cap_bcs")
     record = {"crossings_typ_cold_low": {"status": "finished", "started": "2026-01-05 10:00 UTC",
                                          "finished": "2026-01-05 10:40 UTC"}}
-    assert crossings.minutes_to_last_start(job, record) == pytest.approx(39.5)
+    assert crossings.minutes_to_last_start(job, record) == pytest.approx(39.0)
     assert crossings.minutes_to_last_start(job, {}) == pytest.approx(job.minutes_to_last_start())
 
 

@@ -119,14 +119,14 @@ wire at 0.36 nH, and their highest S11 -8.42 dB at slow devices, 85 C, 1.08 V, r
 and cap_cmim bcs, code 0. The datasheet's section Ground and stability gives each set's
 figures.
 
-Extraction costs about 1.3 dB of gain at a given code (12.87 dB against 14.17 dB on the
+Extraction costs about 1.3 dB of gain at a given code (12.87 dB against 14.14 dB on the
 schematic at typ and code 8), and the trim takes it up: the typical part trims at
-code 10 and slow_hot at code 9. About 0.7 dB of it lies in the finger-by-finger
-transistor models that the extracted core is simulated with, and the rest in wiring
-spread over many nets. Redrawn
-straps on M1 and M2 and the coupling capacitors' bottom plates moved to the driving side
-won back 0.15 dB and 0.03 dB of noise figure, and the aim of coming within 0.5 dB of
-the schematic is not met (doc/failures.rst).
+code 10 and slow_hot at code 9. About 0.7 dB of it lies in the extracted transistors
+themselves, with no wiring at all (0.46 dB of that from simulating M1 and M2 finger by
+finger), and the rest in wiring spread over many nets. Redrawn straps on M1 and M2 and the coupling capacitors' bottom
+plates moved to the driving side won back 0.15 dB (12.72 to 12.87 dB at typ and code 8,
+after the bias change) and 0.03 dB of noise figure, and the aim of coming within 0.5 dB
+of the schematic is not met (doc/failures.rst).
 
 M1's replica sits under a copy of the cascode, so M1 follows 91.4 times its replica's
 current within 1.1% at every locked corner (`make mirrors`). M1's own current still moves
