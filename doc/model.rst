@@ -50,7 +50,11 @@ The blocks are measured at the trimmed code, and only M3 is taken at each code:
 - Stage 2's gate divider k = v(g3) / v(out1), from the same drive of out1.
 - The load at out2. out2 is driven alone for its admittance, and M3's output conductance
   at the trimmed code comes off, which leaves R2, the buffer's input and the wiring (YL).
-  M3's drain capacitances stay in YL, since they barely move with code.
+  M3's drain capacitances stay in YL at their values at the trimmed code. They do move
+  with code: the blocks deck run once more at code 0 (slow_cold, the design before the
+  redrawn straps and coupling capacitors) read out2's admittance as 14.68 + 5.65j mS
+  against 15.56 + 4.58j mS at the trimmed code 9, so about 100 fF more at code 0, part of
+  it the Miller share of Cgd seen from out2.
 - The buffer, v(load) / v(out2), from the same drive of out2.
 
 M3's gm, gmb and gds are summed over its fingers at each code's operating point, and Rs3

@@ -148,7 +148,7 @@ def load_admittance(node_admittance, point):
     """The load at out2 alone (R2, the buffer's input and the wiring).
 
     node_admittance is out2's admittance measured with M3 biased at point, so M3's output
-    conductance comes off. M3's drain capacitances stay in the load, since they barely move with code."""
+    conductance comes off. M3's drain capacitances stay in the load at their values there."""
     return complex(node_admittance) - degenerated(point)[1]
 
 
