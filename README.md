@@ -201,28 +201,27 @@ Runs outside CI, each writing its own document:
 
 Each sets up its own virtual environment with pinned packages on first use.
 `bash .ci/run` runs `make test` from a clean clone. Its last run, on a clean clone of
-commit ac91997 with an empty HOME, passed on 2026-12-25 from 09:56 to 10:17 UTC (20 min
-38 s) on 8 cores with no other runs on the machine, and both of its `signoff run`
-commands ended in SIGNOFF PASS. `time` gave 120.7 CPU-minutes (user plus sys), just over
-the 120 aimed at. The run before it, on a727096, whose benches differ only in how the
-model bench writes its alter lines, took 15 min 54 s and 91.9 CPU-minutes (09:31 to
-09:47 UTC). The machine itself had slowed in between: one short ngspice deck of the
-extracted core that took 2.8 s at 06:45 UTC took 5.4 s at 10:20 UTC, and one trim run
-alone took 64 s against about 21 s in the morning. In the last run `signoff run
-signoff/lna.toml` took 19 min 15 s and `signoff run signoff/lna_core.toml` 33 s; the
-venv, the Python tests and the rule checks the rest. On 2 cores the same work needs
-about 45 to 60 minutes of simulation. The CPU-minutes by bench below are summed over the
-run folders of the two runs, each from its first file to its last, one ngspice thread a
-run:
+commit 8eddf08 with an empty HOME, passed on 2026-12-25 from 10:26 to 10:46 UTC (19 min
+40 s) on 8 cores with no other runs on the machine, and both of its `signoff run`
+commands ended in SIGNOFF PASS. `time` gave 112.2 CPU-minutes (user plus sys).
+`signoff run signoff/lna.toml` took 18 min 10 s of it and `signoff run
+signoff/lna_core.toml` 33 s; the venv, the Python tests and the rule checks the rest.
+The same benches took 15 min 54 s and 91.9 CPU-minutes on a727096 (09:31 to 09:47 UTC)
+and 20 min 38 s and 120.7 CPU-minutes on ac91997 (09:56 to 10:17 UTC), just over the 120
+aimed at. The machine itself slowed during the day: one short ngspice deck of the
+extracted core took 2.8 s at 06:45 UTC and 5.4 s at 10:20 UTC, and one trim run alone
+64 s against about 21 s in the morning. On 2 cores the same work needs about 45 to 60
+minutes of simulation. The CPU-minutes by bench below are summed over the run folders,
+each from its first file to its last, one ngspice thread a run:
 
-| Bench | Runs | CPU-minutes (ac91997) | CPU-minutes (a727096) |
+| Bench | Runs | CPU-minutes (8eddf08) | CPU-minutes (a727096) |
 |---|---|---|---|
-| trim (4 corners, and 20 mismatch samples at each) | 84 | 63.0 | 47.6 |
-| tone | 9 | 36.1 | 27.2 |
-| model | 4 | 4.9 | 4.3 |
-| sparam | 64 | 2.9 | 2.8 |
-| power | 1 | 0.3 | 0.2 |
-| planted faults (trim 8 runs, model 4 runs) | 12 | 10.9 | 7.8 |
+| trim (4 corners, and 20 mismatch samples at each) | 84 | 59.8 | 47.6 |
+| tone | 9 | 31.3 | 27.2 |
+| model | 4 | 5.3 | 4.3 |
+| sparam | 64 | 3.1 | 2.8 |
+| power | 1 | 0.4 | 0.2 |
+| planted faults (trim 8 runs, model 4 runs) | 12 | 9.8 | 7.8 |
 
 The trim bench loads its netlist once and moves code, supplies and temperature by
 `alter`, which took a run from 70 s to about 20 s alone on the faster machine of the
