@@ -85,26 +85,20 @@ def code_lines(code, supply):
     return [f"alter vtrim{bit} dc={supply * ((code >> bit) & 1):g}" for bit in range(4)]
 
 
-def control_lines(env):
-    # The netlist is loaded once, and code, supplies and temperature change by alter and option
-    # temp, because a reset re-parses the extracted core (about 1.3 s each). The session keeps
-    # its mismatch sample throughout. In all 84 runs of a sign-off, every value in the log came
-    # back within 1e-5 dB of alterparam with a reset before each sweep. The noise sweeps leave
-    # the ports altered, so every S-parameter sweep runs before them.
-    corner_temp = float(env["SIGNOFF_TEMP"])
-    corner_supply = float(env["SIGNOFF_VDD"])
-    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
-
-    # PRODUCTION READS
-    lines += condition_lines(TRIM_SUPPLY, TRIM_SUPPLY, TRIM_TEMP)
-    for code in CODES:
+def production_lines(codes):
+    lines = condition_lines(TRIM_SUPPLY, TRIM_SUPPLY, TRIM_TEMP)
+    for code in codes:
         lines += code_lines(code, TRIM_SUPPLY)
         lines += ["destroy all", f"sp lin 1 {READ_HZ:g} {READ_HZ:g}",
                   f"let trim_s21_{code} = db(s_2_1)", f"print trim_s21_{code}"]
+    return lines
 
-    # CORNER CONDITIONS
-    lines += condition_lines(corner_supply, float(env["SIGNOFF_VDDB"]), corner_temp)
-    for code in CODES:
+
+def corner_lines(env, codes):
+    # The noise sweeps leave the ports altered, so every S-parameter sweep runs before them
+    corner_supply = float(env["SIGNOFF_VDD"])
+    lines = condition_lines(corner_supply, float(env["SIGNOFF_VDDB"]), float(env["SIGNOFF_TEMP"]))
+    for code in codes:
         lines += code_lines(code, corner_supply)
         lines += ["destroy all",
                   f"sp lin {BAND_POINTS} {BAND_START_HZ:g} {BAND_STOP_HZ:g}",
@@ -113,18 +107,29 @@ def control_lines(env):
                   f"let ripple_{code} = vecmax(s21_band) - vecmin(s21_band)",
                   f"print s21_{code} ripple_{code}",
                   f"wrdata {band_file('s21', code)} s21_band"]
-        if code == CODES[0]:
+        if code == codes[0]:
             lines += [f"let read_hz = real(frequency[{READ_INDEX}])", "print read_hz"]
-    for code in CODES:
+    for code in codes:
         lines += code_lines(code, corner_supply)
         lines += noise_figure_lines(f"nf_max_{code}", band_file("nf", code))
+    return lines
+
+
+def control_lines(*parts):
+    # The netlist is loaded once, and code, supplies and temperature change by alter and option
+    # temp, because a reset re-parses the extracted core (about 1.3 s each). The session keeps
+    # its mismatch sample throughout. In all 84 runs of a sign-off, every value in the log came
+    # back within 1e-5 dB of alterparam with a reset before each sweep.
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for part in parts:
+        lines += part
     return lines + [".endc", ".end"]
 
 
-def value_names():
-    names = ["read_hz"]
-    for code in CODES:
-        names += [f"trim_s21_{code}", f"s21_{code}", f"ripple_{code}", f"nf_max_{code}"]
+def value_names(production_codes=CODES, corner_codes=CODES):
+    names = ["read_hz"] + [f"trim_s21_{code}" for code in production_codes]
+    for code in corner_codes:
+        names += [f"s21_{code}", f"ripple_{code}", f"nf_max_{code}"]
     return names
 
 
@@ -135,7 +140,7 @@ def write_record(folder, result, values):
         lines.append(f"untrimmable: {result.untrimmable_reason}")
     lines.append("table at the corner (code, S21 dB, ripple dB, NF max dB)")
     lines += [f"  {code:2d}  {values[f's21_{code}']:8.3f}  {values[f'ripple_{code}']:6.3f}"
-              f"  {values[f'nf_max_{code}']:6.3f}" for code in CODES]
+              f"  {values[f'nf_max_{code}']:6.3f}" for code in CODES if f"s21_{code}" in values]
     (folder / "trim_record.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -151,10 +156,10 @@ def read_band(path):
     return [(float(frequency), float(value)) for frequency, value in data]
 
 
-def write_band_record(folder, values):
+def write_band_record(folder, values, codes=CODES):
     # The band files must agree with the printed figures, or the record is not this run's
     rows = []
-    for code in CODES:
+    for code in codes:
         s21 = read_band(folder / band_file("s21", code))
         nf = read_band(folder / band_file("nf", code))
         if [hz for hz, _ in s21] != [hz for hz, _ in nf]:
@@ -172,9 +177,30 @@ def write_band_record(folder, values):
         writer.writerow(["code", "frequency_hz", "s21_db", "nf_db"])
         writer.writerows([code, f"{hz:.10g}", f"{gain:.6f}", f"{noise:.6f}"]
                          for code, hz, gain, noise in rows)
-    for code in CODES:
+    for code in codes:
         for quantity in ("s21", "nf"):
             (folder / band_file(quantity, code)).unlink()
+
+
+def sample_run(env, folder, netlist):
+    """A mismatch sample needs the corner's figures at its trimmed code only.
+
+    The production reads pick the code in one session, and a second session reads the part at
+    that code, first at 27 C and 1.20 V again and then at the corner. Both load the same header
+    and seed, so they hold the same sample, which the repeated read must show.
+    """
+    deck = "\n".join(netlist + control_lines(production_lines(CODES))) + "\n"
+    reads = run_deck(deck, folder, [f"trim_s21_{code}" for code in CODES], deck_name="trim_reads.sp")
+    result = trim.trim(lambda code: reads[f"trim_s21_{code}"])
+    code = result.code
+
+    deck = "\n".join(netlist + control_lines(production_lines([code]), corner_lines(env, [code]))) + "\n"
+    values = run_deck(deck, folder, value_names([code], [code]), deck_name="trim.sp")
+    again, first = values[f"trim_s21_{code}"], reads[f"trim_s21_{code}"]
+    if abs(again - first) > RECORD_TOLERANCE_DB * max(1.0, abs(first)):
+        raise SpiceError(f"code {code} read {first:g} dB in the first session and {again:g} dB in the "
+                         "second, so the two sessions do not hold the same sample")
+    return {**reads, **values}, result
 
 
 def main():
@@ -186,19 +212,25 @@ def main():
 
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
-    deck = "\n".join(netlist_lines(env, circuits) + control_lines(env)) + "\n"
-    values = run_deck(deck, folder, value_names(), deck_name="trim.sp")
+    netlist = netlist_lines(env, circuits)
+    if os.environ.get("SIGNOFF_SEED"):
+        values, result = sample_run(env, folder, netlist)
+        corner_codes = [result.code]
+    else:
+        deck = "\n".join(netlist + control_lines(production_lines(CODES), corner_lines(env, list(CODES)))) + "\n"
+        values = run_deck(deck, folder, value_names(), deck_name="trim.sp")
+        result = trim.trim(lambda code: values[f"trim_s21_{code}"])
+        corner_codes = list(CODES)
     if abs(values["read_hz"] - READ_HZ) > 1.0:
         raise SpiceError(f"band point {READ_INDEX} lies at {values['read_hz']:g} Hz, not 1.6 GHz")
 
     # TRIM
-    result = trim.trim(lambda code: values[f"trim_s21_{code}"])
     code = result.code
     s21_db = values[f"s21_{code}"]
     # A part counts as in the window only when it trimmed and its gain stays there at the corner
     in_window = result.trimmable and trim.in_window(s21_db)
     write_record(folder, result, values)
-    write_band_record(folder, values)
+    write_band_record(folder, values, corner_codes)
 
     print(f"code = {code}")
     print(f"s21_db = {s21_db:.4f}")

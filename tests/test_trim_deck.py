@@ -32,17 +32,30 @@ def test_trim_pins_follow_the_supply():
                                               "alter vtrim2 dc=1.08", "alter vtrim3 dc=0"]
 
 
+def full_session():
+    codes = list(trim_bench.CODES)
+    return trim_bench.control_lines(trim_bench.production_lines(codes), trim_bench.corner_lines(CORNER, codes))
+
+
 def test_session_is_never_reloaded():
-    lines = trim_bench.control_lines(CORNER)
+    lines = full_session()
     assert "reset" not in lines
     assert not any(line.startswith("alterparam") for line in lines)
 
 
 def test_every_analysis_runs_at_its_code_and_conditions():
-    lines = trim_bench.control_lines(CORNER)
+    lines = full_session()
     assert lines.count(READ) == 16 and lines.count(BAND) == 16
     codes = list(trim_bench.CODES)
     expected = [("sp read", code, 1.2, 1.2, 27.0) for code in codes]
     expected += [("sp", code, 1.08, 1.32, -40.0) for code in codes]
     expected += [("noise", code, 1.08, 1.32, -40.0) for code in codes]
     assert analyses_with_conditions(lines) == expected
+
+
+def test_sample_session_reads_its_code_again_then_at_the_corner():
+    lines = trim_bench.control_lines(trim_bench.production_lines([11]), trim_bench.corner_lines(CORNER, [11]))
+    assert analyses_with_conditions(lines) == [("sp read", 11, 1.2, 1.2, 27.0), ("sp", 11, 1.08, 1.32, -40.0),
+                                               ("noise", 11, 1.08, 1.32, -40.0)]
+    assert "print read_hz" in lines
+    assert trim_bench.value_names([11], [11]) == ["read_hz", "trim_s21_11", "s21_11", "ripple_11", "nf_max_11"]
