@@ -3,7 +3,7 @@ LNA tone gain at 1.6 GHz from power-up
 .param code=8
 .param tone_freq=1.6G
 .param tone_emf=20m
-.param tone_start=900n
+.param tone_start=1100n
 
 .include circuits/coil.sp
 .include circuits/lna_match.sp
@@ -13,7 +13,7 @@ LNA tone gain at 1.6 GHz from power-up
 
 * SOURCE AND LOAD
 * An EMF of 20 mV peak behind 50 ohm is -30 dBm available. The tone starts at a zero crossing
-* at 900 ns, once the bias has settled. M1's gate settles through its 5 kohm feed into the DC
+* at 1100 ns, once the bias has settled. M1's gate settles through its 5 kohm feed into the DC
 * block (17 pF), with a time constant of about 130 ns at slow_cold, where rppd reads high.
 Vtone emf 0 dc 0 sin(0 {tone_emf} {tone_freq} {tone_start} 0 0)
 Rsource emf rfin 50
@@ -26,12 +26,12 @@ Rload load 0 50
 * read 0.096 dB under.
 * The step limit of 1 ns leaves the step to the error control: about 1 ns while the bias
 * settles and about 27 ps with the tone on (44 ps at most in the window, where the post
-* allows 62 ps). With the tone from 900 ns instead of 600 ns and the step no longer held to
-* 40 ps, the nine runs of a sign-off (extracted) moved by at most 0.0007 dB of gain and
-* 0.36 mV of m5_vds, and a run takes 3 minutes instead of 8. m5_vds is the lowest sample, so
-* it moves by some tenths of a mV with where the steps fall on the trough.
-* spur_dbc now sits on a floor of the tone's start (its 50 MHz line) and of lines from the
-* step pattern, -72 to -62 dBc in those runs against -78 to -68 dBc with 40 ps steps.
+* allows 62 ps). The tone starts 80 ns before the window. Against a start at 900 ns, at typ
+* and code 15 (extracted), the gain moved by 0.0003 dB and m5_vds by 0.7 mV down, as the
+* output bias tee (1 nF into 50 ohm) has not quite taken up the tone's shift of rfout's DC
+* level, and the run took 1.4 minutes instead of 3.7.
+* spur_dbc sits on a floor of the tone's start (its 50 MHz line) and of lines from the step
+* pattern, -59 dBc in that run against -68 dBc with the tone from 900 ns.
 .tran 20p 1200n 1175n 1n
 .save v(rfout) v(emf) v(vssb)
 
