@@ -12,6 +12,11 @@ Rtrim1 trim1_src trim1 1k
 Rtrim2 trim2_src trim2 1k
 Rtrim3 trim3_src trim3 1k
 
+* POWER-DOWN PIN
+* Held low, so the part is on; benches/wake.sp gives the source its own waveform.
+Vpd pd_src 0 dc 0 pwl(0 0 1 0)
+Rpd pd_src pd 1k
+
 * SUPPLIES AND BOND WIRES
 Vvdd vdd_src 0 dc {vdd} pwl(0 0 100n {vdd})
 Vvddb vddb_src 0 dc {vddb} pwl(0 0 100n {vddb})

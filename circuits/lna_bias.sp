@@ -1,4 +1,4 @@
-.subckt lna_bias iref trim0 trim1 trim2 trim3 vb1 vcas vb2 vbb vbs vdd vss
+.subckt lna_bias iref pd trim0 trim1 trim2 trim3 vb1 vcas vb2 vbb vbs wake pd_b vdd vss
 
 * REFERENCE
 * Long devices, so the mirror barely follows the drain voltages that vdd moves.
@@ -63,12 +63,13 @@ XMinv2n trim2_n trim2 vss vss sg13_lv_nmos w=1u l=0.13u
 XMinv3p trim3_n trim3 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMinv3n trim3_n trim3 vss vss sg13_lv_nmos w=1u l=0.13u
 
-* TRIM PIN PULL-DOWNS
-* 6 to 8 uA each with the pin high, so a pin left open reads 0 rather than floating.
-XMpd0 trim0 vdd vss vss sg13_lv_nmos w=0.3u l=5u
-XMpd1 trim1 vdd vss vss sg13_lv_nmos w=0.3u l=5u
-XMpd2 trim2 vdd vss vss sg13_lv_nmos w=0.3u l=5u
-XMpd3 trim3 vdd vss vss sg13_lv_nmos w=0.3u l=5u
+* TRIM PIN KEEPERS
+* Each keeper is gated by its own pin's inverse, so it holds an open pin low and lets go
+* once a driver lifts the pin; a pin held high draws no current.
+XMkp0 trim0 trim0_n vss vss sg13_lv_nmos w=0.3u l=5u
+XMkp1 trim1 trim1_n vss vss sg13_lv_nmos w=0.3u l=5u
+XMkp2 trim2 trim2_n vss vss sg13_lv_nmos w=0.3u l=5u
+XMkp3 trim3 trim3_n vss vss sg13_lv_nmos w=0.3u l=5u
 
 XMubase ubase vbp vdd vdd sg13_lv_pmos w=50u l=1u ng=5         ; base leg, 1.25 units
 XMsbase vb2 vss ubase vdd sg13_lv_pmos w=2u l=0.13u          ; always on, matches the switches' drop
@@ -106,4 +107,33 @@ XMs15 vb2 trim3_n u15 vdd sg13_lv_pmos w=2u l=0.13u
 * STAGE 2 REPLICA
 XM3r vb2 vb2 vss vss sg13_lv_nmos w=5.5u l=0.2u ng=1         ; 1.8 M3 fingers, 1:24.7 at code 8 with Rs3 under M3 only
 XCvb2 vb2 vss cap_cmim w=30u l=30u
+
+* POWER-DOWN
+* pd_n lifts vbp to vdd, so every mirrored current stops, and pd_b pulls the bias lines to
+* vss. The iref line is shunted rather than opened: a series switch would leave the
+* system's reference source charging the iref node to its compliance, and Mnp and Mnw
+* would then sink current from vbp against the pull-up.
+XMkpd pd pd_n vss vss sg13_lv_nmos w=0.3u l=5u                ; keeper, an open pd reads low
+XMpdi1p pd_n pd vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMpdi1n pd_n pd vss vss sg13_lv_nmos w=1u l=0.13u
+XMpdi2p pd_b pd_n vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMpdi2n pd_b pd_n vss vss sg13_lv_nmos w=1u l=0.13u
+XMoffp vbp pd_n vdd vdd sg13_lv_pmos w=2u l=0.13u              ; lifts 20 pF of vbp in about 20 ns
+XMoffr iref pd_b vss vss sg13_lv_nmos w=8u l=0.13u             ; shunt, below 30 mV at 100 uA
+XMoff1 vb1 pd_b vss vss sg13_lv_nmos w=1u l=0.13u
+XMoffc vcas pd_b vss vss sg13_lv_nmos w=1u l=0.13u
+XMoff2 vb2 pd_b vss vss sg13_lv_nmos w=1u l=0.13u
+XMoffb vbb pd_b vss vss sg13_lv_nmos w=1u l=0.13u
+XMoffs vbs pd_b vss vss sg13_lv_nmos w=1u l=0.13u
+
+* WAKE PULSE
+* wake is high while pd is high and for about 240 ns after pd falls, and closes the bypass
+* across M1's gate feed. The delay is a weak pull-down discharging a gate capacitor.
+XMdp wake_x pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMdn wake_x pd_n vss vss sg13_lv_nmos w=0.3u l=10u
+XMdc vss wake_x vss vss sg13_lv_nmos w=15u l=10u
+XMwi1p wake_n wake_x vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMwi1n wake_n wake_x vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMwi2p wake wake_n vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMwi2n wake wake_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends lna_bias

@@ -3,13 +3,13 @@
 .include lna_buffer.sp
 .include lna_bias.sp
 
-.subckt lna_core g1 s1 pk rfout iref trim0 trim1 trim2 trim3 vdd vddb vss vssb
+.subckt lna_core g1 s1 pk rfout iref pd trim0 trim1 trim2 trim3 vdd vddb vss vssb
 
 * BLOCKS
-Xstage1 g1 s1 mid out1 pk vb1 vcas vss lna_stage1
-Xstage2 out1 out2 vb2 vdd vss lna_stage2
-Xbuffer out2 rfout vbb vbs vddb vss vssb lna_buffer
-Xbias iref trim0 trim1 trim2 trim3 vb1 vcas vb2 vbb vbs vdd vss lna_bias
+Xstage1 g1 s1 mid out1 pk vb1 vcas wake vss lna_stage1
+Xstage2 out1 out2 vb2 pd_b vdd vss lna_stage2
+Xbuffer out2 rfout vbb vbs pd_b vddb vss vssb lna_buffer
+Xbias iref pd trim0 trim1 trim2 trim3 vb1 vcas vb2 vbb vbs wake pd_b vdd vss lna_bias
 
 * GROUND DAMPER
 * The vddb bank's plates see the substrate through about 0.7 pF, which joins vssb's

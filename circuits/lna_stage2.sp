@@ -1,4 +1,4 @@
-.subckt lna_stage2 out1 out2 vb2 vdd vss
+.subckt lna_stage2 out1 out2 vb2 pd_b vdd vss
 
 * COUPLING AND GATE FEED
 * Cc's bottom plate sits on out1, the low-impedance driving side, so its capacitance to the
@@ -12,4 +12,9 @@ XRs3 s3 vss vss rppd w=60u l=0.5u                       ; about 3 ohm; caps the 
 
 * LOAD
 XR2 vdd out2 vss rppd w=10u l=2.2u                      ; 65 ohm; 0.33 V drop at 5.0 mA (code 15, typ)
+
+* OFF CLAMP
+* As g4's in the buffer: with the part off, g3 would otherwise empty through Rg for about
+* 100 ns, drawing its charge from vdd through R1 and Cc.
+XMoff3 g3 pd_b vss vss sg13_lv_nmos w=1u l=0.13u
 .ends lna_stage2

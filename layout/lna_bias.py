@@ -23,9 +23,17 @@ SIZES = {
     "switch": ("pmos", {"w": "2u", "l": "0.13u", "ng": "1"}),  # Ms1-Ms15 and Msbase
     "m2r": ("nmos", {"w": "3.75u", "l": "0.13u", "ng": "1"}),
     "rcas": ("rppd", {"w": "0.5u", "l": "11u"}),
-    "inv_p": ("pmos", {"w": "2u", "l": "0.13u", "ng": "1"}),
+    "inv_p": ("pmos", {"w": "2u", "l": "0.13u", "ng": "1"}),  # trim and pd inverters
     "inv_n": ("nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
-    "pulldown": ("nmos", {"w": "0.3u", "l": "5u", "ng": "1"}),
+    "keeper": ("nmos", {"w": "0.3u", "l": "5u", "ng": "1"}),  # XMkp0-XMkp3 and XMkpd
+    "offp": ("pmos", {"w": "2u", "l": "0.13u", "ng": "1"}),
+    "offr": ("nmos", {"w": "8u", "l": "0.13u", "ng": "1"}),
+    "off": ("nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),  # XMoff1, XMoffc, XMoff2, XMoffb and XMoffs
+    "delay_p": ("pmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
+    "delay_n": ("nmos", {"w": "0.3u", "l": "10u", "ng": "1"}),
+    "delay_cap": ("nmos", {"w": "15u", "l": "10u", "ng": "1"}),
+    "wake_p": ("pmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
+    "wake_n": ("nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),
     "cvb1": ("cmim", {"w": "40u", "l": "40u"}),
     "cvb2": ("cmim", {"w": "30u", "l": "30u"}),
     "cvbs": ("cmim", {"w": "30u", "l": "30u"}),
@@ -54,6 +62,17 @@ Y_TRIM = 2.4
 TRIM_PITCH = 6.5
 Y_REF = 17.0
 Y_P2 = 31.5
+
+# power-down rows above the trim cells, west of the left columns
+Y_PD = Y_TRIM + 4 * TRIM_PITCH
+X_INV = 10.0  # inverter column, as in the trim cells
+X_OFFP = 7.0  # Moffp and the first wake inverter
+X_PD_N = 8.9  # pd_n riser on Metal3
+X_WAKE_X = 5.5  # wake_x riser on Metal3
+X_PD_B = 12.0  # Metal4 drops of pd_b and wake
+X_WAKE = 11.3
+Y_WAKE = 14.0  # Metal4 runs under the reference
+Y_PD_B = 16.5
 
 # channel lines below a row, top first, and the offsets of a unit's column
 CHANNEL_A = ["vb2", "trim0_n", "trim1_n", "trim2_n", "trim3_n"]
@@ -173,54 +192,181 @@ def dac_column(top, switch, unit, y, gate_net, lines):
         via(top, "Metal2", "Metal3", x + column, lines[net])
 
 
-# TRIM INVERTER AND PULL-DOWN
-def trim_cell(top, dev, pulldown, k, y0):
-    wrapper, pins, _ = pulldown
+# INPUT CELLS
+def gate_contact(top, device, x, y):
+    """Poly pad with one contact west of the finger at x, Metal1 out to x - 0.5."""
+    _, g1 = gate_span(device)
+    rect(top, "GatPoly", (x - 0.15, y - 0.15, x + g1, y + 0.15))
+    rect(top, "Cont", (x - 0.08, y - 0.08, x + 0.08, y + 0.08))
+    rect(top, "Metal1", (x - 0.5, y - 0.13, x + 0.13, y + 0.13))
+
+
+def upper(top, device, x, y0):
+    """A pmos in a cell's well row, gate contacted below it; returns the contact's y."""
+    y_in = y0 + 2.25
+    top.add(gdstk.Reference(device, (x, y0 + 2.6)))
+    g0, g1 = gate_span(device)
+    rect(top, "GatPoly", (x + g0, y_in, x + g1, y0 + 2.5))
+    gate_contact(top, device, x, y_in)
+    rect(top, "Metal1", (x + 0.07, y0 + 2.6 + activ(device)[3], x + 0.23, y0 + 5.11))
+    return y_in
+
+
+def inverter(top, dev, x, y0, n="inv_n", p="inv_p"):
+    """nmos on the tie row at y0, pmos above it in the well, gates joined in poly; returns the input y."""
+    y_in = upper(top, dev[p], x, y0)
+    n_top = y0 + 0.9 + activ(dev[n])[3]
+    top.add(gdstk.Reference(dev[n], (x, y0 + 0.9)))
+    g0, g1 = gate_span(dev[n])
+    rect(top, "GatPoly", (x + g0, n_top + 0.1, x + g1, y_in))
+    rect(top, "Metal1", (x + 0.07, y0 + 0.3, x + 0.23, y0 + 0.9))
+    rect(top, "Metal1", (x + 0.58, n_top, x + 0.74, y0 + 2.6))
+    return y_in
+
+
+def cell_supplies(top, dev, y0, x_well, straps=()):
+    """Tie row along a cell's bottom, well and vdd rail along its top, both out to the left columns.
+
+    A rail that lands on one of the PMOS rows' vdd straps (y ranges in straps) is joined there.
+    """
+    ptap(top, (0.6, y0, 11.0, y0 + 0.5))
+
+    # The ntap sits beside the pmos, which keeps the well under 3 um tall. A well over 3 um
+    # both ways gets a generated nBuLay, and that leaves a notch against the ntap's own (NBL.a).
+    rect(top, "NWell", (x_well - 0.31, y0 + 2.25, 12.6, y0 + 4.95))
+    top.add(gdstk.Reference(dev["ntap"], (X_INV + 1.3, y0 + 2.6)))
+    rect(top, "Metal1", (x_well + 0.07, y0 + 4.85, X_INV + 2.2, y0 + 5.11))
+    rect(top, "Metal1", (X_INV + 1.38, y0 + 3.5, X_INV + 2.2, y0 + 5.11))
+    y_vdd = y0 + 4.7
+    via(top, "Metal1", "Metal2", X_INV + 1.8, y_vdd)
+    hline(top, "Metal2", y_vdd, X_INV + 1.8, sum(X_VDD) / 2)
+    if not any(low - PAD < y_vdd < high + PAD for low, high in straps):
+        via(top, "Metal2", "Metal3", sum(X_VDD) / 2, y_vdd)
+
+
+def keeper_cell(top, dev, keeper, y0, straps=()):
+    """Input pin with its keeper and inverter; the keeper's gate takes the inverter's output.
+
+    Returns the pin's y and the y of the Metal3 line from the output to the keeper's gate.
+    """
+    wrapper, pins, _ = keeper
     top.add(gdstk.Reference(wrapper, (1.0, y0 + 0.9)))
     source, drain = (shifted(pins[t][0][1], 1.0, y0 + 0.9) for t in ("s", "d"))
     bar = shifted(pins["g"][0][1], 1.0, y0 + 0.9)
-    ptap(top, (0.6, y0, 11.0, y0 + 0.5))
+    cell_supplies(top, dev, y0, X_INV, straps)
     rect(top, "Metal1", (source[0], y0 + 0.3, source[2], source[3]))
+    y_in = inverter(top, dev, X_INV, y0)
 
-    # gate to vdd over Metal3
-    y_bar = (bar[1] + bar[3]) / 2
-    via(top, "Metal1", "Metal3", (bar[0] + bar[2]) / 2, y_bar)
-    hline(top, "Metal3", y_bar, (bar[0] + bar[2]) / 2, sum(X_VDD) / 2)
-
-    # input from the pin to the pull-down drain and the inverter gate
-    y_in = y0 + 2.25
+    # pin to the keeper's drain and the inverter's gate
     via(top, "Metal1", "Metal2", drain[0] + 0.2, y0 + 0.95)
     vline(top, "Metal2", drain[0] + 0.2, y0 + 0.95, y_in)
-    hline(top, "Metal2", y_in, PAD / 2, 9.7)
-    via(top, "Metal1", "Metal2", 9.7, y_in)
+    hline(top, "Metal2", y_in, PAD / 2, X_INV - 0.3)
+    via(top, "Metal1", "Metal2", X_INV - 0.3, y_in)
 
-    # inverter, gates joined in poly across the well edge
-    x = 10.0
-    top.add(gdstk.Reference(dev["inv_n"], (x, y0 + 0.9)))
-    top.add(gdstk.Reference(dev["inv_p"], (x, y0 + 2.6)))
-    g0, g1 = gate_span(dev["inv_n"])
-    rect(top, "GatPoly", (x + g0, y0 + 2.0, x + g1, y0 + 2.5))
-    rect(top, "GatPoly", (x - 0.15, y_in - 0.15, x + g1, y_in + 0.15))
-    rect(top, "Cont", (x - 0.08, y_in - 0.08, x + 0.08, y_in + 0.08))
-    rect(top, "Metal1", (9.5, y_in - 0.13, x + 0.13, y_in + 0.13))
-    rect(top, "Metal1", (x + 0.07, y0 + 0.3, x + 0.23, y0 + 0.9))
-    rect(top, "Metal1", (x + 0.58, y0 + 1.9, x + 0.74, y0 + 2.6))
-    rect(top, "Metal1", (x + 0.07, y0 + 4.6, x + 0.23, y0 + 5.11))
-    rect(top, "Metal1", (x + 0.07, y0 + 4.85, x + 1.5, y0 + 5.11))
-    top.add(gdstk.Reference(dev["ntap"], (x + 1.3, y0 + 4.2)))
-    rect(top, "NWell", (9.69, y0 + 2.25, 12.6, y0 + 5.6))
+    # output back to the keeper's gate
+    x_bar, y_bar, x_out = (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2, X_INV + 0.66
+    via(top, "Metal1", "Metal3", x_bar, y_bar)
+    hline(top, "Metal3", y_bar, x_bar, x_out)
+    vline(top, "Metal3", x_out, y_bar, y_in)
+    via(top, "Metal1", "Metal3", x_out, y_in)
 
-    # output, vdd and vss to the left column
-    via(top, "Metal1", "Metal2", x + 0.66, y_in)
-    hline(top, "Metal2", y_in, x + 0.66, X_TRIM[k])
-    via(top, "Metal2", "Metal3", X_TRIM[k], y_in)
-    via(top, "Metal1", "Metal2", x + 1.8, y0 + 4.7)
-    hline(top, "Metal2", y0 + 4.7, x + 1.8, sum(X_VDD) / 2)
-    via(top, "Metal2", "Metal3", sum(X_VDD) / 2, y0 + 4.7)
-    via(top, "Metal1", "Metal2", x + 0.7, y0 + 0.25)
-    hline(top, "Metal2", y0 + 0.25, x + 0.7, sum(X_VSS) / 2)
+    # vss to the left column
+    via(top, "Metal1", "Metal2", X_INV + 0.7, y0 + 0.25)
+    hline(top, "Metal2", y0 + 0.25, X_INV + 0.7, sum(X_VSS) / 2)
     via(top, "Metal2", "Metal3", sum(X_VSS) / 2, y0 + 0.25)
+    return y_in, y_bar
+
+
+def trim_cell(top, dev, keeper, k, y0):
+    y_in, _ = keeper_cell(top, dev, keeper, y0)
+    hline(top, "Metal2", y_in, X_INV + 0.66, X_TRIM[k])
+    via(top, "Metal2", "Metal3", X_TRIM[k], y_in)
     return y_in
+
+
+# POWER-DOWN LOGIC
+def power_down(top, dev, keeper, delay_n, delay_cap, straps):
+    """pd input, pd_n and pd_b, the vbp pull-up and the wake delay in rows above the trim cells.
+
+    pd_b and wake leave on Metal4 down the east side of the rows. Returns the pin's y.
+    """
+    y0 = Y_PD
+    y_pin, y_pd_n = keeper_cell(top, dev, keeper, y0, straps)
+
+    # pd_b and the vbp pull-up Moffp
+    y1 = y0 + TRIM_PITCH
+    cell_supplies(top, dev, y1, X_OFFP, straps)
+    y_in = inverter(top, dev, X_INV, y1)
+    upper(top, dev["offp"], X_OFFP, y1)
+    via(top, "Metal1", "Metal2", X_OFFP - 0.3, y_in)
+    hline(top, "Metal2", y_in, X_OFFP - 0.3, X_INV - 0.3)
+    via(top, "Metal1", "Metal2", X_INV - 0.3, y_in)
+    via(top, "Metal2", "Metal3", X_PD_N, y_in)
+    y_vbp = y1 + 3.5
+    via(top, "Metal1", "Metal2", X_OFFP + 0.66, y_vbp)
+    hline(top, "Metal2", y_vbp, X_OFFP + 0.66, X_VBP)
+    via(top, "Metal2", "Metal3", X_VBP, y_vbp)
+    y_pd_b = y_in
+    via(top, "Metal1", "Metal2", X_INV + 0.66, y_in)
+    hline(top, "Metal2", y_in, X_INV + 0.66, X_PD_B)
+    via(top, "Metal2", "Metal4", X_PD_B, y_in)
+
+    # weak pull-down Mdn against Mdp: wake_x
+    y2 = y1 + TRIM_PITCH
+    cell_supplies(top, dev, y2, X_INV, straps)
+    wrapper, pins, _ = delay_n
+    top.add(gdstk.Reference(wrapper, (1.0, y2 + 0.9)))
+    source, drain, bar = (shifted(pins[t][0][1], 1.0, y2 + 0.9) for t in ("s", "d", "g"))
+    rect(top, "Metal1", (source[0], y2 + 0.3, source[2], source[3]))
+    y_bar = (bar[1] + bar[3]) / 2
+    via(top, "Metal1", "Metal3", X_PD_N, y_bar)
+    vline(top, "Metal3", X_PD_N, y_pd_n, y_bar)
+    y_in = upper(top, dev["delay_p"], X_INV, y2)
+    rect(top, "Metal1", (X_INV - 0.5, bar[1], X_INV + 0.13, y_in))
+    y_x = y2 + 3.1
+    via(top, "Metal1", "Metal2", drain[0] + 0.2, y2 + 0.95)
+    vline(top, "Metal2", drain[0] + 0.2, y2 + 0.95, y_x)
+    hline(top, "Metal2", y_x, X_WAKE_X, drain[0] + 0.2)
+    via(top, "Metal1", "Metal2", X_INV + 0.66, y_x)
+    via(top, "Metal2", "Metal3", X_WAKE_X, y_x)
+
+    # wake_x through two inverters to wake
+    y3 = y2 + TRIM_PITCH
+    cell_supplies(top, dev, y3, X_OFFP, straps)
+    y_in = inverter(top, dev, X_OFFP, y3, "wake_n", "wake_p")
+    inverter(top, dev, X_INV, y3, "wake_n", "wake_p")
+    via(top, "Metal2", "Metal3", X_WAKE_X, y_in)
+    hline(top, "Metal2", y_in, X_WAKE_X, X_OFFP - 0.3)
+    via(top, "Metal1", "Metal2", X_OFFP - 0.3, y_in)
+    via(top, "Metal1", "Metal2", X_OFFP + 0.66, y_in)
+    hline(top, "Metal2", y_in, X_OFFP + 0.66, X_INV - 0.3)
+    via(top, "Metal1", "Metal2", X_INV - 0.3, y_in)
+    y_wake = y_in
+    via(top, "Metal1", "Metal2", X_INV + 0.66, y_in)
+    hline(top, "Metal2", y_in, X_INV + 0.66, X_WAKE)
+    via(top, "Metal2", "Metal4", X_WAKE, y_in)
+
+    # gate capacitor Mdc on wake_x, drain and source on vss
+    y4 = y3 + TRIM_PITCH
+    wrapper, pins, _ = delay_cap
+    top.add(gdstk.Reference(wrapper, (1.0, y4 + 0.5)))
+    source, drain, bar = (shifted(pins[t][0][1], 1.0, y4 + 0.5) for t in ("s", "d", "g"))
+    tie = (0.6, source[3] + 0.6, 11.8, source[3] + 1.1)
+    ptap(top, tie)
+    rect(top, "Metal1", (0.62, source[1], source[2], tie[1] + 0.1))
+    rect(top, "Metal1", (drain[0], drain[3] - 0.1, drain[2], tie[1] + 0.1))
+    via(top, "Metal1", "Metal3", X_WAKE_X, (bar[1] + bar[3]) / 2)
+    vline(top, "Metal3", X_WAKE_X, y_x, (bar[1] + bar[3]) / 2)
+
+    # vss strip along the west edge
+    # Only the pd row reaches the vss column on Metal2. The rows above it would cross the vdd
+    # straps of the PMOS array, so their ties join this strip instead.
+    rect(top, "Metal1", (0.62, y0 + 0.02, 0.85, tie[3] - 0.02))
+
+    # pd_b and wake drops
+    vline(top, "Metal4", X_PD_B, Y_PD_B, y_pd_b)
+    vline(top, "Metal4", X_WAKE, Y_WAKE, y_wake)
+    return y_pin
 
 
 # NMOS LEG WITH ITS RESISTOR
@@ -312,9 +458,12 @@ def draw_bias():
                 dac_column(top, switch, pins, y, f"trim{BIT[int(name[1:])]}_n", lines)
     vline(top, "Metal3", x_vb2, y_a + Y_BUS, y_b + Y_BUS)
 
-    # trim logic in the lower left
-    pulldown = wrap("pulldown", straps=False)
-    y_in = [trim_cell(top, dev, pulldown, k, Y_TRIM + TRIM_PITCH * k) for k in range(4)]
+    # trim and power-down logic in the lower left
+    keeper = wrap("keeper", straps=False)
+    y_in = [trim_cell(top, dev, keeper, k, Y_TRIM + TRIM_PITCH * k) for k in range(4)]
+    vdd_straps = [placed["dummy_left"]["s"][0][1::2] for placed, _ in rows.values()]
+    delay_n, delay_cap = wrap("delay_n", straps=False), wrap("delay_cap", gate="bottom", straps=False)
+    y_pd = power_down(top, dev, keeper, delay_n, delay_cap, vdd_straps)
     for k in range(4):
         y_end = y_a + Y_BUS - LINE_PITCH * CHANNEL_A.index(f"trim{k}_n")
         vline(top, "Metal3", X_TRIM[k], y_in[k], y_end)
@@ -330,7 +479,7 @@ def draw_bias():
     height = activ(dev["mref"])[3]
     ref, x_next = place_row(top, x, Y_REF, [("mref", mref, 0.0), ("mnp", mnp, height - activ(dev["mnp"])[3]),
                                                ("mnw", mnw, 0.0)])
-    gate = ref["mref"]["g"][0]
+    gate = iref_bar = ref["mref"]["g"][0]
     rect(top, "Metal2", (0.0, gate[1], ref["mnw"]["g"][0][2], gate[3]))
     rect(top, "Metal2", (gate[0], ref["mref"]["d"][0][3] - 0.1, gate[2], gate[1] + 0.1))
     source_ref, source_np = ref["mref"]["s"][0], ref["mnp"]["s"][0]
@@ -354,6 +503,23 @@ def draw_bias():
     via(top, "Metal3", "Metal4", x_drop, y_jog)
     vline(top, "Metal3", x_drop, y_jog, y_drop)
     via(top, "Metal2", "Metal3", x_drop, y_drop)
+
+    # iref shunt Moffr under Mref, drain up to the gate line between Mref and Mnp, gate on pd_b
+    wrapper, pins, _ = wrap("offr", straps=False)
+    x_riser = (source_ref[2] + source_np[0]) / 2
+    x_shunt, y_shunt = x_riser - 0.66, 5.0
+    top.add(gdstk.Reference(wrapper, (x_shunt, y_shunt)))
+    source, drain, bar = (shifted(pins[t][0][1], x_shunt, y_shunt) for t in ("s", "d", "g"))
+    rect(top, "Metal1", (left_tie[0] + 0.02, source[1], source[2], source[1] + 1.0))
+    y_middle = (drain[1] + drain[3]) / 2
+    via(top, "Metal1", "Metal3", x_riser, y_middle)
+    vline(top, "Metal3", x_riser, y_middle, (iref_bar[1] + iref_bar[3]) / 2)
+    via(top, "Metal2", "Metal3", x_riser, (iref_bar[1] + iref_bar[3]) / 2)
+    x_tap = bar[0] - 0.8
+    rect(top, "Metal1", (x_tap - PAD / 2, bar[1], bar[2], bar[3]))
+    via(top, "Metal1", "Metal3", x_tap, (bar[1] + bar[3]) / 2)
+    vline(top, "Metal3", x_tap, (bar[1] + bar[3]) / 2, Y_PD_B)
+    via(top, "Metal3", "Metal4", x_tap, Y_PD_B)
 
     # cascode replica M2r with Rcas
     m2r = wrap("m2r")
@@ -402,6 +568,35 @@ def draw_bias():
     hline(top, "Metal4", y_cas, (gate[0] + gate[2]) / 2, x_vcas)
     via(top, "Metal2", "Metal4", (gate[0] + gate[2]) / 2, y_cas)
 
+    # power-down pull-downs in a row on the vss rail east of Cvbs
+    # Each drain rises on Metal3 and steps east to its line's column, each line lower than the
+    # one before, so that no step crosses a column. vb2 and vcas extend their columns down.
+    columns = {"vb2": x_vb2, "vcas": x_vcas, "vb1": right + 3.0, "vbb": right + 4.0, "vbs": right + 5.0}
+    wrapper, pins, _ = wrap("off", straps=False)
+    x_pd_b = outputs["vbs"][0] + 0.9
+    x_gates = []
+    for index, (net, x_column) in enumerate(columns.items()):
+        x, y = x_pd_b + 0.6 + 1.6 * index, 2.2
+        top.add(gdstk.Reference(wrapper, (x, y)))
+        source, drain, bar = (shifted(pins[t][0][1], x, y) for t in ("s", "d", "g"))
+        rect(top, "Metal1", (source[0], 1.0, source[2], source[1]))
+        x_gates.append((bar[0] + bar[2]) / 2)
+        via(top, "Metal1", "Metal2", x_gates[-1], bar[3] + PAD / 2)
+        x_drain, y_step = (drain[0] + drain[2]) / 2, 11.0 - 1.2 * index
+        via(top, "Metal1", "Metal3", x_drain, (drain[1] + drain[3]) / 2)
+        vline(top, "Metal3", x_drain, (drain[1] + drain[3]) / 2, y_step)
+        hline(top, "Metal3", y_step, x_drain, x_column)
+        y_line = y_cas if net == "vcas" else outputs[net][1]
+        vline(top, "Metal3", x_column, y_step, y_line)
+        if net not in ("vb2", "vcas"):
+            via(top, "Metal3", "Metal4", x_column, y_line)
+    y_gates = bar[3] + PAD / 2
+    hline(top, "Metal2", y_gates, x_pd_b, x_gates[-1])
+    vline(top, "Metal2", x_pd_b, y_gates, Y_PD_B)
+    via(top, "Metal2", "Metal4", x_pd_b, Y_PD_B)
+    hline(top, "Metal4", Y_PD_B, X_PD_B, x_edge - 0.5)
+    hline(top, "Metal4", Y_WAKE, X_WAKE, x_edge - 0.5)
+
     # filter caps: Cvb1 and Cvb2 in a column on the right, Cvbs under Mpbs
     # The MIMs sit 1.2 um apart, so their Metal5 bottom plates (vss) touch and merge.
     y_cvb1 = y_p1 + 10.7 - mim(dev["cvb1"])[1]
@@ -434,9 +629,12 @@ def draw_bias():
         y = outputs[net][1]
         via(top, "Metal3", "Metal4", x_edge - 0.5, y, 0.8, 0.8)
         pin(net, "Metal3", (x_edge - 1.0, y - 0.5, x_edge, y + 0.5))
+    for net, y in (("wake", Y_WAKE), ("pd_b", Y_PD_B)):
+        via(top, "Metal3", "Metal4", x_edge - 0.5, y, 0.8, 0.8)
+        pin(net, "Metal3", (x_edge - 1.0, y - 0.5, x_edge, y + 0.5))
     for k in range(4):
         pin(f"trim{k}", "Metal2", (0.0, y_in[k] - PAD / 2, 0.6, y_in[k] + PAD / 2))
-    iref_bar = ref["mref"]["g"][0]
+    pin("pd", "Metal2", (0.0, y_pd - PAD / 2, 0.6, y_pd + PAD / 2))
     pin("iref", "Metal2", (0.0, iref_bar[1], 0.6, iref_bar[3]))
     pin("vdd", "Metal3", (X_VDD[0], y_top - 1.0, X_VDD[1], y_top))
     pin("vss", "Metal2", (0.6, 0.0, 2.6, Y_RAIL))

@@ -24,7 +24,7 @@ STAGE_GAP = 3.0
 # east of the stage column: two TopMetal2 spines, then Metal4 tracks down to the bias block's east edge
 VSS_SPINE = (2.0, 6.0)
 VDD_SPINE = (11.0, 15.0)
-TRACK_ORDER = ("vb1", "vcas", "vb2", "vbb", "vbs")
+TRACK_ORDER = ("vb1", "vcas", "vb2", "vbb", "vbs", "wake", "pd_b")
 TRACK_START = 20.0
 TRACK_PITCH = 3.5
 TRACK_WIDTH = 2.0
@@ -152,22 +152,30 @@ def core(dev):
     rect(cell, layer, (box[0], SOUTH_RAIL[0], vss_spine[1], SOUTH_RAIL[1]))
     via_stack(cell, layer, "TopMetal2", (vss_spine[0], SOUTH_RAIL[0], vss_spine[1], SOUTH_RAIL[1]))
     ports["vss"] = (layer, (box[0], SOUTH_RAIL[0], box[2], SOUTH_RAIL[0] + 1.0))
-    ports.update({net: bias_pins[net] for net in ("iref", "trim0", "trim1", "trim2", "trim3")})
+    ports.update({net: bias_pins[net] for net in ("iref", "pd", "trim0", "trim1", "trim2", "trim3")})
 
     # BIAS NETS: stage pin east to its track, down the track, west to the bias block's east edge
-    sources = {"vb1": stage1, "vcas": stage1, "vb2": stage2, "vbb": buffer, "vbs": buffer}
-    for net, stage in sources.items():
-        layer, box = stage[net]
-        track = tracks[net]
+    sources = {"vb1": stage1, "vcas": stage1, "vb2": stage2, "vbb": buffer, "vbs": buffer, "wake": stage1,
+               "pd_b": buffer}
+    def onto_track(pin, track):
+        layer, box = pin
         middle = (box[1] + box[3]) / 2
         height = max(box[3] - box[1], 1.0)
         landing = (track, middle - height / 2, track + TRACK_WIDTH, middle + height / 2)
         rect(cell, layer, (box[0], box[1], track + TRACK_WIDTH, box[3]))
         via_stack(cell, *ordered(layer, "Metal4"), landing)
+        return landing
+
+    for net, stage in sources.items():
+        track = tracks[net]
+        landing = onto_track(stage[net], track)
         bias_layer, end = bias_pins[net]
         rect(cell, bias_layer, (end[0], end[1], track + TRACK_WIDTH, end[3]))
         via_stack(cell, *ordered(bias_layer, "Metal4"), (track, end[1], track + TRACK_WIDTH, end[3]))
         rect(cell, "Metal4", (track, end[1], track + TRACK_WIDTH, landing[3]))
+
+    # pd_b's track passes stage 2 on its way to the buffer and feeds its clamp too
+    onto_track(stage2["pd_b"], tracks["pd_b"])
 
     # PORTS
     for net, (layer, box) in ports.items():

@@ -13,6 +13,7 @@ DEVICES = {
     "s1_m1r": ("nmos", {"w": "15u", "l": "0.13u", "ng": "2"}),
     "s1_m1rc": ("nmos", {"w": "7.5u", "l": "0.13u", "ng": "1"}),
     "s1_m2": ("nmos", {"w": "750u", "l": "0.13u", "ng": "100"}),
+    "s1_byp": ("nmos", {"w": "20u", "l": "0.13u", "ng": "4"}),
     "s1_cp": ("cmim", {"w": "11u", "l": "11u"}),
     "s1_ccas": ("cmim", {"w": "40u", "l": "40u"}),
     "s1_r1": ("rppd", {"w": "20u", "l": "2.2u"}),
@@ -23,6 +24,7 @@ DEVICES = {
     "s2_rg": ("rppd", {"w": "0.5u", "l": "20u"}),
     "s2_r2": ("rppd", {"w": "10u", "l": "2.2u"}),
     "s2_rs3": ("rppd", {"w": "60u", "l": "0.5u"}),
+    "s2_off3": ("nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
     "bf_m4": ("nmos", {"w": "704u", "l": "0.13u", "ng": "88"}),
     "bf_m4r": ("nmos", {"w": "6u", "l": "0.13u", "ng": "1"}),
     "bf_m5": ("nmos", {"w": "480u", "l": "0.13u", "ng": "48"}),
@@ -32,6 +34,7 @@ DEVICES = {
     "bf_cc": ("cmim", {"w": "50u", "l": "50u"}),
     "bf_rg": ("rppd", {"w": "0.5u", "l": "20u"}),
     "bf_rbb": ("rppd", {"w": "0.5u", "l": "5.4u"}),
+    "bf_off4": ("nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
 }
 
 
@@ -159,6 +162,17 @@ def stage1(dev):
     via_stack(cell, "Metal2", "Metal3", vb1)
     pins["vb1"] = ("Metal3", rect(cell, "Metal3", (vb1[0], vb1[1], edge, vb1[3])))
 
+    # bypass Mbyp above Rg's vb1 end: the inner stripes (drain) on g1, which rises from the
+    # corner of M1's gate straps, and the outer ones (source) down onto Rg's vb1 pad
+    byp = place_mos(cell, dev["s1_byp"], "s1_byp_wired", east + 2.0, y1 + 10.3, gate="top")
+    byp_source, byp_drain, byp_gate = byp["s"][0], byp["d"][0], byp["g"][0]
+    rect(cell, "Metal2", (east, gate_top[3] - 0.1, east + 1.5, byp_drain[3]))
+    rect(cell, "Metal2", (east + 1.5, byp_drain[1], byp_drain[0] + 0.1, byp_drain[3]))
+    rect(cell, "Metal2", (rg_top[0], rg_top[1], rg_top[2], byp_source[1] + 0.1))
+    wake = (byp_gate[0], byp_gate[3] - 0.5, byp_gate[0] + 0.5, byp_gate[3])
+    via_stack(cell, "Metal2", "Metal3", wake)
+    pins["wake"] = ("Metal3", rect(cell, "Metal3", (wake[0], wake[1], edge, wake[3])))
+
     # vss: M1r source, the ties and Ccas's bottom plate
     vss_x = m1r["s"][0][2] + 1.0
     rect(cell, "Metal2", (m1r["s"][0][2] - 0.1, m1r["s"][0][1], vss_x, m1r["s"][0][3]))
@@ -261,6 +275,20 @@ def stage2(dev):
     pins["vb2"] = ("Metal2", rect(cell, "Metal2", (rg_top[0], rg_top[1], edge, rg_top[1] + 0.5)))
     pins["vdd"] = ("Metal4", rect(cell, "Metal4", (r2_top[0], r2_top[1], edge, r2_top[1] + 2.0)))
     pins["vss"] = ("Metal3", (edge - 1.0, ties[1], edge, ties[3]))
+
+    # off clamp on g3 east of Rg: drain down to g3's lower bar, source down to the tie row,
+    # gate east to the edge
+    x_clamp, y_clamp = rg_bottom[2] + 1.5, gate_bottom[3] + 1.2
+    clamp = place_mos(cell, dev["s2_off3"], "s2_off3_wired", x_clamp, y_clamp, gate="top", straps=False)
+    source, drain, bar = clamp["s"][0], clamp["d"][0], clamp["g"][0]
+    rect(cell, "Metal2", (rg_bottom[0], gate_bottom[1], drain[2] + 0.1, gate_bottom[3]))
+    rect(cell, "Metal1", (drain[0], gate_bottom[1], drain[2], drain[3]))
+    via_stack(cell, "Metal1", "Metal2", (drain[0] - 0.1, gate_bottom[1], drain[2] + 0.1, gate_bottom[3]))
+    rect(cell, "Metal1", (source[0], ties[1], source[2], source[3]))
+    landing = (bar[2] - 0.6, bar[1], bar[2], bar[1] + 0.6)
+    via_stack(cell, "Metal1", "Metal3", landing)
+    y_gate = (landing[1] + landing[3]) / 2
+    pins["pd_b"] = ("Metal3", rect(cell, "Metal3", (landing[0], y_gate - 0.25, edge, y_gate + 0.25)))
     return cell, pins
 
 
@@ -369,4 +397,19 @@ def buffer(dev):
     via_stack(cell, "Metal1", "Metal3", (rg_bottom[0], rg_bottom[1] - 0.2, rg_bottom[2], rg_bottom[3]))
     rect(cell, "Metal3", (replica_gate[0], rg_bottom[1], replica_gate[0] + 0.5, replica_gate[3]))
     pins["vbb"] = ("Metal3", rect(cell, "Metal3", (replica_gate[0], rg_bottom[1], edge, rg_bottom[1] + 0.5)))
+
+    # off clamp on g4 between Rg and Cc: drain up to g4's bar, source west of the gate bar and
+    # down to the tie row, gate east to the edge under Cc
+    x_clamp, y_clamp = rg_x + 2.2, g4[1] - 5.0
+    clamp = place_mos(cell, dev["bf_off4"], "bf_off4_wired", x_clamp, y_clamp, gate="bottom", straps=False)
+    source, drain, bar = clamp["s"][0], clamp["d"][0], clamp["g"][0]
+    rect(cell, "Metal2", (rg_top[0], g4[1], drain[2] + 0.3, g4[3]))
+    rect(cell, "Metal1", (drain[0], drain[1], drain[2], g4[1] + 0.6))
+    via_stack(cell, "Metal1", "Metal2", (drain[0] - 0.1, g4[1] + 0.1, drain[2] + 0.1, g4[1] + 0.6))
+    rect(cell, "Metal1", (source[0] - 0.6, source[1], source[2], source[1] + 0.16))
+    rect(cell, "Metal1", (source[0] - 0.6, ties[1], source[0] - 0.4, source[1] + 0.16))
+    landing = (bar[0], bar[3] - 0.6, bar[0] + 0.6, bar[3])
+    via_stack(cell, "Metal1", "Metal3", landing)
+    y_gate = (landing[1] + landing[3]) / 2
+    pins["pd_b"] = ("Metal3", rect(cell, "Metal3", (bar[0], y_gate - 0.25, edge, y_gate + 0.25)))
     return cell, pins
