@@ -5,7 +5,7 @@ BENCHES := sparam tone power trim
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup typical test pytest layout layout-plot rules signoff gmid oppoint mirrors ground-sweep ground-coupling crossings mismatch crossings-report clean touchstone datasheet linearity
+.PHONY: all setup typical test pytest layout layout-plot rules signoff gmid oppoint mirrors ground-sweep ground-coupling crossings mismatch crossings-report clean touchstone datasheet linearity power-down power-down-codes power-down-hot power-down-cold
 
 all: typical
 
@@ -77,7 +77,8 @@ touchstone: setup layout
 	$(VPY) -m omega_lna.touchstone $(TOUCHSTONE_DIR)/runs $(TOUCHSTONE_DIR)
 
 # The same run rewrites doc/release_record.csv and the README's results table. SKIP=linearity
-# leaves out the linearity figure where LINEARITY_DIR holds no records.
+# leaves out the linearity figure where LINEARITY_DIR holds no records. SKIP=wake leaves out
+# the power-down figure and corner table, which read each corner's wake_wave.txt.
 datasheet: setup
 	$(VPY) -m omega_lna.datasheet --run $(RUN_DIR) --linearity $(LINEARITY_DIR) --readme README.md \
 	  $(addprefix --skip ,$(SKIP))
@@ -108,6 +109,27 @@ mismatch: setup
 
 crossings-report: setup
 	$(VPY) -m omega_lna.crossings report
+
+# POWER-DOWN CASES
+# Outside CI, on the extracted core: the wake bench at the codes that CI leaves out, at fast
+# devices, 85 C and 1.32 V, and after 5 us off from power-up. doc/power_down.rst records them.
+# make -j3 power-down runs the three at once, eight ngspice runs in all.
+POWER_DOWN_DIR := build/power_down
+POWER_DOWN_SIM := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim verify/lna_power_down.toml wake
+
+power-down: power-down-codes power-down-hot power-down-cold
+
+power-down-codes: setup
+	test -f $(GDS) || $(MAKE) layout
+	$(POWER_DOWN_SIM) --corner $(LOCKED_CORNERS) --at code=2,6,15 --at cold=0 -j 6 --out $(POWER_DOWN_DIR)/codes
+
+power-down-hot: setup
+	test -f $(GDS) || $(MAKE) layout
+	$(POWER_DOWN_SIM) --corner fast_hot_high --at code=8 --at cold=0 -j 1 --out $(POWER_DOWN_DIR)/fast_hot_high
+
+power-down-cold: setup
+	test -f $(GDS) || $(MAKE) layout
+	$(POWER_DOWN_SIM) --corner slow_cold --at code=8 --at cold=1 -j 1 --out $(POWER_DOWN_DIR)/cold
 
 clean:
 	rm -rf build

@@ -45,25 +45,30 @@ class Spectrum:
         return self.spur_bin * self.resolution
 
 
-def measure(time, values, frequency, cycles, start=None):
+def measure(time, values, frequency, cycles, start=None, largest_step=LARGEST_STEP):
     """The spectrum of exactly `cycles` periods of `frequency`, from `start` or else ending at the last sample.
 
     ngspice writes the samples at its own time steps, so they are moved to a uniform grid first.
+    largest_step is the longest time step allowed in the window, as a fraction of a period.
     """
-    time, values = _checked(time, values, frequency, cycles)
-    period = 1.0 / frequency
-    if start is None:
-        start = time[-1] - cycles * period
-    stop = start + cycles * period
-    _check_window(time, start, stop, f"{cycles} cycles", LARGEST_STEP * period,
-                  f"{LARGEST_STEP:g} of a period ({period:.3g} s)")
-
-    count = cycles * POINTS_PER_CYCLE
-    grid = start + np.arange(count) * (period / POINTS_PER_CYCLE)
-    uniform = _cubic(time, values, grid)
+    grid, uniform = _periods(time, values, frequency, cycles, start, largest_step)
+    count = len(grid)
     lines = np.fft.rfft(uniform)[: count // 2] / count
     lines[1:] *= 2.0
     return Spectrum(float(frequency), int(cycles), lines)
+
+
+def sliding_tone(time, values, frequency, cycles, start, count, largest_step=LARGEST_STEP):
+    """The tone's complex peak amplitude in `count` windows of `cycles` periods, each a period
+    later than the one before, the first from `start`. Magnitudes equal measure()'s tone line."""
+    if not (isinstance(count, (int, np.integer)) and count >= 1):
+        raise SpectrumError(f"count must be a whole number of at least 1, not {count!r}")
+    grid, uniform = _periods(time, values, frequency, cycles + count - 1, start, largest_step)
+    turns = np.exp(-2j * math.pi * frequency * (grid - grid[0]))
+    sums = np.concatenate([[0.0], np.cumsum(uniform * turns)])
+    first = np.arange(count) * POINTS_PER_CYCLE
+    width = cycles * POINTS_PER_CYCLE
+    return (sums[first + width] - sums[first]) * 2.0 / width
 
 
 def gain_db(output, emf):
@@ -82,6 +87,33 @@ def spur_dbc(spectrum):
     if spectrum.spur == 0:
         return -math.inf
     return 20.0 * math.log10(abs(spectrum.spur) / abs(spectrum.tone))
+
+
+def settled_spur_dbc(time, values, frequency, cycles, start=None, largest_step=LARGEST_STEP):
+    """The strongest line beside the tone and its harmonics once the slow settling is taken out.
+
+    Right after a wake-up the tone's amplitude and the DC level still move across the window,
+    which spreads their own power into the lines beside them. A least-squares fit of the DC and
+    the tone, each with a linear change over the window, is taken out before the spectrum, so a
+    line that remains belongs to another frequency. Returns (dBc, frequency of the line).
+    """
+    grid, uniform = _periods(time, values, frequency, cycles, start, largest_step)
+    count = len(grid)
+    phase = 2 * math.pi * frequency * (grid - grid[0])
+    ramp = np.arange(count) / count - 0.5
+    basis = np.column_stack([np.ones(count), ramp, np.sin(phase), np.cos(phase),
+                             ramp * np.sin(phase), ramp * np.cos(phase)])
+    fit, *_ = np.linalg.lstsq(basis, uniform, rcond=None)
+    tone = math.hypot(fit[2], fit[3])
+    if tone == 0:
+        raise SpectrumError("there is no tone to refer the spur to")
+
+    lines = np.abs(np.fft.rfft(uniform - basis @ fit)[: count // 2]) * 2.0 / count
+    lines[:: cycles] = 0.0
+    index = int(np.argmax(lines))
+    if lines[index] == 0:
+        return -math.inf, index * frequency / cycles
+    return 20.0 * math.log10(lines[index] / tone), index * frequency / cycles
 
 
 @dataclasses.dataclass(frozen=True)
@@ -151,6 +183,18 @@ def measure_two_tone(time, values, low, high, duration, start=None):
     drift = max(abs(window.line(low + (k + 0.5) * spacing)) for k in range(-2, 3))
     return TwoTone(low=window.line(low), high=window.line(high),
                    im3_low=window.line(2 * low - high), im3_high=window.line(2 * high - low), drift=float(drift))
+
+
+def _periods(time, values, frequency, cycles, start, largest_step):
+    """Exactly `cycles` periods, from `start` or else ending at the last sample, on a uniform grid."""
+    time, values = _checked(time, values, frequency, cycles)
+    period = 1.0 / frequency
+    if start is None:
+        start = time[-1] - cycles * period
+    _check_window(time, start, start + cycles * period, f"{cycles} cycles", largest_step * period,
+                  f"{largest_step:g} of a period ({period:.3g} s)")
+    grid = start + np.arange(cycles * POINTS_PER_CYCLE) * (period / POINTS_PER_CYCLE)
+    return grid, _cubic(time, values, grid)
 
 
 def _check_window(time, start, stop, span, longest_step, longest_text):

@@ -174,3 +174,43 @@ def test_post_fails_on_missing_or_garbled_file(tmp_path, text):
     done = run_post(tmp_path)
     assert done.returncode != 0
     assert " = " not in done.stdout
+
+
+# SPUR AFTER A WAKE-UP
+
+def settling_tone(time):
+    """A tone whose amplitude rises 4 % and whose DC level drifts 4 mV across the window."""
+    ramp = time / time[-1]
+    return (0.05 * (0.98 + 0.04 * ramp) * np.cos(2 * np.pi * FREQUENCY * time + 0.3)) + 0.3 + 0.004 * ramp
+
+
+def test_settling_of_the_tone_is_no_spur():
+    time = uneven_time()
+    plain = spectrum.spur_dbc(spectrum.measure(time, settling_tone(time), FREQUENCY, CYCLES))
+    settled, _ = spectrum.settled_spur_dbc(time, settling_tone(time), FREQUENCY, CYCLES)
+    assert plain > -45
+    assert settled < -80
+
+
+def test_a_spur_beside_a_settling_tone_keeps_its_level():
+    time = uneven_time()
+    values = settling_tone(time) + lines(time, [(1.25e9, 0.05 * 10 ** (-55 / 20), 0.0)])
+    level, frequency = spectrum.settled_spur_dbc(time, values, FREQUENCY, CYCLES)
+    assert level == pytest.approx(-55, abs=0.5)
+    assert frequency == pytest.approx(1.25e9)
+
+
+def test_settled_spur_checks_the_step():
+    time = np.linspace(0, 40 * PERIOD, 200)
+    with pytest.raises(spectrum.SpectrumError, match="time step"):
+        spectrum.settled_spur_dbc(time, settling_tone(time), FREQUENCY, CYCLES)
+    spectrum.settled_spur_dbc(time, settling_tone(time), FREQUENCY, CYCLES, largest_step=0.35)
+
+
+def test_sliding_tone_matches_each_window():
+    time = uneven_time(stop=12 * PERIOD)
+    values = settling_tone(time)
+    tones = spectrum.sliding_tone(time, values, FREQUENCY, 4, PERIOD, 7)
+    for index, tone in enumerate(tones):
+        window = spectrum.measure(time, values, FREQUENCY, 4, PERIOD * (1 + index))
+        assert abs(tone) == pytest.approx(abs(window.tone), rel=1e-9)

@@ -1,0 +1,181 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from omega_lna import spectrum  # noqa: E402
+
+FREQUENCY = 1.6e9
+PERIOD = 1.0 / FREQUENCY
+SETTLED_CYCLES = 32
+ENVELOPE_CYCLES = 4
+WAKE_BAND_DB = 0.5
+OFF_FRACTION = 0.01
+OFF_WINDOW = 50e-9  # ends 1 ns before pd falls
+GUARD = 1e-9
+TAIL = 20e-9  # margin after a time figure, so that it is not the end of its window
+
+# The deck's trtol of 25 lets a step reach about 0.13 of a period where the tone bench keeps
+# 0.1. At typ and slow_cold (schematic) the wake-up time came out the same as with ngspice's
+# own trtol, the gains within 0.014 dB and the spur floor within 3.5 dB of it.
+LARGEST_STEP = 0.15
+
+COLUMNS = ["time", "v(rfout)", "v(emf)", "v(pd)", "supply", "pd_pin", "trim_pins", "@iref[current]",
+           "v(xlna.g1)", "v(xlna.xcore.out1)", "v(xlna.xcore.out2)", "v(vdd)", "v(vddb)", "v(vss)", "v(vssb)"]
+SIGNALS = COLUMNS[8:11] + ["v(rfout)"]
+
+
+def read_waveforms(path):
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != COLUMNS:
+        raise ValueError(f"{path} does not start with the columns {' '.join(COLUMNS)}")
+    table = np.loadtxt(lines[1:], ndmin=2)
+    if table.shape[1] != len(COLUMNS):
+        raise ValueError(f"{path} has {table.shape[1]} columns, not {len(COLUMNS)}")
+    return dict(zip(COLUMNS, table.T))
+
+
+def crossing(time, values, level, rising, after):
+    """First time after `after` where values cross level in the given direction."""
+    above = values > level
+    edges = np.flatnonzero(above[1:] != above[:-1])
+    for index in edges:
+        if time[index + 1] <= after or above[index + 1] != rising:
+            continue
+        fraction = (level - values[index]) / (values[index + 1] - values[index])
+        return time[index] + fraction * (time[index + 1] - time[index])
+    raise ValueError(f"pd does not {'rise' if rising else 'fall'} through {level:.3g} V after {after * 1e9:.1f} ns")
+
+
+def average(time, values, start, stop):
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"{start * 1e9:.1f} to {stop * 1e9:.1f} ns lies beyond the samples")
+    grid = np.linspace(start, stop, 2001)
+    return float(np.mean(np.interp(grid, time, values)))
+
+
+def gain(wave, cycles, start):
+    output = spectrum.measure(wave["time"], wave["v(rfout)"], FREQUENCY, cycles, start, LARGEST_STEP)
+    emf = spectrum.measure(wave["time"], wave["v(emf)"], FREQUENCY, cycles, start, LARGEST_STEP)
+    return spectrum.gain_db(output, emf), output
+
+
+def edges(wave):
+    """pd's rise and the fall after it, at half its high level."""
+    level = 0.5 * float(np.max(wave["v(pd)"]))
+    rise = crossing(wave["time"], wave["v(pd)"], level, True, wave["time"][0])
+    return rise, crossing(wave["time"], wave["v(pd)"], level, False, rise)
+
+
+def envelope(wave, start):
+    """Gain in windows of a few periods, one period apart, from start to the end of the run."""
+    count = int((wave["time"][-1] - start) / PERIOD) - ENVELOPE_CYCLES + 1
+    tones = [spectrum.sliding_tone(wave["time"], wave[name], FREQUENCY, ENVELOPE_CYCLES, start, count, LARGEST_STEP)
+             for name in ("v(rfout)", "v(emf)")]
+    return start + PERIOD * np.arange(count), 20.0 * np.log10(2.0 * np.abs(tones[0]) / np.abs(tones[1]))
+
+
+def off_figures(wave, fall):
+    """Mean currents over the off window in uA: vdd and vddb with the pins, then the supplies, the
+    pd pin, the trim pins and the reference apart. The reference is the system's, so only the
+    pins join the supplies."""
+    start, stop = fall - GUARD - OFF_WINDOW, fall - GUARD
+    names = ("supply", "pd_pin", "trim_pins", "@iref[current]")
+    supply, pd_pin, trim_pins, iref = (1e6 * average(wave["time"], wave[name], start, stop) for name in names)
+    return supply + pd_pin + trim_pins, supply, pd_pin, trim_pins, iref
+
+
+def wake_time(wave, fall, settled_db):
+    """From pd's fall to the end of the last envelope window more than the band from settled_db."""
+    last = wave["time"][-1] - SETTLED_CYCLES * PERIOD
+    starts, gains = envelope(wave, fall)
+    outside = np.flatnonzero(np.abs(gains - settled_db) > WAKE_BAND_DB)
+    wake = starts[outside[-1]] + ENVELOPE_CYCLES * PERIOD - fall if len(outside) else 0.0
+    if fall + wake + TAIL > last:
+        raise ValueError(f"the gain is still more than {WAKE_BAND_DB:g} dB from its settled value "
+                         f"{(wave['time'][-1] - fall - wake) * 1e9:.0f} ns before the run ends")
+    return wake
+
+
+def excursion(wave, start):
+    """The furthest any signal node strays above vdd or below vss from start on, at least 0."""
+    after = wave["time"] >= start
+    top = np.maximum(wave["v(vdd)"], wave["v(vddb)"])[after]
+    bottom = np.minimum(wave["v(vss)"], wave["v(vssb)"])[after]
+    stray = [max(float(np.max(wave[name][after] - top)), float(np.max(bottom - wave[name][after]))) for name in SIGNALS]
+    return max(max(stray), 0.0)
+
+
+def main():
+    if "SIGNOFF_DIR" not in os.environ:
+        raise ValueError("SIGNOFF_DIR is not set")
+    wave = read_waveforms(Path(os.environ["SIGNOFF_DIR"]) / "wake_wave.txt")
+    time = wave["time"]
+    last = time[-1] - SETTLED_CYCLES * PERIOD
+    level = 0.5 * float(np.max(wave["v(pd)"]))
+
+    # A run that starts with pd high wakes once from power-up and settles by its end
+    if wave["v(pd)"][0] > level:
+        fall = crossing(time, wave["v(pd)"], level, False, time[0])
+        off_ua, supplies_ua, pd_pin_ua, trim_pins_ua, iref_ua = off_figures(wave, fall)
+        settled_db, _ = gain(wave, SETTLED_CYCLES, last)
+        wake = wake_time(wave, fall, settled_db)
+        spur, spur_hz = spectrum.settled_spur_dbc(time, wave["v(rfout)"], FREQUENCY, SETTLED_CYCLES, last, LARGEST_STEP)
+        print(f"off_ua = {off_ua:.4f}")
+        print(f"supplies_off_ua = {supplies_ua:.4f}")
+        print(f"pd_pin_ua = {pd_pin_ua:.4f}")
+        print(f"trim_pins_ua = {trim_pins_ua:.4f}")
+        print(f"iref_ua = {iref_ua:.3f}")
+        print(f"gain_db = {settled_db:.4f}")
+        print(f"wake_ns = {wake * 1e9:.1f}")
+        print(f"spur_dbc = {spur:.2f}")
+        print(f"rail_excursion_v = {excursion(wave, fall - OFF_WINDOW):.4f}")
+        print(f"strongest spur at the end at {spur_hz / 1e9:.3f} GHz")
+        return
+
+    rise, fall = edges(wave)
+
+    # SETTLED GAIN, the periods before pd rises, and the ones before them
+    settled_start = rise - SETTLED_CYCLES * PERIOD
+    settled_db, _ = gain(wave, SETTLED_CYCLES, settled_start)
+    earlier_db, _ = gain(wave, SETTLED_CYCLES, settled_start - SETTLED_CYCLES * PERIOD)
+    on_ma = 1e3 * average(time, wave["supply"], settled_start, rise)
+
+    # TURN-OFF: the end of the last period whose mean supply current is above 1 % of the on current
+    count = int((fall - rise) / PERIOD)
+    means = np.array([average(time, wave["supply"], rise + k * PERIOD, rise + (k + 1) * PERIOD) for k in range(count)])
+    high = np.flatnonzero(means > OFF_FRACTION * on_ma * 1e-3)
+    turnoff = (high[-1] + 1) * PERIOD if len(high) else 0.0
+    if rise + turnoff + TAIL > fall - GUARD - OFF_WINDOW:
+        raise ValueError(f"the supply current is still above {OFF_FRACTION:.0%} of its on value "
+                         f"{TAIL * 1e9:.0f} ns before the off current is read")
+
+    # OFF STATE, WAKE-UP AND WHAT FOLLOWS
+    off_ua, supplies_ua, pd_pin_ua, trim_pins_ua, iref_ua = off_figures(wave, fall)
+    wake = wake_time(wave, fall, settled_db)
+    woken_db, _ = gain(wave, SETTLED_CYCLES, last)
+    spur, spur_hz = spectrum.settled_spur_dbc(time, wave["v(rfout)"], FREQUENCY, SETTLED_CYCLES, last, LARGEST_STEP)
+
+    print(f"off_ua = {off_ua:.4f}")
+    print(f"supplies_off_ua = {supplies_ua:.4f}")
+    print(f"pd_pin_ua = {pd_pin_ua:.4f}")
+    print(f"trim_pins_ua = {trim_pins_ua:.4f}")
+    print(f"iref_ua = {iref_ua:.3f}")
+    print(f"on_ma = {on_ma:.3f}")
+    print(f"gain_db = {settled_db:.4f}")
+    print(f"settle_drift_db = {settled_db - earlier_db:.4f}")
+    print(f"woken_gain_db = {woken_db:.4f}")
+    print(f"wake_ns = {wake * 1e9:.1f}")
+    print(f"turnoff_ns = {turnoff * 1e9:.1f}")
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"rail_excursion_v = {excursion(wave, rise):.4f}")
+    print(f"strongest spur after wake-up at {spur_hz / 1e9:.3f} GHz")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError) as error:
+        sys.exit(f"wake_post: {error}")
