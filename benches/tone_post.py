@@ -13,20 +13,11 @@ COLUMNS = ["time", "v(rfout)", "v(emf)"]
 EMF_PURITY = 1e-3  # more than this beside the tone in the EMF means the frequency or the window is not the deck's
 
 
-def read_waveforms(path):
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != COLUMNS:
-        raise ValueError(f"{path} does not start with the columns {' '.join(COLUMNS)}")
-    table = np.loadtxt(lines[1:], ndmin=2)
-    if table.shape[1] != len(COLUMNS):
-        raise ValueError(f"{path} has {table.shape[1]} columns, not {len(COLUMNS)}")
-    return table.T
-
-
 def main():
     if "SIGNOFF_DIR" not in os.environ:
         raise ValueError("SIGNOFF_DIR is not set")
-    time, output, emf = read_waveforms(Path(os.environ["SIGNOFF_DIR"]) / "tone_wave.txt")
+    waves = spectrum.read_columns(Path(os.environ["SIGNOFF_DIR"]) / "tone_wave.txt", COLUMNS)
+    time, output, emf = (waves[name] for name in COLUMNS)
 
     output_lines = spectrum.measure(time, output, FREQUENCY, CYCLES)
     emf_lines = spectrum.measure(time, emf, FREQUENCY, CYCLES)

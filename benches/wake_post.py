@@ -28,13 +28,7 @@ SIGNALS = COLUMNS[8:11] + ["v(rfout)"]
 
 
 def read_waveforms(path):
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != COLUMNS:
-        raise ValueError(f"{path} does not start with the columns {' '.join(COLUMNS)}")
-    table = np.loadtxt(lines[1:], ndmin=2)
-    if table.shape[1] != len(COLUMNS):
-        raise ValueError(f"{path} has {table.shape[1]} columns, not {len(COLUMNS)}")
-    return dict(zip(COLUMNS, table.T))
+    return spectrum.read_columns(path, COLUMNS)
 
 
 def crossing(time, values, level, rising, after):
@@ -119,59 +113,43 @@ def main():
     # A run that starts with pd high wakes once from power-up and settles by its end
     if wave["v(pd)"][0] > level:
         fall = crossing(time, wave["v(pd)"], level, False, time[0])
-        off_ua, supplies_ua, pd_pin_ua, trim_pins_ua, iref_ua = off_figures(wave, fall)
         settled_db, _ = gain(wave, SETTLED_CYCLES, last)
-        wake = wake_time(wave, fall, settled_db)
-        spur, spur_hz = spectrum.settled_spur_dbc(time, wave["v(rfout)"], FREQUENCY, SETTLED_CYCLES, last, LARGEST_STEP)
-        print(f"off_ua = {off_ua:.4f}")
-        print(f"supplies_off_ua = {supplies_ua:.4f}")
-        print(f"pd_pin_ua = {pd_pin_ua:.4f}")
-        print(f"trim_pins_ua = {trim_pins_ua:.4f}")
-        print(f"iref_ua = {iref_ua:.3f}")
-        print(f"gain_db = {settled_db:.4f}")
-        print(f"wake_ns = {wake * 1e9:.1f}")
-        print(f"spur_dbc = {spur:.2f}")
-        print(f"rail_excursion_v = {excursion(wave, fall - OFF_WINDOW):.4f}")
-        print(f"strongest spur at the end at {spur_hz / 1e9:.3f} GHz")
-        return
+        figures = {}
+        excursion_start = fall - OFF_WINDOW
+    else:
+        rise, fall = edges(wave)
 
-    rise, fall = edges(wave)
+        # SETTLED GAIN, the periods before pd rises, and the ones before them
+        settled_start = rise - SETTLED_CYCLES * PERIOD
+        settled_db, _ = gain(wave, SETTLED_CYCLES, settled_start)
+        earlier_db, _ = gain(wave, SETTLED_CYCLES, settled_start - SETTLED_CYCLES * PERIOD)
+        on_ma = 1e3 * average(time, wave["supply"], settled_start, rise)
 
-    # SETTLED GAIN, the periods before pd rises, and the ones before them
-    settled_start = rise - SETTLED_CYCLES * PERIOD
-    settled_db, _ = gain(wave, SETTLED_CYCLES, settled_start)
-    earlier_db, _ = gain(wave, SETTLED_CYCLES, settled_start - SETTLED_CYCLES * PERIOD)
-    on_ma = 1e3 * average(time, wave["supply"], settled_start, rise)
-
-    # TURN-OFF: the end of the last period whose mean supply current is above 1 % of the on current
-    count = int((fall - rise) / PERIOD)
-    means = np.array([average(time, wave["supply"], rise + k * PERIOD, rise + (k + 1) * PERIOD) for k in range(count)])
-    high = np.flatnonzero(means > OFF_FRACTION * on_ma * 1e-3)
-    turnoff = (high[-1] + 1) * PERIOD if len(high) else 0.0
-    if rise + turnoff + TAIL > fall - GUARD - OFF_WINDOW:
-        raise ValueError(f"the supply current is still above {OFF_FRACTION:.0%} of its on value "
-                         f"{TAIL * 1e9:.0f} ns before the off current is read")
+        # TURN-OFF: the end of the last period whose mean supply current is above 1 % of the on current
+        count = int((fall - rise) / PERIOD)
+        means = np.array([average(time, wave["supply"], rise + k * PERIOD, rise + (k + 1) * PERIOD)
+                          for k in range(count)])
+        high = np.flatnonzero(means > OFF_FRACTION * on_ma * 1e-3)
+        turnoff = (high[-1] + 1) * PERIOD if len(high) else 0.0
+        if rise + turnoff + TAIL > fall - GUARD - OFF_WINDOW:
+            raise ValueError(f"the supply current is still above {OFF_FRACTION:.0%} of its on value "
+                             f"{TAIL * 1e9:.0f} ns before the off current is read")
+        figures = {"on_ma": f"{on_ma:.3f}", "settle_drift_db": f"{settled_db - earlier_db:.4f}",
+                   "woken_gain_db": f"{gain(wave, SETTLED_CYCLES, last)[0]:.4f}",
+                   "turnoff_ns": f"{turnoff * 1e9:.1f}"}
+        excursion_start = rise
 
     # OFF STATE, WAKE-UP AND WHAT FOLLOWS
     off_ua, supplies_ua, pd_pin_ua, trim_pins_ua, iref_ua = off_figures(wave, fall)
     wake = wake_time(wave, fall, settled_db)
-    woken_db, _ = gain(wave, SETTLED_CYCLES, last)
     spur, spur_hz = spectrum.settled_spur_dbc(time, wave["v(rfout)"], FREQUENCY, SETTLED_CYCLES, last, LARGEST_STEP)
-
-    print(f"off_ua = {off_ua:.4f}")
-    print(f"supplies_off_ua = {supplies_ua:.4f}")
-    print(f"pd_pin_ua = {pd_pin_ua:.4f}")
-    print(f"trim_pins_ua = {trim_pins_ua:.4f}")
-    print(f"iref_ua = {iref_ua:.3f}")
-    print(f"on_ma = {on_ma:.3f}")
-    print(f"gain_db = {settled_db:.4f}")
-    print(f"settle_drift_db = {settled_db - earlier_db:.4f}")
-    print(f"woken_gain_db = {woken_db:.4f}")
-    print(f"wake_ns = {wake * 1e9:.1f}")
-    print(f"turnoff_ns = {turnoff * 1e9:.1f}")
-    print(f"spur_dbc = {spur:.2f}")
-    print(f"rail_excursion_v = {excursion(wave, rise):.4f}")
-    print(f"strongest spur after wake-up at {spur_hz / 1e9:.3f} GHz")
+    figures.update({"off_ua": f"{off_ua:.4f}", "supplies_off_ua": f"{supplies_ua:.4f}",
+                    "pd_pin_ua": f"{pd_pin_ua:.4f}", "trim_pins_ua": f"{trim_pins_ua:.4f}",
+                    "iref_ua": f"{iref_ua:.3f}", "gain_db": f"{settled_db:.4f}", "wake_ns": f"{wake * 1e9:.1f}",
+                    "spur_dbc": f"{spur:.2f}", "rail_excursion_v": f"{excursion(wave, excursion_start):.4f}"})
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    print(f"strongest spur at the end of the run at {spur_hz / 1e9:.3f} GHz")
 
 
 if __name__ == "__main__":

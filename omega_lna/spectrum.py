@@ -12,6 +12,17 @@ class SpectrumError(ValueError):
     pass
 
 
+def read_columns(path, columns):
+    """The columns of an ngspice wrdata file with wr_singlescale and wr_vecnames, by name."""
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != columns:
+        raise SpectrumError(f"{path} does not start with the columns {' '.join(columns)}")
+    table = np.loadtxt(lines[1:], ndmin=2)
+    if table.shape[1] != len(columns):
+        raise SpectrumError(f"{path} has {table.shape[1]} columns, not {len(columns)}")
+    return dict(zip(columns, table.T))
+
+
 @dataclasses.dataclass(frozen=True)
 class Spectrum:
     frequency: float
