@@ -112,12 +112,14 @@ crossings-report: setup
 
 # POWER-DOWN CASES
 # Outside CI, on the extracted core: the wake bench at the codes that CI leaves out, at fast
-# devices, 85 C and 1.32 V, and after 5 us off from power-up. doc/power_down.rst records them.
+# devices, 85 C and 1.32 V, and after 5 us off from power-up. omega_lna/power_down.py then
+# writes doc/power_down.rst from the runs.
 # make -j3 power-down runs the three at once, eight ngspice runs in all.
 POWER_DOWN_DIR := build/power_down
 POWER_DOWN_SIM := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim verify/lna_power_down.toml wake
 
 power-down: power-down-codes power-down-hot power-down-cold
+	$(VPY) -m omega_lna.power_down --runs $(POWER_DOWN_DIR)
 
 power-down-codes: setup
 	test -f $(GDS) || $(MAKE) layout
