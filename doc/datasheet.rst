@@ -27,7 +27,7 @@ Block diagram
                                                    +--+--------------+      +-------^---------+      +-------^---------+
                                                    s1 | Ls to vssi                  | vb2                    | vbb, vbs
                                                    +--+-----------------------------+------------------------+--------+
-                 iref, trim[3:0] ----------------->| bias mirror: vb1, vcas, buffer bias, 4-bit DAC into the M3       |
+                 iref, pd, trim[3:0] ------------->| bias mirror: vb1, vcas, buffer bias, 4-bit DAC into the M3       |
                                                    | replica (base leg plus 1, 2, 4, 8 units)                         |
                                                    +------------------------------------------------------------------+
 
@@ -57,10 +57,12 @@ The macro, subcircuit ``lna`` in circuits/lna.sp:
    * - iref
      - current in
      - reference current sunk by the macro into a diode-connected NMOS
+   * - pd
+     - digital in
+     - static CMOS power-down, high turns the macro off, an open pin reads low
    * - trim0 to trim3
      - digital in
-     - static binary trim code, trim0 the least significant bit, each pin with a weak
-       pull-down so that an open pin reads 0
+     - static binary trim code, trim0 the least significant bit, an open pin reads 0
    * - vdd
      - supply
      - stages, bias and DAC
@@ -114,7 +116,7 @@ Operating conditions
    * - iref
      - 100 uA
      - current source with 1 Mohm in parallel, ramped in 100 ns (benches/supply.inc)
-   * - trim0 to trim3
+   * - pd, trim0 to trim3
      - 0 or vdd
      - each driven through 1 kohm in the benches
    * - Source and load
@@ -161,6 +163,44 @@ alter on the trim pins' and supplies' sources, so the sample keeps its mismatch.
 the share of samples inside the window. The bench also writes the S21 and the noise
 figure over the band at every code into band_record.csv beside trim_record.txt in its
 run folder.
+
+Power-down
+----------
+
+pd high turns the macro off, and pd low, or an open pd, leaves it on. The pin drives a
+local inverter pair in the bias block, whose outputs pd_n and pd_b work the switches
+below. In the off state:
+
+- A PMOS switch lifts vbp, the gate line of the PMOS master mirror, to vdd, so every
+  mirrored current stops.
+- Small NMOS switches pull vb1, vcas, vb2, vbb and vbs to vss.
+- The iref line is shunted to vss. The reference current is the system's and keeps
+  flowing into the pin, so it is counted apart from the macro's off current. The line is
+  shunted rather than opened, because a series switch would let the system's source
+  charge the iref node to its compliance, and the reference devices Mnp and Mnw would
+  then pull vbp down against its pull-up.
+- g3 and g4, the gates of M3 and of the buffer's M4, are clamped to vss locally.
+  Otherwise each coupling capacitor would empty through its 10 kohm gate feed for tens of
+  nanoseconds, and its charge would come from vdd through R1 or R2.
+
+pd and each trim pin have a keeper, a long NMOS from the pin to vss whose gate is the
+pin's own inverse (pd_n, trim0_n and so on). An open pin is held low. Once a driver
+lifts the pin past the inverter's threshold the keeper turns off, so a pin held high
+draws no current, and a pin held low draws none either.
+
+On wake-up the bias lines come back from vss. M1's gate is fed from vb1 through the
+5.2 kohm Rg, which with the 17 pF DC block would take several of its 90 ns time constants
+to settle. To avoid this, an NMOS bypass across Rg is closed while pd is high and for
+about 240 ns after pd falls, so g1 and the DC block follow vb1. The delay is set by a
+weak pull-down that discharges a gate capacitor ahead of two inverters. Once the bypass
+is open it adds only its junction at g1. At 1.08 V and -40 C the bypass has little gate
+drive left as g1 nears its 0.58 V, so the last tens of millivolts still settle through
+Rg, and slow_cold wakes slowest.
+
+The off current, the pin currents, the wake-up and turn-off times and the spur after
+wake-up at each corner are given by the wake bench (benches/wake.sp) under Power-down in
+the results below, at code 8. The codes 2, 6 and 15, fast devices at 85 C and 1.32 V, and
+a wake after 5 us off from power-up are in doc/power_down.rst.
 
 Touchstone files
 ----------------

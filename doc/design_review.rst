@@ -6,7 +6,9 @@ specification and the plan, with each case worked out in closed form. A second
 reading of the plan added one more case (row 10). A review of the first cut on the
 schematic added rows 11 to 15 before the core was drawn. Rows 16 to 20 came with the
 model and its benches. Rows 21 to 27 come from a review of the drawn and extracted design
-after the crossings were run, whose findings 14 to 20 they follow in order. The table
+after the crossings were run, whose findings 14 to 20 they follow in order. Rows 28 to 31
+come from the review of the power-down mode in the plan, findings 21 to 24, before it was
+designed. The table
 keeps each failing case, its severity, the fix, and what now covers it. No limit was
 eased.
 
@@ -254,6 +256,46 @@ eased.
        the operating point shows, and the buffer's comment says what gmb does.
      - `make mirrors` (M1 against 91.4 times M1r at the four corners, within
        1.1 %; tests/test_oppoint.py)
+   * - 28
+     - With pd high, a series switch in the iref line leaves the bench's 100 uA
+       source charging the iref node (about 1.4 pF of gate) toward its
+       compliance, and Mnp and Mnw then sink several hundred uA from vbp against
+       its pull-up.
+     - blocks the off state
+     - XMoffr shunts iref to vss from pd_b. It holds iref at 8.6 to 8.9 mV with
+       100 uA at slow_cold (schematic), against 30 mV allowed, and the reference
+       current is counted apart.
+     - off_current row (benches/wake.sp) at the four locked corners; make
+       power-down at fast devices, 85 C and 1.32 V
+   * - 29
+     - The plan timed g1 as 5.2 kohm into about 3 pF, but g1 carries the 17 pF DC
+       block too: about 0.47 to 0.57 us to 0.5 dB, and vbp's 20 pF adds 50 to
+       100 ns, so a 500 ns bound fails at slow_cold.
+     - blocks the wake-up row
+     - The bound is 1 us with an aim of 500 ns. XMbyp (20 um) bypasses the gate
+       feed while pd is high and for about 240 ns after it falls, and vbp's
+       pull-up settles within 30 ns. The bypass is weak at slow_cold, where g1
+       sits at 0.58 V (doc/failures.rst), which makes it the slowest corner.
+     - wake_up and wake_up_aim rows (benches/wake.sp) at the four locked corners
+   * - 30
+     - The pin pull-downs (0.3 by 5 um, gate at vdd) draw 6 to 8 uA each from a
+       driver holding its pin high, so an off current read on vdd and vddb alone
+       would pass while the pins draw several times the limit.
+     - hides off current
+     - Each pull-down is a keeper gated by its pin's inverse (XMkp0 to XMkp3,
+       XMkpd), and the off_current row adds the pins' currents to the supplies'.
+     - off_current row at code 8; make power-down at codes 2, 6 and 15; planted
+       fault gated_by_own_pin (every keeper gated by its own pin), which fails
+       off_current
+   * - 31
+     - A wake from a long off state was never run, with rfout and the output
+       bias tee's capacitor at 0 V. Codes 8 and 15 miss the codes that the trim
+       picks, and leakage was not checked at fast devices and 85 C.
+     - misses the worst wake-up and leakage
+     - benches/wake.sp runs with cold set (pd high from power-up for 5 us), at
+       codes 2, 6 and 15, and at fast devices, 85 C and 1.32 V.
+     - make power-down (verify/lna_power_down.toml), recorded in
+       doc/power_down.rst
 
 With the code frozen at 27 C and 1.20 V, the slow_hot part drops from about
 13.4 dB at trim to 12.2 to 12.7 dB, and the fast_cold part rises to 14.2 to

@@ -312,3 +312,46 @@ been caught in the release run, where the builds happened to miss each other. Ea
 run now has a temp folder of its own, the device file is removed before the run, and any
 error that KLayout prints stops the build (tests/test_device_build.py). Three builds run at
 once on copies of the project then finished cleanly.
+
+Gate-feed bypass opened before vb1 had slewed
+---------------------------------------------
+The first wake pulse came from a 0.3 by 5 um pull-down on a 10 by 10 um gate capacitor and
+opened the bypass 80 ns after pd fell (schematic, typ, code 8, 2026-12-25). vbp had settled
+within 30 ns, but Mpb1's 114 uA needs about 85 ns to lift vb1 and the 17 pF DC block by
+0.5 V, so g1 was left 0.19 V short and finished through the 5.2 kohm feed. The gain was
+still 0.9 dB low 400 ns after pd fell, and the wake-up took 473 ns. A 0.3 by 10 um
+pull-down on a 15 by 10 um capacitor holds the bypass for about 240 ns, and the wake-up
+took 249 ns.
+
+Bypass switch too weak at slow_cold
+-----------------------------------
+At slow_cold the wake-up still took 562 ns with a 4 um bypass, and the gain crept in for
+another microsecond. g1 settles at 0.58 V there, so the NMOS switch has 0.5 V of Vgs with
+its source lifted off the substrate, which leaves it in weak inversion once g1 passes about
+0.5 V: with 20 um it still dropped 27 mV at 2.5 uA (about 11 kohm) when the pulse ended, and
+a PMOS beside it (a transmission gate) passed no more, its own Vsg being 0.58 V. The bypass
+is 20 um in four fingers (wake-up 421 to 481 ns at slow_cold, schematic); the last 30 to
+40 mV of g1 still settle through the feed, which is why slow_cold is the slowest corner
+and its gain is about 0.3 dB short 600 ns after pd falls.
+
+Off current read while the coupling capacitors emptied
+------------------------------------------------------
+With pd high for 170 ns after the part had been on, the supply current read 6.7 uA at typ
+and 9.2 uA at slow_cold (schematic) against 1.7 and 2.8 uA from power-up with pd high. It
+fell with a time constant of 45 ns: g4 emptied through the buffer's 10 kohm feed into vbb's
+pull-down, and the charge of its 3.8 pF coupling capacitor came from vdd through R2. An NMOS
+clamp on g4, driven with the other pull-downs, brought the same window to 1.7 and 2.5 uA.
+With the off phase cut to 120 ns, g3 did the same through stage 2's feed and Cc (time
+constant about 28 ns), and the extracted core read 3.7 to 6.8 uA 70 to 120 ns after pd
+rose. A second clamp on g3 brought that to 0.70 to 1.25 uA at the four locked corners, and
+the turn-off from 29 to 36 ns to 9 to 18 ns (extracted, code 8, 2026-12-25 12:13 UTC).
+
+The settling tone read as a spur
+--------------------------------
+600 ns after pd fell, the largest line beside the tone read -46.7 dBc at slow_cold (plain
+FFT over the last 32 periods), at the bins next to the tone. The gain was still rising by
+about 0.3 dB over the window, and a tone whose amplitude moves spreads its own power into
+its neighbours. The wake bench now takes the DC and the tone out, each with a linear change
+over the window, by least squares before the spectrum, which read -63.1 dBc in the same run
+while a -55 dBc line at 1.25 GHz beside a settling tone still reads -55.2 dBc
+(tests/test_spectrum.py).

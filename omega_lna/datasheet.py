@@ -1,5 +1,7 @@
 import argparse
 import csv
+import functools
+import importlib.util
 import io
 import json
 import math
@@ -47,9 +49,15 @@ FIGURES = (
     Figure("trim", "Gain and trim", "datasheet_trim.png",
            ("s21", "trim_yield", "flatness", "trim_drift", "model_agreement")),
     Figure("linearity", "Linearity", "datasheet_linearity.png", ("iip3",)),
+    Figure("wake", "Power-down", "datasheet_wake.png",
+           ("off_current", "wake_up", "wake_up_aim", "turn_off", "wake_spur", "rail_excursion")),
 )
 OTHER_ROWS = ("power", "m5_vds")
 MODEL_ROWS = ("iip3", "model_agreement")
+WAKE_ROWS = next(figure.rows for figure in FIGURES if figure.name == "wake")
+WAKE_POST = ROOT / "benches" / "wake_post.py"
+WAKE_FIGURES = ("off_ua", "supplies_off_ua", "pd_pin_ua", "trim_pins_ua", "iref_ua", "on_ma", "gain_db",
+                "settle_drift_db", "woken_gain_db", "wake_ns", "turnoff_ns", "spur_dbc", "rail_excursion_v")
 
 RECORD_FILE = "release_record.csv"
 RECORD_HEADER = ["row", "label", "limit", "unit", "decimals", "lowest", "lowest_at", "highest", "highest_at"]
@@ -71,6 +79,12 @@ LABELS = {
     "iip3": "IIP3 at 1.6 GHz, trimmed code",
     "power": "Core power without the test buffer",
     "m5_vds": "Lowest Vds of M5 with the tone on",
+    "off_current": "Off current from vdd, vddb and the pins, pd high",
+    "wake_up": "Wake-up to within 0.5 dB after pd falls",
+    "wake_up_aim": "Wake-up, aim (stretch)",
+    "turn_off": "Turn-off to 1 % of the on current",
+    "wake_spur": "Strongest spur after wake-up",
+    "rail_excursion": "Rail excursion through turn-off and wake-up",
 }
 
 
@@ -286,6 +300,87 @@ def intercept_lines(pin_dbm, gain_db, iip3_dbm):
     return pin_dbm + gain_db, 3 * pin_dbm - 2 * iip3_dbm + gain_db
 
 
+# WAKE RECORDS
+@dataclass
+class WakeRecord:
+    folder: Path
+    code: int
+    figures: dict
+    since_fall: object  # end of each envelope window after pd falls, s
+    gain_change: object  # envelope gain less the settled gain, dB
+
+
+@functools.cache
+def wake_post():
+    # The post script is a bench file, not a module of the package, so it is loaded by path
+    spec = importlib.util.spec_from_file_location("wake_post", WAKE_POST)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def wake_code(by_name):
+    codes = {by_name[name].get("at", {}).get("code") for name in WAKE_ROWS}
+    if len(codes) != 1 or not isinstance(next(iter(codes)), int):
+        raise RecordError(f"the power-down rows are not read at one trim code: {sorted(map(str, codes))}")
+    return codes.pop()
+
+
+def wake_runs(run):
+    runs = {}
+    for folder in sorted((run.folder / "spec/wake").glob("*")):
+        match = touchstone.RUN_FOLDER.match(folder.name)
+        if folder.is_dir() and match:
+            key = (match.group("corner"), int(match.group("code")))
+            if key in runs:
+                raise RecordError(f"two wake runs at {key[0]}, code {key[1]}: {runs[key]} and {folder}")
+            runs[key] = folder
+    return runs
+
+
+def read_wake(run, corners, code, specs):
+    post = wake_post()
+    runs = wake_runs(run)
+    records = {}
+    for corner in corners:
+        folder = runs.get((corner, code))
+        if folder is None:
+            raise RecordError(f"{run.folder}/spec/wake holds no run at {corner}, code {code}")
+        log = folder / "post.log"
+        if not log.exists():
+            raise RecordError(f"{log} is missing")
+        try:
+            figures = parse_values(log.read_text(), WAKE_FIGURES)
+        except SpiceError as error:
+            raise RecordError(f"{log}: {error}") from None
+
+        for spec in specs:
+            figure = spec["figure"].split(".", 1)[1]
+            for entry in run.values.get(spec["name"], []):
+                logged = figures[figure]
+                if entry.corner == corner and abs(logged - entry.value) > 1e-3 * max(1.0, abs(logged)):
+                    raise RecordError(f"row {spec['name']} reads {entry.value:g} at {corner} in values.csv "
+                                      f"and {logged:g} in {log}, so they are not one run")
+
+        path = folder / "wake_wave.txt"
+        if not path.exists():
+            raise RecordError(f"{path} is missing")
+        try:
+            wave = post.read_waveforms(path)
+            rise, fall = post.edges(wave)
+            settled, _ = post.gain(wave, post.SETTLED_CYCLES, rise - post.SETTLED_CYCLES * post.PERIOD)
+            starts, gains = post.envelope(wave, fall)
+        except ValueError as error:
+            raise RecordError(f"{path}: {error}") from None
+        # post.log prints the gain to four decimals
+        if abs(settled - figures["gain_db"]) > 2e-3:
+            raise RecordError(f"{path} gives a settled gain of {settled:.4f} dB and {log} "
+                              f"{figures['gain_db']:.4f} dB, so they are not one run")
+        ends = starts + post.ENVELOPE_CYCLES * post.PERIOD - fall
+        records[corner] = WakeRecord(folder, code, figures, ends, gains - figures["gain_db"])
+    return records
+
+
 # RESULTS TABLE
 @dataclass
 class RowResult:
@@ -346,13 +441,13 @@ def checked_entries(run, spec, corners):
     return entries, row_corners
 
 
-def row_result(run, spec, corners):
+def row_result(run, spec, corners, optional):
     name = spec["name"]
     bench, figure = spec["figure"].split(".", 1)
     result = RowResult(name, LABELS.get(name, spec.get("about", name)), limit_text(spec), spec.get("unit", ""))
-    if not run.values.get(name) and name in MODEL_ROWS:
+    if not run.values.get(name) and name in optional:
         result.absent = True
-        result.source = "model"
+        result.source = "model" if bench == "model" else ""
         return result
 
     entries, row_corners = checked_entries(run, spec, corners)
@@ -391,22 +486,32 @@ def row_result(run, spec, corners):
     return result
 
 
-def results(run, by_name, corners, config_name):
+def results(run, by_name, corners, config_name, skip=()):
     names = [name for figure in FIGURES for name in figure.rows] + list(OTHER_ROWS)
     missing = [name for name in names if name not in by_name]
     if missing:
         raise RecordError(f"{config_name} holds no row named {', '.join(missing)}")
     read_trim_runs(run, corners, by_name["trim_yield"]["samples"])
-    return {name: row_result(run, by_name[name], corners) for name in names}
+
+    # A run without the wake bench can still give the rest when the figure is skipped
+    optional = MODEL_ROWS + (WAKE_ROWS if "wake" in skip else ())
+    return {name: row_result(run, by_name[name], corners, optional) for name in names}
 
 
 def number(value):
     return "" if value is None else f"{value:.4g}"
 
 
+def list_table(header, body, widths):
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {widths}", ""]
+    for cells in [header] + body:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" if cell else "     -" for cell in cells[1:]]
+    return lines + [""]
+
+
 def table_lines(rows):
     header = ["Row", "Limit", "Typical", "Minimum", "Maximum", "Unit", "Over", "Source"]
-    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 30 14 9 9 9 6 23 12", ""]
     body = []
     for row in rows:
         if row.absent:
@@ -414,10 +519,21 @@ def table_lines(rows):
         else:
             body.append([row.label, row.limit, number(row.typical), number(row.minimum),
                          number(row.maximum), row.unit, row.span, row.source])
-    for cells in [header] + body:
-        lines.append(f"   * - {cells[0]}")
-        lines += [f"     - {cell}" if cell else "     -" for cell in cells[1:]]
-    return lines + [""]
+    return list_table(header, body, "30 14 9 9 9 6 23 12")
+
+
+WAKE_COLUMNS = (("Off current (uA)", "off_ua", 2), ("vdd and vddb (uA)", "supplies_off_ua", 2),
+                ("pd pin (uA)", "pd_pin_ua", 3),
+                ("Trim pins (uA)", "trim_pins_ua", 3), ("Wake-up (ns)", "wake_ns", 0),
+                ("Turn-off (ns)", "turnoff_ns", 0), ("Spur (dBc)", "spur_dbc", 1),
+                ("Settled gain (dB)", "gain_db", 2))
+
+
+def wake_table_lines(records):
+    header = ["Corner"] + [title for title, _, _ in WAKE_COLUMNS]
+    body = [[corner] + [f"{record.figures[name]:.{decimals}f}" for _, name, decimals in WAKE_COLUMNS]
+            for corner, record in records.items()]
+    return list_table(header, body, "16 11 11 11 11 10 10 10 10")
 
 
 # PLOTS
@@ -565,6 +681,31 @@ def plot_linearity(linearity, limits, source, path):
     finish(plt, figure, path, source)
 
 
+def plot_wake(records, limits, source, path):
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(8, 4.5))
+    band = wake_post().WAKE_BAND_DB
+    axes.axhspan(-band, band, color="0.9", zorder=0, label=f"within {band:g} dB")
+    for corner, record in records.items():
+        axes.plot(record.since_fall * 1e9, record.gain_change, linewidth=1, color=COLOURS.get(corner),
+                  label=f"{corner}, wake-up {record.figures['wake_ns']:.0f} ns")
+    aim, limit = limits["wake_up_aim"]["max"], limits["wake_up"]["max"]
+    axes.axvline(aim, color="0.5", linestyle="dotted", label=f"aim, {aim:g} ns")
+    axes.axvline(limit, color="black", linestyle="dashed", label=f"limit, {limit:g} ns")
+
+    # The first windows after pd falls lie tens of dB down, so the axis is cut to show the band
+    axes.set_xlim(0, 1.05 * limit)
+    axes.set_ylim(-4, 2)
+    axes.set_xlabel("time after pd falls, at the end of each window (ns)")
+    axes.set_ylabel("gain less settled gain (dB)")
+    code = next(iter(records.values())).code
+    axes.set_title(f"Tone gain through wake-up at code {code}, against the gain before pd rose")
+    axes.grid(True, color="0.85", linewidth=0.5)
+    axes.legend(fontsize=8, loc="lower right")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    finish(plt, figure, path, source)
+
+
 # DOCUMENT
 def caption(figure, run, corners, linearity_source):
     codes = ", ".join(f"{corner} {run.trimmed[corner]}" for corner in corners)
@@ -576,11 +717,27 @@ def caption(figure, run, corners, linearity_source):
                 "and temperature. The circled point is the code that the production trim picked.",
         "linearity": f"Two-tone fundamental and IM3 with the model's intercept, from {linearity_source}. "
                      f"The dotted lines of slope 1 and 3 run through the intercept.",
+        "wake": "Gain of the -30 dBm 1.6 GHz tone after pd falls, from each corner's wake_wave.txt, less "
+                "the corner's settled gain before pd rose. Each point is one window of four periods, "
+                "placed at the window's end, so the last point outside the band is the wake-up time.",
     }
     return texts[figure.name]
 
 
-def document(run, rows, corners, drawn, skipped, linearity_source):
+def wake_lines(rows, wake, skipped):
+    if wake is None:
+        return [f"The figure and the corner table were not made in this build: {skipped['wake']}.", ""]
+    code = next(iter(wake.values())).code
+    lines = [f"The wake bench (benches/wake.sp) runs at code {code} at every corner with the tone on. "
+             f"The table below gives the figures that benches/wake_post.py printed into "
+             f"spec/wake/CORNER_code_{code}/post.log of the run above, on the {rows['off_current'].source}. "
+             f"The off current counts vdd, vddb, pd and the four trim pins together, 70 to 120 ns after pd "
+             f"rose, and the columns beside it give the supplies and the pins apart over the same window. "
+             f"The reference current is left out. The settled gain is the tone's gain before pd rose.", ""]
+    return lines + wake_table_lines(wake)
+
+
+def document(run, rows, corners, drawn, skipped, linearity_source, wake=None):
     lines = [f".. Generated by ``python -m omega_lna.datasheet`` (make datasheet) from {run.folder}.",
              "   Edit omega_lna/datasheet.py rather than this file.", ""]
     lines += [f"The tables and the figures other than linearity come from one run: {run.describe()}. "
@@ -591,8 +748,10 @@ def document(run, rows, corners, drawn, skipped, linearity_source):
         if figure.name in drawn:
             lines += [f".. figure:: {figure.file}", "   :width: 100%", "",
                       f"   {caption(figure, run, corners, linearity_source)}", ""]
-        else:
+        elif figure.name != "wake":
             lines += [f"The figure was not drawn in this build: {skipped[figure.name]}.", ""]
+        if figure.name == "wake":
+            lines += wake_lines(rows, wake, skipped)
         lines += table_lines([rows[name] for name in figure.rows])
     lines += ["Other rows", "~~~~~~~~~~", ""] + table_lines([rows[name] for name in OTHER_ROWS])
     return "\n".join(lines)
@@ -629,6 +788,12 @@ README_ROWS = (
     ReadmeRow("m5_vds", "M5's Vds with the tone on, code 15", 3),
     ReadmeRow("iip3", "IIP3 from the model, trimmed code", 2, trimmed=True),
     ReadmeRow("model_agreement", "Model against transistors, S21 at 1.6 GHz, every code", 3),
+    ReadmeRow("off_current", "Off current, pd high, code 8", 2),
+    ReadmeRow("wake_up", "Wake-up to 0.5 dB after pd falls, code 8", 0),
+    ReadmeRow("wake_up_aim", "Wake-up, aim", 0),
+    ReadmeRow("turn_off", "Turn-off to 1 % of the on current", 0),
+    ReadmeRow("wake_spur", "Spur after wake-up", 1),
+    ReadmeRow("rail_excursion", "Rail excursion through turn-off and wake-up", 3),
     ReadmeRow("flatness", "Flatness, 0.8 to 2.4 GHz, trimmed code", 2, trimmed=True),
     ReadmeRow("noise_figure_typical", "Noise figure at typ, trimmed code", 2, trimmed=True),
 )
@@ -824,7 +989,7 @@ def build(run_dir, linearity_dir, doc_dir, skip=(), config=ROOT / CONFIG, readme
 
     # Every record is read before anything is written, so a failed build leaves the old files
     run = read_run(run_dir)
-    rows = results(run, by_name, corners, Path(config).name)
+    rows = results(run, by_name, corners, Path(config).name, skip)
     sparameters = sparameter_data(run, corners) if "sparameters" not in skip else None
     for corner in corners:
         if "noise_figure" not in skip:
@@ -842,6 +1007,11 @@ def build(run_dir, linearity_dir, doc_dir, skip=(), config=ROOT / CONFIG, readme
         record = release_record(run, by_name, corners, own_rows(config), Path(config).name, rows["s11"].source)
         readme_text = readme_with_table(readme, record)
 
+    # The wake waveforms take seconds a corner, so they come last
+    wake = None
+    if "wake" not in skip:
+        wake = read_wake(run, corners, wake_code(by_name), [by_name[name] for name in WAKE_ROWS])
+
     doc_dir = Path(doc_dir)
     doc_dir.mkdir(parents=True, exist_ok=True)
     drawers = {
@@ -849,6 +1019,7 @@ def build(run_dir, linearity_dir, doc_dir, skip=(), config=ROOT / CONFIG, readme
         "noise_figure": lambda path: plot_noise_figure(run, corners, by_name, path),
         "trim": lambda path: plot_trim(run, corners, by_name, path),
         "linearity": lambda path: plot_linearity(linearity, by_name, linearity_source, path),
+        "wake": lambda path: plot_wake(wake, by_name, f"{run.folder}, {run.span()}", path),
     }
     drawn, skipped = [], {}
     for figure in FIGURES:
@@ -861,7 +1032,7 @@ def build(run_dir, linearity_dir, doc_dir, skip=(), config=ROOT / CONFIG, readme
         drawn.append(figure.name)
 
     target = doc_dir / "datasheet_results.rst"
-    target.write_text(document(run, rows, corners, drawn, skipped, linearity_source) + "\n")
+    target.write_text(document(run, rows, corners, drawn, skipped, linearity_source, wake) + "\n")
     written = [doc_dir / figure.file for figure in FIGURES if figure.name in drawn] + [target]
     if readme is not None:
         (doc_dir / RECORD_FILE).write_text(record)

@@ -1,4 +1,7 @@
+import contextlib
+import io
 import json
+import math
 import re
 import shutil
 import textwrap
@@ -8,6 +11,7 @@ import pytest
 
 from omega_lna import datasheet
 from test_readme_results import assert_record_is_generated, assert_sentence_names_run, assert_table_matches
+from test_wake_post import wake_post, write_run
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
 CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
@@ -22,6 +26,10 @@ NOMINAL = {
     "fast_cold": {"s21_db": 14.4, "nf_max_db": 2.85, "s21_ripple_db": 2.39, "s21_drift_db": 0.84},
 }
 YIELD = {"typ": 1.0, "slow_hot": 0.95, "slow_cold": 1.0, "fast_cold": 1.0}
+
+# Synthetic wake runs a corner: gain recovery time constant and off current
+WAKE = {"typ": (100e-9, 2e-6), "slow_hot": (130e-9, 4e-6), "slow_cold": (150e-9, 1e-6), "fast_cold": (80e-9, 3e-6)}
+WAKE_CODE = 8
 
 
 def sample_figures(corner, index):
@@ -57,7 +65,7 @@ def band_text(corner):
     return "\n".join(lines) + "\n"
 
 
-def value_rows(model=False):
+def value_rows(wake, model=False):
     specs, _ = datasheet.read_config(datasheet.ROOT / datasheet.CONFIG)
     rows = []
     for spec in specs:
@@ -76,16 +84,21 @@ def value_rows(model=False):
                 elif bench == "trim":
                     figure = spec["figure"].split(".")[1]
                     rows.append((name, where, NOMINAL[corner][figure], "dB"))
+                elif bench == "wake":
+                    figure = spec["figure"].split(".")[1]
+                    rows.append((name, where, wake[corner][figure], spec.get("unit", "")))
                 else:
                     rows.append((name, where, -5.0 + position + 0.01 * (code or 0), spec.get("unit", "")))
     return rows
 
 
-def make_run(folder, model=False, netlist="configured"):
+def make_run(folder, wake, model=False, netlist="configured"):
     spec = folder / "spec"
     spec.mkdir(parents=True)
+    figures = {corner: case["figures"] for corner, case in wake.items()}
     lines = ["row,where,value,unit,netlist"]
-    lines += [f'{name},"{where}",{value:.6g},{unit},{netlist}' for name, where, value, unit in value_rows(model)]
+    lines += [f'{name},"{where}",{value:.6g},{unit},{netlist}'
+              for name, where, value, unit in value_rows(figures, model)]
     (spec / "values.csv").write_text("\n".join(lines) + "\n")
     (folder / "netlists").mkdir()
     (folder / "netlists/lna_core.spice").write_text("* lna_core, extracted by Magic\n.subckt lna_core a\n.ends\n")
@@ -113,19 +126,46 @@ def make_run(folder, model=False, netlist="configured"):
             bench.mkdir(parents=True)
             (bench / "command.log").write_text(f"code = {code}\niip3_dbm = -5.0000\n")
             (bench / "command.log.cmd").write_text("python3 benches/model.py\n")
+
+        records = spec / "wake" / f"{corner}_code_{WAKE_CODE}"
+        records.mkdir(parents=True)
+        (records / "run.log").write_text("Note: No compatibility mode selected!\n")
+        (records / "run.log.cmd").write_text("ngspice -b wake.sp\n")
+        (records / "post.log").write_text(wake[corner]["post"])
+        shutil.copy(wake[corner]["wave"], records / "wake_wave.txt")
     return folder
 
 
-def make_release_run(folder):
-    make_run(folder, model=True)
+def make_release_run(folder, wake):
+    make_run(folder, wake, model=True)
     report = {"version": "1.6c", "name": "lna", "verdict": "PASS", "release": True}
     (folder / "report.json").write_text(json.dumps(report))
     return folder
 
 
+@pytest.fixture(scope="session")
+def wake(tmp_path_factory):
+    # One wake run a corner through the real post script, shared by every fake run folder
+    cases = {}
+    for corner, (wake_tau, off_current) in WAKE.items():
+        folder = tmp_path_factory.mktemp(f"wake_{corner}")
+        write_run(folder, wake_tau=wake_tau, off_current=off_current)
+        printed = io.StringIO()
+        with pytest.MonkeyPatch.context() as patch, contextlib.redirect_stdout(printed):
+            patch.setenv("SIGNOFF_DIR", str(folder))
+            wake_post.main()
+        figures = {}
+        for line in printed.getvalue().splitlines():
+            if " = " in line:
+                name, value = line.split(" = ")
+                figures[name] = float(value)
+        cases[corner] = {"post": printed.getvalue(), "wave": folder / "wake_wave.txt", "figures": figures}
+    return cases
+
+
 @pytest.fixture
-def run(tmp_path):
-    return make_run(tmp_path / "run")
+def run(tmp_path, wake):
+    return make_run(tmp_path / "run", wake)
 
 
 def build(run, tmp_path, **options):
@@ -144,7 +184,7 @@ def test_build_draws_every_figure_and_table(run, tmp_path):
     written = build(run, tmp_path)
     names = sorted(path.name for path in written)
     assert names == ["datasheet_linearity.png", "datasheet_noise_figure.png", "datasheet_results.rst",
-                     "datasheet_sparameters.png", "datasheet_trim.png"]
+                     "datasheet_sparameters.png", "datasheet_trim.png", "datasheet_wake.png"]
     for path in written:
         if path.suffix == ".png":
             assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
@@ -152,7 +192,7 @@ def test_build_draws_every_figure_and_table(run, tmp_path):
 
     text = (tmp_path / "doc/datasheet_results.rst").read_text()
     assert text.startswith(".. Generated by ``python -m omega_lna.datasheet``")
-    assert "``signoff sim signoff/lna.toml sparam trim`` (no report.json in the folder)" in text
+    assert "``signoff sim signoff/lna.toml sparam trim wake`` (no report.json in the folder)" in text
     assert "file times of the first bench command file and of spec/values.csv" in text
     for figure in datasheet.FIGURES:
         assert f".. figure:: {figure.file}" in text
@@ -174,23 +214,63 @@ def test_build_draws_every_figure_and_table(run, tmp_path):
     assert row_cells(text, "Model against transistors, S21 at 1.6 GHz")[1] == "not in this run"
 
 
-def test_model_rows_are_used_when_present(tmp_path):
-    run = make_run(tmp_path / "run", model=True)
+def test_power_down_table(run, tmp_path, wake):
     text = build(run, tmp_path)[-1].read_text()
+    section = text.split("Power-down\n~~~~~~~~~~\n", 1)[1].split("Other rows\n", 1)[0]
+    assert ".. figure:: datasheet_wake.png" in section
+    assert "spec/wake/CORNER_code_8/post.log of the run above, on the extracted layout" in section
+    assert row_cells(section, "Corner") == ["Off current (uA)", "vdd and vddb (uA)", "pd pin (uA)", "Trim pins (uA)",
+                                            "Wake-up (ns)", "Turn-off (ns)", "Spur (dBc)", "Settled gain (dB)"]
+    for corner, (wake_tau, off_current) in WAKE.items():
+        cells = row_cells(section, corner)
+        figures = wake[corner]["figures"]
+        # the synthetic trim pins draw 0.1 uA, which the off current counts with the supplies
+        assert cells[:4] == [f"{off_current * 1e6 + 0.1:.2f}", f"{off_current * 1e6:.2f}", "0.000", "0.100"]
+        # within 0.5 dB once 1 - exp(-t / tau) reaches 10^(-0.5/20)
+        assert float(cells[4]) == pytest.approx(-wake_tau * 1e9 * math.log(1 - 10 ** (-0.5 / 20)), abs=4)
+        assert cells[4:] == [f"{figures['wake_ns']:.0f}", f"{figures['turnoff_ns']:.0f}",
+                             f"{figures['spur_dbc']:.1f}", "14.00"]
+
+    # The rows come from values.csv, which must agree with each post.log
+    cells = row_cells(section, "Off current from vdd, vddb and the pins, pd high")[1:7]
+    assert [float(cell) for cell in cells[:3]] == pytest.approx([2.1, 1.1, 4.1], abs=0.01)
+    assert cells[3:] == ["uA", "4 corners, code 8", "extracted layout"]
+    assert row_cells(section, "Wake-up, aim (stretch)")[0] == "at most 500 (stretch)"
+
+
+def test_wake_records_of_case(run, wake):
+    specs, _ = datasheet.read_config(datasheet.ROOT / datasheet.CONFIG)
+    by_name = {spec["name"]: spec for spec in specs}
+    specs = [by_name[name] for name in datasheet.WAKE_ROWS]
+    records = datasheet.read_wake(datasheet.read_run(run), CORNERS, WAKE_CODE, specs)
+    assert list(records) == CORNERS
+    record = records["slow_cold"]
+    assert record.figures == wake["slow_cold"]["figures"]
+    # Gain against time after pd falls, less the settled gain: far down at first, inside the band at the end
+    assert record.since_fall[0] == pytest.approx(4 / 1.6e9)
+    assert record.gain_change[0] < -20
+    assert abs(record.gain_change[-1]) < 0.5
+    inside = record.since_fall[abs(record.gain_change) <= 0.5]
+    assert inside[0] * 1e9 == pytest.approx(record.figures["wake_ns"], abs=1)
+
+
+def test_model_rows_are_used_when_present(tmp_path, wake):
+    run = make_run(tmp_path / "run", wake, model=True)
+    text = build(run, tmp_path, skip={"wake"})[-1].read_text()
     assert "not in this run" not in text
     assert row_cells(text, "IIP3 at 1.6 GHz, trimmed code")[1:4] == ["-5", "-5", "-2"]
     assert row_cells(text, "IIP3 at 1.6 GHz, trimmed code")[-1] == "model"
 
 
-def test_schematic_run_says_schematic(tmp_path):
-    run = make_run(tmp_path / "run", netlist="schematic")
-    text = build(run, tmp_path)[-1].read_text()
+def test_schematic_run_says_schematic(tmp_path, wake):
+    run = make_run(tmp_path / "run", wake, netlist="schematic")
+    text = build(run, tmp_path, skip={"wake"})[-1].read_text()
     assert row_cells(text, "S21 at 1.6 GHz after trim")[-1] == "schematic"
 
 
 def test_report_json_names_signoff_run(run, tmp_path):
     (run / "report.json").write_text(json.dumps({"version": "1.6c", "name": "lna", "verdict": "OPEN"}))
-    text = build(run, tmp_path)[-1].read_text()
+    text = build(run, tmp_path, skip={"wake"})[-1].read_text()
     assert "``signoff run signoff/lna.toml`` (report.json: signoff 1.6c, verdict OPEN)" in text
     assert "and of report.json" in text
     assert re.search(r"\d{4}-\d\d-\d\d \d\d:\d\d to \d\d:\d\d UTC", text)
@@ -200,6 +280,8 @@ def test_sim_folder_with_float_codes(run, tmp_path):
     for corner, code in TRIMMED.items():
         folder = run / "spec/sparam" / f"{corner}_code_{code}"
         folder.rename(folder.with_name(f"{corner}_code_{code}.0"))
+        folder = run / "spec/wake" / f"{corner}_code_{WAKE_CODE}"
+        folder.rename(folder.with_name(f"{corner}_code_{WAKE_CODE}.0"))
     assert build(run, tmp_path)
 
 
@@ -253,6 +335,58 @@ def test_skipped_figure_is_written_down(run, tmp_path):
     assert ".. figure:: datasheet_linearity.png" not in text
 
 
+def test_missing_wake_wave(run, tmp_path):
+    (run / "spec/wake/slow_hot_code_8/wake_wave.txt").unlink()
+    assert_fails_and_writes_nothing(run, tmp_path, "slow_hot_code_8/wake_wave.txt is missing")
+
+
+def test_missing_wake_post_log(run, tmp_path):
+    (run / "spec/wake/typ_code_8/post.log").unlink()
+    assert_fails_and_writes_nothing(run, tmp_path, "typ_code_8/post.log is missing")
+
+
+def test_missing_wake_run(run, tmp_path):
+    shutil.rmtree(run / "spec/wake/fast_cold_code_8")
+    assert_fails_and_writes_nothing(run, tmp_path, "spec/wake holds no run at fast_cold, code 8")
+
+
+def test_wake_values_from_another_run(run, tmp_path):
+    path = run / "spec/values.csv"
+    lines = [re.sub(r'^(off_current,"typ code=8"),[^,]+', r"\1,7.5", line) for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails_and_writes_nothing(run, tmp_path, "off_current reads 7.5 at typ in values.csv and 2.* in "
+                                                   ".*typ_code_8/post.log, so they are not one run")
+
+
+def test_wake_wave_from_another_run(run, tmp_path):
+    post = run / "spec/wake/slow_hot_code_8/post.log"
+    post.write_text(post.read_text().replace("gain_db = 14.0000", "gain_db = 13.9000"))
+    assert_fails_and_writes_nothing(
+        run, tmp_path, "settled gain of 14.0000 dB and .* 13.9000 dB, so they are not one run")
+
+
+def test_garbled_wake_wave(run, tmp_path):
+    path = run / "spec/wake/typ_code_8/wake_wave.txt"
+    path.write_text(path.read_text().replace("v(pd)", "v(pd_n)", 1))
+    assert_fails_and_writes_nothing(run, tmp_path, "wake_wave.txt does not start with the columns")
+
+
+def test_run_without_wake_bench(run, tmp_path):
+    shutil.rmtree(run / "spec/wake")
+    path = run / "spec/values.csv"
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines()
+                            if line.split(",")[0] not in datasheet.WAKE_ROWS))
+    assert_fails_and_writes_nothing(run, tmp_path, "0 values of row off_current, not 4")
+
+    written = build(run, tmp_path, skip={"wake"})
+    assert tmp_path / "doc/datasheet_wake.png" not in written
+    text = written[-1].read_text()
+    assert "The figure and the corner table were not made in this build: it was left out with --skip" in text
+    assert row_cells(text, "Turn-off to 1 % of the on current") == [
+        "at most 200", "not in this run", "", "", "ns", "", ""]
+    assert row_cells(text, "S21 at 1.6 GHz after trim")[1] == "13.5"
+
+
 def test_missing_corner_in_values(run, tmp_path):
     path = run / "spec/values.csv"
     path.write_text("".join(line + "\n" for line in path.read_text().splitlines()
@@ -291,8 +425,8 @@ def test_missing_run_folder(tmp_path, capsys):
 
 # RELEASE RECORD AND README
 @pytest.fixture
-def release(tmp_path):
-    run = make_release_run(tmp_path / "run")
+def release(tmp_path, wake):
+    run = make_release_run(tmp_path / "run", wake)
     readme = shutil.copy(CASES / "readme.md", tmp_path / "README.md")
     return run, readme
 
@@ -337,6 +471,11 @@ def test_readme_table_and_record_from_run(release, tmp_path):
     assert table_cells(readme, "IIP3 from the model, trimmed code")[1:] == ["-5.00 dBm", "typ at code 10"]
     assert table_cells(readme, "Model against transistors, S21 at 1.6 GHz, every code")[1:] == [
         "-2.000 dB", "fast_cold"]
+    assert table_cells(readme, "Off current, pd high, code 8 (own row)") == [
+        "at most 10 uA", "4.10 uA", "slow_hot at code 8"]
+    assert table_cells(readme, "Wake-up, aim (own row)")[0] == "at most 500 ns (stretch)"
+    assert table_cells(readme, "Rail excursion through turn-off and wake-up (own row)")[1:] == [
+        "0.000 V", "every corner at code 8"]
 
     rows = [line.split(",")[0] for line in record.read_text().splitlines() if not line.startswith("#")][1:]
     specs, _ = datasheet.read_config(datasheet.ROOT / datasheet.CONFIG)
@@ -346,9 +485,9 @@ def test_readme_table_and_record_from_run(release, tmp_path):
 
 def test_readme_rewrite_is_repeatable(release, tmp_path):
     run, readme = release
-    build(run, tmp_path, readme=readme)
+    build(run, tmp_path, readme=readme, skip={"wake"})
     first = readme.read_text()
-    build(run, tmp_path, readme=readme)
+    build(run, tmp_path, readme=readme, skip={"wake"})
     assert readme.read_text() == first
 
 
@@ -356,7 +495,7 @@ def test_tied_yield_names_every_corner(release, tmp_path):
     run, readme = release
     path = run / "spec/values.csv"
     path.write_text(path.read_text().replace('"slow_hot, mean of 20 samples",0.95', '"slow_hot, mean of 20 samples",1'))
-    build(run, tmp_path, readme=readme)
+    build(run, tmp_path, readme=readme, skip={"wake"})
     assert table_cells(readme, "Trim yield, 20 mismatch samples a corner")[1:] == [
         "1.00", "every corner, mean of 20 samples"]
 
@@ -364,7 +503,7 @@ def test_tied_yield_names_every_corner(release, tmp_path):
 def test_main_writes_readme_and_record(release, tmp_path, capsys):
     run, readme = release
     arguments = ["--run", str(run), "--linearity", str(CASES), "--doc", str(tmp_path / "doc"), "--readme", str(readme)]
-    assert datasheet.main(arguments + ["--skip", "linearity"]) == 0
+    assert datasheet.main(arguments + ["--skip", "linearity", "--skip", "wake"]) == 0
     out = capsys.readouterr().out
     assert f"wrote {tmp_path / 'doc' / datasheet.RECORD_FILE}" in out
     assert f"wrote {readme}" in out
@@ -399,8 +538,8 @@ def test_readme_row_missing_from_run(release, tmp_path):
     assert_release_fails(run, readme, tmp_path, "no value of row trim_reach_low")
 
 
-def test_readme_needs_model_rows(tmp_path):
-    run = make_run(tmp_path / "run")
+def test_readme_needs_model_rows(tmp_path, wake):
+    run = make_run(tmp_path / "run", wake)
     (run / "report.json").write_text(json.dumps({"version": "1.6c", "name": "lna", "verdict": "PASS"}))
     readme = shutil.copy(CASES / "readme.md", tmp_path / "README.md")
     assert_release_fails(run, readme, tmp_path, "no value of row iip3")
@@ -436,7 +575,7 @@ def test_signoff_row_without_readme_line(release, tmp_path):
 
 def test_hand_edit_of_readme_is_caught(release, tmp_path):
     run, readme = release
-    build(run, tmp_path, readme=readme)
+    build(run, tmp_path, readme=readme, skip={"wake"})
     record = tmp_path / "doc" / datasheet.RECORD_FILE
     text = readme.read_text()
     readme.write_text(text.replace("| 12.6 dB low, 14.4 dB high |", "| 12.7 dB low, 14.4 dB high |"))
