@@ -225,33 +225,37 @@ Runs outside CI, each writing its own document:
 
 Each sets up its own virtual environment with pinned packages on first use.
 `bash .ci/run` runs `make test` from a clean clone. Its last run, on a clean clone of
-commit 8eddf08 with an empty HOME, passed on 2026-12-25 from 10:26 to 10:46 UTC (19 min
-40 s) on 8 cores with no other runs on the machine, and both of its `signoff run`
-commands ended in SIGNOFF PASS. `time` gave 112.2 CPU-minutes (user plus sys).
-`signoff run signoff/lna.toml` took 18 min 10 s of it and `signoff run
-signoff/lna_core.toml` 33 s; the venv, the Python tests and the rule checks the rest.
-The same benches took 15 min 54 s and 91.9 CPU-minutes on a727096 (09:31 to 09:47 UTC)
-and 20 min 38 s and 120.7 CPU-minutes on ac91997 (09:56 to 10:17 UTC), just over the 120
-aimed at. The machine itself slowed during the day: one short ngspice deck of the
-extracted core took 2.8 s at 06:45 UTC and 5.4 s at 10:20 UTC, and one trim run alone
-64 s against about 21 s in the morning. On 2 cores the same work needs about 45 to 60
-minutes of simulation. The CPU-minutes by bench below are summed over the run folders,
-each from its first file to its last, one ngspice thread a run:
+commit 33464c8 with an empty HOME, passed on 2026-12-25 from 12:56 to 13:18 UTC (21 min
+43 s) on 8 cores with no other runs on the machine, and both of its `signoff run`
+commands ended in SIGNOFF PASS. `time` gave 96.2 CPU-minutes (user plus sys).
+`signoff run signoff/lna.toml` took 20 min 12 s of it and `signoff run
+signoff/lna_core.toml` 29 s; the venv, the Python tests and the rule checks the rest.
+The run before the power-down mode, on 8eddf08 (10:26 to 10:46 UTC), took 19 min 40 s and
+112.2 CPU-minutes without the wake bench. The machine's speed moved during the day (one
+trim run alone took about 21 s in the morning and 64 s at 10:20 UTC), so these figures
+carry some tens of percent either way. On 2 cores the same work needs about 50 minutes of
+simulation. The CPU-minutes by bench below are summed over the run folders, each from its
+first file to its last, one ngspice thread a run:
 
-| Bench | Runs | CPU-minutes (8eddf08) | CPU-minutes (a727096) |
+| Bench | Runs | CPU-minutes (33464c8) | CPU-minutes (8eddf08) |
 |---|---|---|---|
-| trim (4 corners, and 20 mismatch samples at each) | 84 | 59.8 | 47.6 |
-| tone | 9 | 31.3 | 27.2 |
-| model | 4 | 5.3 | 4.3 |
-| sparam | 64 | 3.1 | 2.8 |
-| power | 1 | 0.4 | 0.2 |
-| planted faults (trim 8 runs, model 4 runs) | 12 | 9.8 | 7.8 |
+| trim (4 corners, and 20 mismatch samples at each) | 84 | 26.1 | 59.8 |
+| tone | 9 | 11.6 | 31.3 |
+| wake | 4 | 18.5 | not in that commit |
+| model | 4 | 4.5 | 5.3 |
+| sparam | 64 | 3.1 | 3.1 |
+| power | 1 | 0.2 | 0.4 |
+| planted faults (trim 8 runs, model 4 runs, wake 4 runs) | 16 | 29.6 | 9.8 (no wake runs) |
 
 The trim bench loads its netlist once and moves code, supplies and temperature by
-`alter`, which took a run from 70 s to about 20 s alone on the faster machine of the
-morning. The tone transient starts its tone at 900 ns and leaves the step to ngspice's
-error control, which took a run from 8 to about 3 minutes on that machine. signoff starts
-the tone runs last, so nine of them on 8 cores end in a second wave.
+`alter`. A mismatch sample picks its code from the production reads in one ngspice session
+and reads the corner at that code alone in a second, which first repeats the production
+read to show that it holds the same sample; this took a sample from 49 s to 13 s alone
+(fast_cold sample 1 of the run of 8eddf08, same figures to the last digit). The tone
+transient starts its tone at 1100 ns, 80 ns before its window, and leaves the step to
+ngspice's error control. The wake transient runs its tone for 780 ns with trtol of 25, about
+6 minutes a run with four at once. signoff starts the tone and wake runs last, so they end
+in a second wave.
 
 `make oppoint` prints every device's operating point at typ and code 8, `make mirrors`
 prints M1 and M3 beside their replicas' currents times their ratios at the four locked
