@@ -355,3 +355,14 @@ its neighbours. The wake bench now takes the DC and the tone out, each with a li
 over the window, by least squares before the spectrum, which read -63.1 dBc in the same run
 while a -55 dBc line at 1.25 GHz beside a settling tone still reads -55.2 dBc
 (tests/test_spectrum.py).
+
+A planted fault that turned the part off
+----------------------------------------
+The first layout patch for gated_by_own_pin took the keeper's gate route off the inverter's
+output, but the via stack it removed also joined that output to its Metal2 line, so trim_n
+and pd_n floated in the patched copy. The part then never turned on (0.65 uA before pd
+rose, extracted, 2026-12-25 12:10 UTC), and the wake bench stopped at its turn-off check at
+all four corners instead of reading an off current. LVS on the patched copy named the five
+unmatched nets. The patch now keeps the output's route and takes the keeper's gate to the
+pin's own line on Metal2, LVS matches the patched schematic, and the fault reads 11.3 to
+32.7 uA of off current.

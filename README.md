@@ -192,14 +192,15 @@ an open rather than a narrow device. Stage 2's load drawn a quarter of its width
 
 ## Commands
 
-Typical-corner characterization (sparam, tone, power and trim benches), after it has
-set up its virtual environment and drawn the layout:
+Typical-corner characterization (sparam, tone, power, trim and wake benches), after it
+has set up its virtual environment and drawn the layout:
 
     make typical
 
 In the clean clone of commit a727096, right after its CI run (so with the venv and the
 layout already there), it ran in 6 min 15 s on 2026-12-25 (09:48 to 09:54 UTC) on 8 cores
-with no other runs. Of its rows only the noise figure's stretch row (3.54 dB at typ
+with no other runs, before the wake bench was added; a wake run at typ takes about 6
+minutes more. Of its rows only the noise figure's stretch row (3.54 dB at typ
 against 3.5 dB) is missed.
 
 The drawn core, its own rule checks and a picture of it:
