@@ -119,7 +119,7 @@ XMpdi1n pd_n pd vss vss sg13_lv_nmos w=1u l=0.13u
 XMpdi2p pd_b pd_n vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMpdi2n pd_b pd_n vss vss sg13_lv_nmos w=1u l=0.13u
 XMoffp vbp pd_n vdd vdd sg13_lv_pmos w=2u l=0.13u              ; vbp to vdd
-XMoffr iref pd_b vss vss sg13_lv_nmos w=8u l=0.13u             ; shunt, 9 mV at 100 uA at slow_cold (schematic)
+XMoffr iref pd_b vss vss sg13_lv_nmos w=8u l=0.13u             ; shunt, 9.1 mV at 100 uA at slow_cold (extracted)
 XMoff1 vb1 pd_b vss vss sg13_lv_nmos w=1u l=0.13u
 XMoffc vcas pd_b vss vss sg13_lv_nmos w=1u l=0.13u
 XMoff2 vb2 pd_b vss vss sg13_lv_nmos w=1u l=0.13u

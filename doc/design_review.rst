@@ -262,9 +262,9 @@ eased.
        compliance, and Mnp and Mnw then sink several hundred uA from vbp against
        its pull-up.
      - blocks the off state
-     - XMoffr shunts iref to vss from pd_b. It holds iref at 8.6 to 8.9 mV with
-       100 uA at slow_cold (schematic), against 30 mV allowed, and the reference
-       current is counted apart.
+     - XMoffr shunts iref to vss from pd_b. It holds iref at 9.1 mV at most with
+       100 uA at slow_cold (extracted, code 8, 2026-12-25 13:40 UTC), against 30 mV
+       allowed, and the reference current is counted apart.
      - off_current row (benches/wake.sp) at the four locked corners; make
        power-down at fast devices, 85 C and 1.32 V
    * - 29
@@ -273,8 +273,8 @@ eased.
        100 ns, so a 500 ns bound fails at slow_cold.
      - blocks the wake-up row
      - The bound is 1 us with an aim of 500 ns. XMbyp (20 um) bypasses the gate
-       feed while pd is high and for about 240 ns after it falls, and vbp's
-       pull-up settles within 30 ns. The bypass is weak at slow_cold, where g1
+       feed while pd is high and for 241 ns after it falls (slow_cold, extracted),
+       and vbp settles within 30 ns (schematic). The bypass is weak at slow_cold, where g1
        sits at 0.58 V (doc/failures.rst), which makes it the slowest corner.
      - wake_up and wake_up_aim rows (benches/wake.sp) at the four locked corners
    * - 30
