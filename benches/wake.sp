@@ -28,8 +28,9 @@ Rload load 0 50
 * 1180 ns and falls again at 1300 ns, when the nodes have discharged, and the run goes on for
 * 600 ns of wake-up, so a wake-up longer than about 560 ns fails the bench, as does a supply
 * current still above 1 % of its on value when the off current is read.
-* trtol of 25 (ngspice's own is 7) takes the step with the tone on from about 27 ps to about
-* 47 ps, which halves the run, at a cost of about 0.01 dB in the gains and 3 dB of spur floor.
+* trtol of 25 (ngspice's own is 7) took the step with the tone on from about 27 ps to about
+* 47 ps on the schematic, 1.75 times fewer steps, at a cost of about 0.01 dB in the gains and
+* 3 dB of spur floor.
 .options trtol=25
 .tran 20p 1900n 1000n 1n
 .save v(rfout) v(emf) v(pd) i(vvdd) i(vvddb) i(vpd) i(vtrim0) i(vtrim1) i(vtrim2) i(vtrim3)
@@ -48,12 +49,12 @@ else
   alter @vpd[pwl] = [ 0 0 1180n 0 1181n $&pd_level 1300n $&pd_level 1301n 0 ]
   run
 end
+* The pins' currents are written signed, since the tone's ripple through the keepers
+* averages out of a pin's DC current but not out of its magnitude.
 let supply = -(i(vvdd) + i(vvddb))
-let pd_pin = abs(i(vpd))
-let trim_pins = abs(i(vtrim0)) + abs(i(vtrim1)) + abs(i(vtrim2)) + abs(i(vtrim3))
 set wr_singlescale
 set wr_vecnames
-wrdata wake_wave.txt v(rfout) v(emf) v(pd) supply pd_pin trim_pins @iref[current] v(xlna.g1) v(xlna.xcore.out1) v(xlna.xcore.out2) v(vdd) v(vddb) v(vss) v(vssb)
+wrdata wake_wave.txt v(rfout) v(emf) v(pd) supply i(vpd) i(vtrim0) i(vtrim1) i(vtrim2) i(vtrim3) @iref[current] v(xlna.g1) v(xlna.xcore.out1) v(xlna.xcore.out2) v(vdd) v(vddb) v(vss) v(vssb)
 quit
 .endc
 

@@ -16,15 +16,17 @@ OFF_FRACTION = 0.01
 OFF_WINDOW = 50e-9  # ends 1 ns before pd falls
 GUARD = 1e-9
 TAIL = 20e-9  # margin after a time figure, so that it is not the end of its window
+SETTLED_DRIFT_DB = 0.05  # between the settled window and the one before it; the runs read at most 0.009
 
 # The deck's trtol of 25 lets a step reach about 0.13 of a period where the tone bench keeps
 # 0.1. At typ and slow_cold (schematic) the wake-up time came out the same as with ngspice's
 # own trtol, the gains within 0.014 dB and the spur floor within 3.5 dB of it.
 LARGEST_STEP = 0.15
 
-COLUMNS = ["time", "v(rfout)", "v(emf)", "v(pd)", "supply", "pd_pin", "trim_pins", "@iref[current]",
-           "v(xlna.g1)", "v(xlna.xcore.out1)", "v(xlna.xcore.out2)", "v(vdd)", "v(vddb)", "v(vss)", "v(vssb)"]
-SIGNALS = COLUMNS[8:11] + ["v(rfout)"]
+TRIM_PINS = [f"i(vtrim{bit})" for bit in range(4)]
+SIGNALS = ["v(xlna.g1)", "v(xlna.xcore.out1)", "v(xlna.xcore.out2)", "v(rfout)"]
+COLUMNS = (["time", "v(rfout)", "v(emf)", "v(pd)", "supply", "i(vpd)"] + TRIM_PINS + ["@iref[current]"]
+           + SIGNALS[:3] + ["v(vdd)", "v(vddb)", "v(vss)", "v(vssb)"])
 
 
 def read_waveforms(path):
@@ -76,8 +78,13 @@ def off_figures(wave, fall):
     pd pin, the trim pins and the reference apart. The reference is the system's, so only the
     pins join the supplies."""
     start, stop = fall - GUARD - OFF_WINDOW, fall - GUARD
-    names = ("supply", "pd_pin", "trim_pins", "@iref[current]")
-    supply, pd_pin, trim_pins, iref = (1e6 * average(wave["time"], wave[name], start, stop) for name in names)
+
+    def mean_ua(name):
+        return 1e6 * average(wave["time"], wave[name], start, stop)
+
+    supply, iref = mean_ua("supply"), mean_ua("@iref[current]")
+    pd_pin = abs(mean_ua("i(vpd)"))
+    trim_pins = sum(abs(mean_ua(name)) for name in TRIM_PINS)
     return supply + pd_pin + trim_pins, supply, pd_pin, trim_pins, iref
 
 
@@ -123,6 +130,9 @@ def main():
         settled_start = rise - SETTLED_CYCLES * PERIOD
         settled_db, _ = gain(wave, SETTLED_CYCLES, settled_start)
         earlier_db, _ = gain(wave, SETTLED_CYCLES, settled_start - SETTLED_CYCLES * PERIOD)
+        if abs(settled_db - earlier_db) > SETTLED_DRIFT_DB:
+            raise ValueError(f"the gain before pd rose still moved {settled_db - earlier_db:+.3f} dB "
+                             "between its last two windows, so it is no settled reference")
         on_ma = 1e3 * average(time, wave["supply"], settled_start, rise)
 
         # TURN-OFF: the end of the last period whose mean supply current is above 1 % of the on current
@@ -143,13 +153,16 @@ def main():
     off_ua, supplies_ua, pd_pin_ua, trim_pins_ua, iref_ua = off_figures(wave, fall)
     wake = wake_time(wave, fall, settled_db)
     spur, spur_hz = spectrum.settled_spur_dbc(time, wave["v(rfout)"], FREQUENCY, SETTLED_CYCLES, last, LARGEST_STEP)
+    plain = spectrum.measure(time, wave["v(rfout)"], FREQUENCY, SETTLED_CYCLES, last, LARGEST_STEP)
     figures.update({"off_ua": f"{off_ua:.4f}", "supplies_off_ua": f"{supplies_ua:.4f}",
                     "pd_pin_ua": f"{pd_pin_ua:.4f}", "trim_pins_ua": f"{trim_pins_ua:.4f}",
                     "iref_ua": f"{iref_ua:.3f}", "gain_db": f"{settled_db:.4f}", "wake_ns": f"{wake * 1e9:.1f}",
-                    "spur_dbc": f"{spur:.2f}", "rail_excursion_v": f"{excursion(wave, excursion_start):.4f}"})
+                    "spur_dbc": f"{spur:.2f}", "spur_plain_dbc": f"{spectrum.spur_dbc(plain):.2f}",
+                    "rail_excursion_v": f"{excursion(wave, excursion_start):.4f}"})
     for name, value in figures.items():
         print(f"{name} = {value}")
-    print(f"strongest spur at the end of the run at {spur_hz / 1e9:.3f} GHz")
+    print(f"strongest spur at the end of the run at {spur_hz / 1e9:.3f} GHz, "
+          f"before the settling is taken out at {plain.spur_frequency / 1e9:.3f} GHz")
 
 
 if __name__ == "__main__":

@@ -293,7 +293,10 @@ eased.
        picks, and leakage was not checked at fast devices and 85 C.
      - misses the worst wake-up and leakage
      - benches/wake.sp runs with cold set (pd high from power-up for 5 us), at
-       codes 2, 6 and 15, and at fast devices, 85 C and 1.32 V.
+       codes 2, 6 and 15, and at fast devices, 85 C and 1.32 V. The spur row
+       takes the gain's linear settling out of its window; the plain spectrum,
+       which counts that settling as the plan does, is the stretch row
+       wake_spur_plain and misses at slow_cold (doc/failures.rst).
      - make power-down (verify/lna_power_down.toml), recorded in
        doc/power_down.rst
 

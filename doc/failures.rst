@@ -354,7 +354,20 @@ about 0.3 dB over the window, and a tone whose amplitude moves spreads its own p
 its neighbours. The wake bench now takes the DC and the tone out, each with a linear change
 over the window, by least squares before the spectrum, which read -63.1 dBc in the same run
 while a -55 dBc line at 1.25 GHz beside a settling tone still reads -55.2 dBc
-(tests/test_spectrum.py).
+(tests/test_spectrum.py). The plan counts that settling as a spur (a wake after a long off
+state, about 450 ns before a spur falls below -50 dBc), so the plain spectrum of the same
+window is printed as well, as the stretch row wake_spur_plain. It reads -46.8 dBc at
+slow_cold on the extracted core, where the gain is still about 0.2 dB short 600 ns after pd
+falls, and below -57 dBc at the other corners.
+
+Pin currents read the tone's ripple
+-----------------------------------
+The first wake deck wrote each pin's current as its magnitude, and the post averaged that.
+The tone reaches the pins through the keepers and the ground, so the trim pins read 0.11 to
+0.14 uA with pd high and only one pin driven high at code 8 (extracted, release run of
+2026-12-25 12:20 UTC), though a held pin draws no DC current. The deck now writes the
+currents signed and the post takes the magnitude of each pin's mean, which read 0.002 uA at
+typ on the schematic. The magnitude had made the off current larger, never smaller.
 
 A planted fault that turned the part off
 ----------------------------------------

@@ -22,7 +22,7 @@ GDS = "build/gds/lna_core.gds"
 WORK = "build/crossings"
 DOCUMENT = "doc/crossings.rst"
 CORES = 4
-LIVE_MINUTES = 15  # a tone run with eight at once takes 3 to 4 minutes
+LIVE_MINUTES = 15  # a tone run takes about 1.4 minutes alone and 3 with the other runs of CI
 
 # In the order of their runs. The two passive crossings go ahead of the typical devices at 85 C,
 # since the sparam bench once found K below 1 at fast_cold_res_bcs_cap_wcs.
@@ -50,7 +50,7 @@ ROW_ORDER = ("s11", "stability", "stability_mu", "s21", "noise_figure", "trim_dr
              "flatness", "trim_reach_high", "trim_reach_low", "m5_vds")
 
 # Minutes of one run on one core, for the start deadline only
-RUN_MINUTES = {"sparam": 0.07, "tone": 4.0, "trim": 1.0}
+RUN_MINUTES = {"sparam": 0.07, "tone": 1.5, "trim": 1.0}
 
 WHERE_SAMPLE = re.compile(r"\bsample (\d+)\b")
 WHERE_CODE = re.compile(r"\bcode=(\d+)(?:\.0+)?\b")

@@ -50,13 +50,13 @@ FIGURES = (
            ("s21", "trim_yield", "flatness", "trim_drift", "model_agreement")),
     Figure("linearity", "Linearity", "datasheet_linearity.png", ("iip3",)),
     Figure("wake", "Power-down", "datasheet_wake.png",
-           ("off_current", "wake_up", "wake_up_aim", "turn_off", "wake_spur", "rail_excursion")),
+           ("off_current", "wake_up", "wake_up_aim", "turn_off", "wake_spur", "wake_spur_plain", "rail_excursion")),
 )
 OTHER_ROWS = ("power", "m5_vds")
 MODEL_ROWS = ("iip3", "model_agreement")
 WAKE_ROWS = next(figure.rows for figure in FIGURES if figure.name == "wake")
 WAKE_POST = ROOT / "benches" / "wake_post.py"
-WAKE_FIGURES = ("off_ua", "supplies_off_ua", "pd_pin_ua", "trim_pins_ua", "iref_ua", "on_ma", "gain_db",
+WAKE_FIGURES = ("off_ua", "supplies_off_ua", "pd_pin_ua", "trim_pins_ua", "iref_ua", "on_ma", "gain_db", "spur_plain_dbc",
                 "settle_drift_db", "woken_gain_db", "wake_ns", "turnoff_ns", "spur_dbc", "rail_excursion_v")
 
 RECORD_FILE = "release_record.csv"
@@ -84,6 +84,7 @@ LABELS = {
     "wake_up_aim": "Wake-up, aim (stretch)",
     "turn_off": "Turn-off to 1 % of the on current",
     "wake_spur": "Strongest spur after wake-up",
+    "wake_spur_plain": "Strongest line after wake-up, settling included (stretch)",
     "rail_excursion": "Rail excursion through turn-off and wake-up",
 }
 
@@ -526,6 +527,7 @@ WAKE_COLUMNS = (("Off current (uA)", "off_ua", 2), ("vdd and vddb (uA)", "suppli
                 ("pd pin (uA)", "pd_pin_ua", 3),
                 ("Trim pins (uA)", "trim_pins_ua", 3), ("Wake-up (ns)", "wake_ns", 0),
                 ("Turn-off (ns)", "turnoff_ns", 0), ("Spur (dBc)", "spur_dbc", 1),
+                ("Line with settling (dBc)", "spur_plain_dbc", 1),
                 ("Settled gain (dB)", "gain_db", 2))
 
 
@@ -533,7 +535,7 @@ def wake_table_lines(records):
     header = ["Corner"] + [title for title, _, _ in WAKE_COLUMNS]
     body = [[corner] + [f"{record.figures[name]:.{decimals}f}" for _, name, decimals in WAKE_COLUMNS]
             for corner, record in records.items()]
-    return list_table(header, body, "16 11 11 11 11 10 10 10 10")
+    return list_table(header, body, "14 10 10 10 10 9 9 9 10 9")
 
 
 # PLOTS
@@ -733,7 +735,12 @@ def wake_lines(rows, wake, skipped):
              f"spec/wake/CORNER_code_{code}/post.log of the run above, on the {rows['off_current'].source}. "
              f"The off current counts vdd, vddb, pd and the four trim pins together, 70 to 120 ns after pd "
              f"rose, and the columns beside it give the supplies and the pins apart over the same window. "
-             f"The reference current is left out. The settled gain is the tone's gain before pd rose.", ""]
+             f"The reference current is left out, and each pin's current is its mean, so the tone's ripple "
+             f"through the keepers averages out. The spur is the strongest line beside the tone and its "
+             f"harmonics 580 to 600 ns after pd falls, once the DC's and the tone's linear settling over "
+             f"that window are taken out; the line with settling is the same window's plain spectrum, in "
+             f"which a gain still moving shows on the lines next to the tone. The settled gain is the "
+             f"tone's gain before pd rose.", ""]
     return lines + wake_table_lines(wake)
 
 
@@ -793,6 +800,7 @@ README_ROWS = (
     ReadmeRow("wake_up_aim", "Wake-up, aim", 0),
     ReadmeRow("turn_off", "Turn-off to 1 % of the on current", 0),
     ReadmeRow("wake_spur", "Spur after wake-up", 1),
+    ReadmeRow("wake_spur_plain", "Line after wake-up, the gain's settling included", 1),
     ReadmeRow("rail_excursion", "Rail excursion through turn-off and wake-up", 3),
     ReadmeRow("flatness", "Flatness, 0.8 to 2.4 GHz, trimmed code", 2, trimmed=True),
     ReadmeRow("noise_figure_typical", "Noise figure at typ, trimmed code", 2, trimmed=True),

@@ -16,7 +16,8 @@ FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)_code_(?P<code>\d+)(?:\.0)?(?:_cold_(
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 COLUMNS = (("Off current (uA)", "off_ua", 2), ("vdd and vddb (uA)", "supplies_off_ua", 2),
            ("Pins (uA)", None, 3), ("Wake-up (ns)", "wake_ns", 0), ("Turn-off (ns)", "turnoff_ns", 0),
-           ("Spur (dBc)", "spur_dbc", 1), ("Settled gain (dB)", "gain_db", 2))
+           ("Spur (dBc)", "spur_dbc", 1), ("Line with settling (dBc)", "spur_plain_dbc", 1),
+           ("Settled gain (dB)", "gain_db", 2))
 CORNER_ORDER = ("typ", "slow_hot", "slow_cold", "fast_cold", "fast_hot_high")
 AIM_NS = 500
 
@@ -46,7 +47,9 @@ The off current counts vdd, vddb, pd and the trim pins together, 70 to 120 ns af
 rose (in the long case, the 50 ns before pd falls), and leaves out the reference current.
 The wake-up runs from pd's fall until the gain of the -30 dBm 1.6 GHz tone stays within
 0.5 dB of its settled value, which is the gain before pd rose, or in the long case the gain
-over the last 20 ns of its 1.5 us run. The long case has no turn-off.
+over the last 20 ns of its 1.5 us run. The long case has no turn-off. The spur is read
+over the last 20 ns of each run with the DC's and the tone's linear settling taken out, and
+the line with settling is the plain spectrum of the same 20 ns, whose limit is only an aim.
 """
 
 
@@ -107,7 +110,8 @@ def table(runs):
 def worst(cases):
     every = [figures for runs, _ in cases.values() for figures in runs.values()]
     return (max(figures["off_ua"] for figures in every), max(figures["wake_ns"] for figures in every),
-            max(figures.get("turnoff_ns", 0.0) for figures in every), max(figures["spur_dbc"] for figures in every))
+            max(figures.get("turnoff_ns", 0.0) for figures in every), max(figures["spur_dbc"] for figures in every),
+            max(figures["spur_plain_dbc"] for figures in every))
 
 
 def slow_wakes(cases):
@@ -125,11 +129,12 @@ def paragraph(text):
 
 def document(folder):
     cases = {name: read_case(folder / name) for name, _ in CASES}
-    off, wake, turnoff, spur = worst(cases)
+    off, wake, turnoff, spur, plain = worst(cases)
     slow = slow_wakes(cases)
     summary = (f"Over every case below the off current was at most {off:.2f} uA against 10 uA, the wake-up "
                f"at most {wake:.0f} ns against 1 us, the turn-off at most {turnoff:.0f} ns against 200 ns, and "
-               f"the spur after wake-up at most {spur:.1f} dBc against -50 dBc. ")
+               f"the spur after wake-up at most {spur:.1f} dBc against -50 dBc. With the gain's settling "
+               f"left in, the strongest line read {plain:.1f} dBc at most. ")
     summary += (f"The aim of {AIM_NS} ns for the wake-up is missed at " + ", ".join(slow) + "." if slow
                 else f"The wake-up met the aim of {AIM_NS} ns in every case.")
     lines = INTRODUCTION.splitlines() + ["", "Results", "-------", ""] + paragraph(summary)

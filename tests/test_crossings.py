@@ -185,7 +185,8 @@ def test_job_past_the_limit_is_recorded_as_not_run(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings.subprocess, "run", refuse)
     job = job_named("mismatch_tone_slow_hot")
     record = {}
-    stop_at = crossings.now() + datetime.timedelta(minutes=10)
+    # the limit falls a minute before the job's last run would start
+    stop_at = crossings.now() + datetime.timedelta(minutes=job.minutes_to_last_start() - 1)
     entry = crossings.run_job(job, record, stop_at, tmp_path)
     assert entry["status"] == "not run" and "limit on new runs" in entry["reason"]
     assert crossings.load_record(tmp_path)["mismatch_tone_slow_hot"]["status"] == "not run"

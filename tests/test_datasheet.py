@@ -220,7 +220,8 @@ def test_power_down_table(run, tmp_path, wake):
     assert ".. figure:: datasheet_wake.png" in section
     assert "spec/wake/CORNER_code_8/post.log of the run above, on the extracted layout" in section
     assert row_cells(section, "Corner") == ["Off current (uA)", "vdd and vddb (uA)", "pd pin (uA)", "Trim pins (uA)",
-                                            "Wake-up (ns)", "Turn-off (ns)", "Spur (dBc)", "Settled gain (dB)"]
+                                            "Wake-up (ns)", "Turn-off (ns)", "Spur (dBc)", "Line with settling (dBc)",
+                                            "Settled gain (dB)"]
     for corner, (wake_tau, off_current) in WAKE.items():
         cells = row_cells(section, corner)
         figures = wake[corner]["figures"]
@@ -229,7 +230,7 @@ def test_power_down_table(run, tmp_path, wake):
         # within 0.5 dB once 1 - exp(-t / tau) reaches 10^(-0.5/20)
         assert float(cells[4]) == pytest.approx(-wake_tau * 1e9 * math.log(1 - 10 ** (-0.5 / 20)), abs=4)
         assert cells[4:] == [f"{figures['wake_ns']:.0f}", f"{figures['turnoff_ns']:.0f}",
-                             f"{figures['spur_dbc']:.1f}", "14.00"]
+                             f"{figures['spur_dbc']:.1f}", f"{figures['spur_plain_dbc']:.1f}", "14.00"]
 
     # The rows come from values.csv, which must agree with each post.log
     cells = row_cells(section, "Off current from vdd, vddb and the pins, pd high")[1:7]

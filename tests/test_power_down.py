@@ -3,7 +3,7 @@ import pytest
 from omega_lna import power_down
 
 FIGURES = {"off_ua": 0.8, "supplies_off_ua": 0.65, "pd_pin_ua": 0.015, "trim_pins_ua": 0.125, "gain_db": 12.8,
-           "wake_ns": 240.0, "turnoff_ns": 12.0, "spur_dbc": -58.7}
+           "wake_ns": 240.0, "turnoff_ns": 12.0, "spur_dbc": -58.7, "spur_plain_dbc": -47.5}
 
 
 def make_case(folder, runs):
@@ -28,6 +28,7 @@ def test_document_holds_every_run_and_the_worst(tmp_path):
     words = " ".join(text.split())
     assert "at most 3.50 uA" in words and "at most 480 ns" in words and "at most 12 ns" in words
     assert "The wake-up met the aim of 500 ns in every case." in words
+    assert "the strongest line read -47.5 dBc at most" in words
     assert text.count("   * - typ") == 3 and text.count("   * - slow_cold") == 4
     # the long case has no turn-off, the pins' column adds pd and the trim pins
     cold = text.split("After 5 us off from power-up")[1]

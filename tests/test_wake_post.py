@@ -32,10 +32,13 @@ def write_run(folder, wake_tau=100e-9, off_tau=5e-9, off_current=OFF_CURRENT, co
     scale = np.where(time < rise, 1.0, np.where(time < FALL, 1e-3, np.maximum(1 - np.exp(-after / wake_tau), 1e-3)))
     rfout = 0.3 + 0.5 * 10 ** (GAIN_DB / 20) * scale * emf
     since_rise = np.clip(time - rise, 0, None)
+    # the tone's ripple through a keeper, which a pin's DC current must not count
+    ripple = 5e-7 * np.sin(2 * math.pi * FREQUENCY * time)
     supply = np.where(time < rise, ON_CURRENT,
                       np.where(time < FALL, off_current + ON_CURRENT * np.exp(-since_rise / off_tau), ON_CURRENT))
     columns = {"time": time, "v(rfout)": rfout, "v(emf)": emf, "v(pd)": pd, "supply": supply,
-               "pd_pin": np.zeros_like(time), "trim_pins": np.full_like(time, 1e-7),
+               "i(vpd)": np.zeros_like(time), "i(vtrim0)": np.full_like(time, -1e-7),
+               "i(vtrim1)": ripple, "i(vtrim2)": np.zeros_like(time), "i(vtrim3)": np.zeros_like(time),
                "@iref[current]": np.full_like(time, 1e-4), "v(xlna.g1)": np.full_like(time, 0.5),
                "v(xlna.xcore.out1)": np.full_like(time, 0.9), "v(xlna.xcore.out2)": np.full_like(time, 0.9),
                "v(vdd)": np.full_like(time, 1.2), "v(vddb)": np.full_like(time, 1.2),
@@ -81,7 +84,9 @@ def test_off_current_counts_the_pins(tmp_path, monkeypatch, capsys):
     write_run(tmp_path, off_current=100e-6)
     values = figures(tmp_path, monkeypatch, capsys)
     assert values["off_ua"] == pytest.approx(100.1, abs=0.01)
-    assert values["trim_pins_ua"] == pytest.approx(0.1, abs=1e-4)
+    assert values["pd_pin_ua"] == 0
+    # 0.1 uA of DC on trim0; trim1's 0.5 uA of ripple would add 0.32 uA as a mean magnitude
+    assert values["trim_pins_ua"] == pytest.approx(0.1, abs=1e-3)
 
 
 def test_gain_that_has_not_woken_by_the_end_fails(tmp_path, monkeypatch):
@@ -98,3 +103,20 @@ def test_cold_run_wakes_against_its_own_end(tmp_path, monkeypatch, capsys):
     assert values["gain_db"] == pytest.approx(GAIN_DB, abs=0.01)
     assert values["supplies_off_ua"] == pytest.approx(2.0, abs=0.01)
     assert "turnoff_ns" not in values
+
+
+def test_reference_still_moving_fails(tmp_path, monkeypatch):
+    write_run(tmp_path)
+    path = tmp_path / "wake_wave.txt"
+    lines = path.read_text().splitlines()
+    columns = lines[0].split()
+    time, rfout = columns.index("time"), columns.index("v(rfout)")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        t = float(row[time])
+        if 1140e-9 <= t < 1160e-9:
+            row[rfout] = f"{0.3 + (float(row[rfout]) - 0.3) * 1.02:.12e}"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="no settled reference"):
+        wake_post.main()
