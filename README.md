@@ -232,11 +232,12 @@ Runs outside CI, each writing its own document:
 
 Each sets up its own virtual environment with pinned packages on first use.
 `bash .ci/run` runs `make test` from a clean clone. Its last run, on a clean clone of
-commit 33464c8 with an empty HOME, passed on 2026-12-25 from 12:56 to 13:18 UTC (21 min
-43 s) on 8 cores with no other runs on the machine, and both of its `signoff run`
-commands ended in SIGNOFF PASS. `time` gave 96.2 CPU-minutes (user plus sys).
-`signoff run signoff/lna.toml` took 20 min 12 s of it and `signoff run
-signoff/lna_core.toml` 29 s; the venv, the Python tests and the rule checks the rest.
+commit 629bb57 with an empty HOME, passed on 2026-12-25 from 14:04 to 14:25 UTC (21 min
+2 s) on 8 cores with no other runs on the machine, and both of its `signoff run`
+commands ended in SIGNOFF PASS. `time` gave 91.9 CPU-minutes (user plus sys).
+`signoff run signoff/lna.toml` took 19 min 30 s of it and `signoff run
+signoff/lna_core.toml` 33 s; the venv, the Python tests and the rule checks the rest.
+The run on 33464c8 (12:56 to 13:18 UTC) took 21 min 43 s and 96.2 CPU-minutes.
 The run before the power-down mode, on 8eddf08 (10:26 to 10:46 UTC), took 19 min 40 s and
 112.2 CPU-minutes without the wake bench. The machine's speed moved during the day (one
 trim run alone took about 21 s in the morning and 64 s at 10:20 UTC), so these figures
@@ -244,15 +245,15 @@ carry some tens of percent either way. On 2 cores the same work needs about 50 m
 simulation. The CPU-minutes by bench below are summed over the run folders, each from its
 first file to its last, one ngspice thread a run:
 
-| Bench | Runs | CPU-minutes (33464c8) | CPU-minutes (8eddf08) |
+| Bench | Runs | CPU-minutes (629bb57) | CPU-minutes (8eddf08) |
 |---|---|---|---|
-| trim (4 corners, and 20 mismatch samples at each) | 84 | 26.1 | 59.8 |
-| tone | 9 | 11.6 | 31.3 |
-| wake | 4 | 18.5 | not in that commit |
-| model | 4 | 4.5 | 5.3 |
-| sparam | 64 | 3.1 | 3.1 |
+| trim (4 corners, and 20 mismatch samples at each) | 84 | 25.7 | 59.8 |
+| tone | 9 | 11.7 | 31.3 |
+| wake | 4 | 18.1 | not in that commit |
+| model | 4 | 4.2 | 5.3 |
+| sparam | 64 | 2.8 | 3.1 |
 | power | 1 | 0.2 | 0.4 |
-| planted faults (trim 8 runs, model 4 runs, wake 4 runs) | 16 | 29.6 | 9.8 (no wake runs) |
+| planted faults (trim 8 runs, model 4 runs, wake 4 runs) | 16 | 26.5 | 9.8 (no wake runs) |
 
 The trim bench loads its netlist once and moves code, supplies and temperature by
 `alter`. A mismatch sample picks its code from the production reads in one ngspice session
