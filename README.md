@@ -165,9 +165,10 @@ verify accepts only 13.5 dB plus or minus 0.8 dB, the window's half-width less t
 drift of a frozen code. The test buffer draws about 15 mW from vddb at typ, which the
 power row excludes.
 
-Open items, with their reasons, are listed in `signoff/pending`, which CI prints. Every
-row, cell and fault of the specification is built and its locked rows are met. The list
-holds one row of the project's own, the extracted gain that stays 1.3 dB under the
+Open items, with their reasons, are listed in `signoff/pending`, which CI prints. The
+specification's gain-reduced setting for strong blockers is not built yet and stands there
+as gain_reduced; every other part of the specification is built and its locked rows are
+met. The list also holds one row of the project's own, the extracted gain that stays 1.3 dB under the
 schematic's against an aim of 0.5 dB; it is no row of the specification and gates
 nothing. One stretch row of the specification is missed, and printed as such in every
 run: noise_figure_typical, 3.55 dB at typ against 3.5 dB, which the re-centred ladder cost
