@@ -1,6 +1,7 @@
 LNA core idle power, the drawn core alone with its coils
 
 .param code=8
+.param low_gain=0
 
 .include circuits/coil.sp
 .include circuits/lna_core.sp
@@ -12,7 +13,7 @@ XLs s1 vssi coil l=1.2n
 XLp vdd pk coil l=5n
 
 * CORE
-Xcore g1 s1 pk rfout iref pd trim0 trim1 trim2 trim3 vdd vddb vss vssb lna_core
+Xcore g1 s1 pk rfout iref pd low_gain trim0 trim1 trim2 trim3 vdd vddb vss vssb lna_core
 
 * ANALYSIS
 .tran 1n 1u

@@ -19,7 +19,7 @@ Xesd_vssi_n vdd vssi vss diodevss_2kv
 Xesd_vssi_p vss vssi vss diodevdd_2kv
 
 * DEVICE UNDER TEST
-Xlna rfin rfout iref pd trim0 trim1 trim2 trim3 vdd vddb vss vssb vssi lna
+Xlna rfin rfout iref pd low_gain trim0 trim1 trim2 trim3 vdd vddb vss vssb vssi lna
 
 * OUTPUT BIAS TEE
 Cbias_tee rfout load 1n

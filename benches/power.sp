@@ -1,6 +1,7 @@
 LNA idle power from power-up
 
 .param code=8
+.param low_gain=0
 
 .include circuits/coil.sp
 .include circuits/lna_match.sp

@@ -17,6 +17,11 @@ Rtrim3 trim3_src trim3 1k
 Vpd pd_src 0 dc 0 pwl(0 0 1 0)
 Rpd pd_src pd 1k
 
+* GAIN SETTING PIN
+* Driven high from power-up when low_gain is 1, so the part starts in the setting it is read in.
+Vlow_gain low_gain_src 0 dc {vdd*low_gain} pwl(0 0 100n {vdd*low_gain})
+Rlow_gain low_gain_src low_gain 1k
+
 * SUPPLIES AND BOND WIRES
 Vvdd vdd_src 0 dc {vdd} pwl(0 0 100n {vdd})
 Vvddb vddb_src 0 dc {vddb} pwl(0 0 100n {vddb})

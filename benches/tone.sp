@@ -1,6 +1,7 @@
 LNA tone gain at 1.6 GHz from power-up
 
 .param code=8
+.param low_gain=0
 .param tone_freq=1.6G
 .param tone_emf=20m
 .param tone_start=1100n

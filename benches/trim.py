@@ -40,11 +40,19 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def low_gain():
+    setting = os.environ.get("SIGNOFF_LOW_GAIN", "0")
+    if setting not in ("0", "1", "0.0", "1.0"):
+        raise SpiceError(f"low_gain is {setting!r}, not 0 or 1")
+    return int(float(setting))
+
+
 def netlist_lines(env, circuits):
     lines = ["* trim bench", f".include {Path(env['SIGNOFF_HEADER']).resolve()}",
              f".include {Path(env['SIGNOFF_NETLIST']).resolve()}"]
     lines += [f".include {(circuits / name).resolve()}" for name in UPPER_LEVELS]
-    lines += [f".include {ROOT / 'benches' / 'fixture.inc'}", ".param code=0", ""]
+    lines += [f".include {ROOT / 'benches' / 'fixture.inc'}", ".param code=0",
+              f".param low_gain={low_gain()}", ""]
     return lines + port_lines(float(env["SIGNOFF_TEMP"]))
 
 
@@ -85,8 +93,13 @@ def code_lines(code, supply):
     return [f"alter vtrim{bit} dc={supply * ((code >> bit) & 1):g}" for bit in range(4)]
 
 
+def setting_lines(supply, reduced):
+    return [f"alter vlow_gain dc={supply * reduced:g}"]
+
+
 def production_lines(codes):
-    lines = condition_lines(TRIM_SUPPLY, TRIM_SUPPLY, TRIM_TEMP)
+    # Production trims in full gain, and the code then holds in either setting
+    lines = condition_lines(TRIM_SUPPLY, TRIM_SUPPLY, TRIM_TEMP) + setting_lines(TRIM_SUPPLY, 0)
     for code in codes:
         lines += code_lines(code, TRIM_SUPPLY)
         lines += ["destroy all", f"sp lin 1 {READ_HZ:g} {READ_HZ:g}",
@@ -94,10 +107,11 @@ def production_lines(codes):
     return lines
 
 
-def corner_lines(env, codes):
+def corner_lines(env, codes, reduced=0):
     # The noise sweeps leave the ports altered, so every S-parameter sweep runs before them
     corner_supply = float(env["SIGNOFF_VDD"])
     lines = condition_lines(corner_supply, float(env["SIGNOFF_VDDB"]), float(env["SIGNOFF_TEMP"]))
+    lines += setting_lines(corner_supply, reduced)
     for code in codes:
         lines += code_lines(code, corner_supply)
         lines += ["destroy all",
@@ -182,7 +196,7 @@ def write_band_record(folder, values, codes=CODES):
             (folder / band_file(quantity, code)).unlink()
 
 
-def sample_run(env, folder, netlist):
+def sample_run(env, folder, netlist, reduced=0):
     """A mismatch sample needs the corner's figures at its trimmed code only.
 
     The production reads pick the code in one session, and a second session reads the part at
@@ -194,7 +208,7 @@ def sample_run(env, folder, netlist):
     result = trim.trim(lambda code: reads[f"trim_s21_{code}"])
     code = result.code
 
-    deck = "\n".join(netlist + control_lines(production_lines([code]), corner_lines(env, [code]))) + "\n"
+    deck = "\n".join(netlist + control_lines(production_lines([code]), corner_lines(env, [code], reduced))) + "\n"
     values = run_deck(deck, folder, value_names([code], [code]), deck_name="trim.sp")
     again, first = values[f"trim_s21_{code}"], reads[f"trim_s21_{code}"]
     if abs(again - first) > RECORD_TOLERANCE_DB * max(1.0, abs(first)):
@@ -213,8 +227,10 @@ def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     netlist = netlist_lines(env, circuits)
-    if os.environ.get("SIGNOFF_SEED"):
-        values, result = sample_run(env, folder, netlist)
+    reduced = low_gain()
+    if os.environ.get("SIGNOFF_SEED") or reduced:
+        # In reduced gain only the trimmed code's figures are needed
+        values, result = sample_run(env, folder, netlist, reduced)
         corner_codes = [result.code]
     else:
         deck = "\n".join(netlist + control_lines(production_lines(CODES), corner_lines(env, list(CODES)))) + "\n"
@@ -234,9 +250,11 @@ def main():
 
     print(f"code = {code}")
     print(f"s21_db = {s21_db:.4f}")
-    print(f"in_window = {int(in_window)}")
     print(f"nf_max_db = {values[f'nf_max_{code}']:.4f}")
     print(f"s21_ripple_db = {values[f'ripple_{code}']:.4f}")
+    if reduced:
+        return
+    print(f"in_window = {int(in_window)}")
     print(f"s21_trim_db = {result.gain_db:.4f}")
     print(f"s21_drift_db = {s21_db - values[f'trim_s21_{code}']:.4f}")
 

@@ -1,6 +1,7 @@
 LNA two-tone intermodulation at 1.6 GHz from power-up
 
 .param code=8
+.param low_gain=0
 .param pin_dbm=-30
 .param tran_step=40p
 .param low_freq=1.595G

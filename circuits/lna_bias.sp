@@ -35,10 +35,11 @@ XM1r n1r vb1 vss vss sg13_lv_nmos w=15u l=0.13u ng=2          ; two M1 fingers; 
 XCvb1 vb1 vss cap_cmim w=40u l=40u                           ; 2.4 pF, filters the replica's noise ahead of the gate feed
 
 * CASCODE BIAS
-* M2 replica over Rcas: vcas = Vgs2 + 0.3 V, so M1 keeps about 0.3 V of Vds.
-XMpcas vcas vbp vdd vdd sg13_lv_pmos w=160u l=1u ng=16       ; 50 uA
-XM2r vcas vcas ncas vss sg13_lv_nmos w=3.75u l=0.13u ng=1    ; M2 current density at 50 uA
-XRcas ncas vss vss rppd w=0.5u l=11u                         ; 6 kohm
+* M2 replica over Rcas: vcas = Vgs2 + 0.3 V, so M1 keeps about 0.3 V of Vds. At a change of
+* gain setting the gate that turns on takes its charge from vcas, so the leg runs at 100 uA.
+XMpcas vcas vbp vdd vdd sg13_lv_pmos w=320u l=1u ng=32       ; 100 uA
+XM2r vcas vcas ncas vss sg13_lv_nmos w=7.5u l=0.13u ng=2     ; M2 current density at 100 uA
+XRcas ncas vss vss rppd w=1u l=11u                           ; 3 kohm
 
 * BUFFER BIAS
 XMpbs vbs vbp vdd vdd sg13_lv_pmos w=320u l=1u ng=32         ; 110 uA

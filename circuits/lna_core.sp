@@ -3,10 +3,10 @@
 .include lna_buffer.sp
 .include lna_bias.sp
 
-.subckt lna_core g1 s1 pk rfout iref pd trim0 trim1 trim2 trim3 vdd vddb vss vssb
+.subckt lna_core g1 s1 pk rfout iref pd low_gain trim0 trim1 trim2 trim3 vdd vddb vss vssb
 
 * BLOCKS
-Xstage1 g1 s1 mid out1 pk vb1 vcas wake vss lna_stage1
+Xstage1 g1 s1 mid out1 pk vb1 vcas wake low_gain pd_b vdd vss lna_stage1
 Xstage2 out1 out2 vb2 pd_b vdd vss lna_stage2
 Xbuffer out2 rfout vbb vbs pd_b vddb vss vssb lna_buffer
 Xbias iref pd trim0 trim1 trim2 trim3 vb1 vcas vb2 vbb vbs wake pd_b vdd vss lna_bias

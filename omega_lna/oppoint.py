@@ -91,7 +91,7 @@ def corner_header(name, limits=LIMITS):
 
 
 def circuit_lines(header, files, code, title):
-    lines = [title, header, f".param code={code}"]
+    lines = [title, header, f".param code={code}", ".param low_gain=0"]
     lines += [f".include {Path(path).resolve()}" for path in files]
     return lines + [f".include {FIXTURE}", "Rsource rfin 0 50", "Rload load 0 50"]
 
