@@ -7,29 +7,35 @@ XCp g1 s1 cap_cmim w=11u l=11u                          ; Ct = Cgs + Cp sets the
 * STEERED CASCODE
 * M2 is split at mid into M2a and M2b to out1 and Md to vdd, 100 fingers conducting in either
 * setting, so mid and M1's Vds stay put. Full gain runs M2a and M2b, reduced gain M2a and Md,
-* which sends about a sixth of M1's current to out1. M2b and Md are drawn in halves on either
-* side of M2a.
-XM2a out1 vcas mid vss sg13_lv_nmos w=127.5u l=0.13u ng=17   ; 17 of M2's 100 fingers, centres the step near 12 dB
-XM2b1 out1 gb mid vss sg13_lv_nmos w=307.5u l=0.13u ng=41
-XM2b2 out1 gb mid vss sg13_lv_nmos w=315u l=0.13u ng=42
-XMd1 dmd gd mid vss sg13_lv_nmos w=307.5u l=0.13u ng=41
-XMd2 dmd gd mid vss sg13_lv_nmos w=315u l=0.13u ng=42
+* which sends about a quarter of M1's current to out1. M2b and Md are drawn in halves on
+* either side of M2a.
+XM2a out1 ga mid vss sg13_lv_nmos w=157.5u l=0.13u ng=21   ; with Ca, sets the step near 12 dB
+XM2b1 out1 gb mid vss sg13_lv_nmos w=292.5u l=0.13u ng=39
+XM2b2 out1 gb mid vss sg13_lv_nmos w=300u l=0.13u ng=40
+XMd1 dmd gd mid vss sg13_lv_nmos w=292.5u l=0.13u ng=39
+XMd2 dmd gd mid vss sg13_lv_nmos w=300u l=0.13u ng=40
 
 * STEERED DRAIN LOAD
 * With Md's drain straight on vdd, mid sees less load in reduced gain than out1 gives it in
-* full gain, so M1's Miller capacitance falls, the input ladder detunes and the step tilts
-* across the band. Rd gives Md's drain a load of its own.
+* full gain, so M1's Miller capacitance falls and the input ladder detunes (S11 -5.7 dB at
+* typ, schematic). Rd gives Md's drain a load of its own, and Cx adds back Miller capacitance
+* in reduced gain only, since dmd is quiet in full gain.
 XRd vdd dmd vss rppd w=13u l=2.2u                       ; 50 ohm, Md keeps 0.2 V over Vdsat at slow_cold
-XCx g1 dmd cap_cmim w=5u l=5u                           ; 38 fF; dmd swings about six times g1 in reduced gain only, which restores the Miller share
+XCx g1 dmd cap_cmim w=5u l=5u                           ; 38 fF
 
 * CASCODE GATE CAPACITORS
-* One beside each device, in the ratio of its fingers, so every gate swings alike at RF and
-* the split holds over the band. No switch sits between a gate and its capacitor.
-XCa vcas vss cap_cmim w=25u l=25u                       ; 0.94 pF, also vcas's reservoir
+* No switch sits between a gate and its capacitor. M2b's and Md's gates are held firmly, and
+* with M2a's in the same ratio the step fell by 1.4 dB from 1.2 to 2.4 GHz (typ, schematic).
+* M2a's gate is left light on purpose: it then follows out1 through M2a's Cgd as Lp lifts
+* out1's impedance, which takes M2a's share down with frequency and holds the step within
+* 0.9 dB over the band. Ra keeps vcas's dip at a change of setting off M2a's gate.
+XCa ga vss cap_cmim w=18u l=18u                         ; 0.49 pF; a micron more side lowers the step about 0.2 dB
+XRa vcas ga vss rppd w=0.5u l=40u                       ; about 20 kohm, its noise filtered by Ca well below the band
 XCb1 gb vss cap_cmim w=35u l=35u                        ; 1.84 pF a half
 XCb2 gb vss cap_cmim w=35u l=35u
 XCd1 gd vss cap_cmim w=35u l=35u
 XCd2 gd vss cap_cmim w=35u l=35u
+XCvcas vcas vss cap_cmim w=40u l=40u                    ; 2.4 pF reservoir for the gate that turns on
 
 * SHUNT-PEAKED LOAD
 XR1 out1 pk vss rppd w=20u l=2.2u                       ; 32 ohm; 0.35 V drop with Lp at 10 mA
@@ -53,8 +59,9 @@ XMlgi2n lg_b lg_n vss vss sg13_lv_nmos w=1u l=0.13u
 * GATE LEVEL SWITCHES
 * Each switched gate is taken to vcas or to vss. The switch toward vcas is a PMOS, because an
 * NMOS gate sits only about 0.2 V above vcas at slow_cold. At 0.5 um it charged its gate at
-* about 18 uA, and a change of setting took 314 ns to settle (typ, schematic); at 2 um it took
-* 171 ns, with vcas dipping 171 mV while the gate drew its charge.
+* about 18 uA, and a change of setting took 314 ns to settle (typ, schematic); at 2 um it takes
+* 153 ns at typ and 194 ns at slow_cold, with vcas dipping about 160 mV while the gate draws
+* its charge.
 XMsbp gb lg_b vcas vdd sg13_lv_pmos w=2u l=0.13u      ; M2b on in full gain
 XMsbn gb lg_b vss vss sg13_lv_nmos w=1u l=0.13u
 XMsdp gd lg_n vcas vdd sg13_lv_pmos w=2u l=0.13u      ; Md on in reduced gain
