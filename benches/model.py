@@ -2,6 +2,7 @@
 import importlib.util
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +21,21 @@ CODES = range(trim.CODE_MIN, trim.CODE_MAX + 1)
 BAND = (f"lin {trim_bench.BAND_POINTS} {trim_bench.BAND_START_HZ:g} "
         f"{trim_bench.BAND_STOP_HZ:g}")
 READ_INDEX = trim_bench.READ_INDEX
+
+# GAIN SETTINGS
+# Stage 1 is measured in both settings; stage 2 and the buffer only in full gain, since
+# low_gain reaches neither. Vectors of the reduced gain carry a prefix, its files a suffix.
+SETTINGS = (0, 1)
+PREFIX = {0: "", 1: "low_"}
+SUFFIX = {0: "", 1: "_low_gain"}
+
+# BLOCKER
+# The blocker's frequency is a point of the band sweeps, so every block has its own gain
+# and drive there.
+BLOCKER_HZ = 0.9e9
+BLOCKER_DBM = -20.0
+BAND_STEP_HZ = (trim_bench.BAND_STOP_HZ - trim_bench.BAND_START_HZ) / (trim_bench.BAND_POINTS - 1)
+BLOCKER_INDEX = round((BLOCKER_HZ - trim_bench.BAND_START_HZ) / BAND_STEP_HZ)
 
 # NETS
 # Stage 2 and the buffer take their inputs through coupling capacitors, so their transfer
@@ -104,13 +120,14 @@ def netlist_lines(env, title):
              f".include {Path(env['SIGNOFF_HEADER']).resolve()}",
              f".include {Path(env['SIGNOFF_NETLIST']).resolve()}"]
     lines += [f".include {ROOT / 'circuits' / name}" for name in trim_bench.UPPER_LEVELS]
-    lines += [f".include {ROOT / 'benches' / 'fixture.inc'}", ".param code=0", ""]
+    lines += [f".include {ROOT / 'benches' / 'fixture.inc'}", ".param code=0", ".param low_gain=0", ""]
     return lines + trim_bench.port_lines(float(env["SIGNOFF_TEMP"]))
 
 
-def corner_lines(env, code):
+def corner_lines(env, code, setting):
     return [f"alterparam vdd={env['SIGNOFF_VDD']}", f"alterparam vddb={env['SIGNOFF_VDDB']}",
-            f"alterparam code={code}", "reset", f"option temp={float(env['SIGNOFF_TEMP']):g}"]
+            f"alterparam code={code}", f"alterparam low_gain={setting}", "reset",
+            f"option temp={float(env['SIGNOFF_TEMP']):g}"]
 
 
 def emf_source_lines():
@@ -142,15 +159,16 @@ def complex_names(name):
 
 
 # MACRO AT EVERY CODE
-# One session without resets: codes, supplies and temperature move by alter, and each
-# code gives M3's operating point and the transistors' S21 at 1.6 GHz.
+# One session without resets: codes, supplies, temperature and the setting move by alter,
+# and each code gives M3's operating point and the transistors' S21 at 1.6 GHz in each
+# setting. Production reads stay in full gain.
 
 def macro_deck(env, nets, devices, capacitors):
     lines = netlist_lines(env, "operating points and S21 at every code") + [".control"]
 
     # PRODUCTION READS
     supply = trim_bench.TRIM_SUPPLY
-    lines += trim_bench.condition_lines(supply, supply, trim_bench.TRIM_TEMP)
+    lines += trim_bench.condition_lines(supply, supply, trim_bench.TRIM_TEMP) + trim_bench.setting_lines(supply, 0)
     for code in CODES:
         lines += trim_bench.code_lines(code, supply)
         lines += ["destroy all", f"sp lin 1 {trim_bench.READ_HZ:g} {trim_bench.READ_HZ:g}",
@@ -159,19 +177,23 @@ def macro_deck(env, nets, devices, capacitors):
     # CORNER CONDITIONS
     corner_supply = float(env["SIGNOFF_VDD"])
     lines += trim_bench.condition_lines(corner_supply, float(env["SIGNOFF_VDDB"]), float(env["SIGNOFF_TEMP"]))
-    for code in CODES:
-        lines += trim_bench.code_lines(code, corner_supply) + ["destroy all", "op"]
-        if code == CODES[0]:
-            lines += sum_lines("coupling_farad", [f"@c.{capacitor}.c1[capacitance]" for capacitor in capacitors])
-            lines.append("print coupling_farad")
-        for net in OPERATING_NETS:
-            lines += [f"let op_{net}_{code} = v({nets[net]})", f"print op_{net}_{code}"]
-        for quantity in STAGE2_QUANTITIES:
-            terms = [f"@n.{device}.nsg13_lv_nmos[{quantity}]" for device in devices]
-            lines += sum_lines(f"m3_{quantity}_{code}", terms) + [f"print m3_{quantity}_{code}"]
-        lines += [f"let rs3_drop_{code} = v({nets['s3']}) - v({nets['vss']})", f"print rs3_drop_{code}"]
-        lines += [f"sp lin 1 {trim_bench.READ_HZ:g} {trim_bench.READ_HZ:g}",
-                  f"let s21_{code} = db(s_2_1)", f"print s21_{code}"]
+    for setting in SETTINGS:
+        prefix = PREFIX[setting]
+        lines += trim_bench.setting_lines(corner_supply, setting)
+        for code in CODES:
+            lines += trim_bench.code_lines(code, corner_supply) + ["destroy all", "op"]
+            if setting == 0 and code == CODES[0]:
+                lines += sum_lines("coupling_farad", [f"@c.{capacitor}.c1[capacitance]" for capacitor in capacitors])
+                lines.append("print coupling_farad")
+            for net in OPERATING_NETS:
+                lines += [f"let {prefix}op_{net}_{code} = v({nets[net]})", f"print {prefix}op_{net}_{code}"]
+            for quantity in STAGE2_QUANTITIES:
+                terms = [f"@n.{device}.nsg13_lv_nmos[{quantity}]" for device in devices]
+                lines += sum_lines(f"{prefix}m3_{quantity}_{code}", terms) + [f"print {prefix}m3_{quantity}_{code}"]
+            lines += [f"let {prefix}rs3_drop_{code} = v({nets['s3']}) - v({nets['vss']})",
+                      f"print {prefix}rs3_drop_{code}"]
+            lines += [f"sp lin 1 {trim_bench.READ_HZ:g} {trim_bench.READ_HZ:g}",
+                      f"let {prefix}s21_{code} = db(s_2_1)", f"print {prefix}s21_{code}"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
@@ -179,11 +201,12 @@ OPERATING_NETS = ("g1", "g3", "g4", "rfout")
 
 
 def macro_names():
-    names = ["coupling_farad"]
-    for code in CODES:
-        names += [f"trim_s21_{code}", f"s21_{code}", f"rs3_drop_{code}"]
-        names += [f"op_{net}_{code}" for net in OPERATING_NETS]
-        names += [f"m3_{quantity}_{code}" for quantity in STAGE2_QUANTITIES]
+    names = ["coupling_farad"] + [f"trim_s21_{code}" for code in CODES]
+    for prefix in PREFIX.values():
+        for code in CODES:
+            names += [f"{prefix}s21_{code}", f"{prefix}rs3_drop_{code}"]
+            names += [f"{prefix}op_{net}_{code}" for net in OPERATING_NETS]
+            names += [f"{prefix}m3_{quantity}_{code}" for quantity in STAGE2_QUANTITIES]
     return names
 
 
@@ -216,47 +239,57 @@ def read_point_lines(names):
     return lines
 
 
-BLOCK_FIGURES = ("norton", "out1_admittance", "coupling", "out2_admittance", "buffer_gain", "front_end")
+# Stage 1's figures are read in both settings, out2's only in full gain
+STAGE1_FIGURES = ("norton", "out1_admittance", "coupling", "front_end")
+LATER_FIGURES = ("out2_admittance", "buffer_gain")
 
 
-def block_lines(nets):
+def block_lines(nets, setting):
     band = f"ac {BAND}"
     out1, out2 = nets["out1"], nets["out2"]
+    prefix, suffix = PREFIX[setting], SUFFIX[setting]
     lines = []
 
     # FRONT END: LADDER AND STAGE 1 FROM THE EMF
     lines += emf_source_lines() + ["destroy all", band]
     lines += complex_lines([("out", f"v({out1})"), ("drive", f"v({nets['g1']}) - v({nets['s1']})")])
-    lines += write_lines("ac_input", ["out_re", "out_im", "drive_re", "drive_im"])
-    lines += read_point_lines([("front_end", f"v({out1})")])
+    lines += write_lines(f"ac_input{suffix}", ["out_re", "out_im", "drive_re", "drive_im"])
+    lines += read_point_lines([(f"{prefix}front_end", f"v({out1})")])
     lines += [f"noise v({out1}) vport1 {BAND}", "setplot noise1", "let density = inoise_spectrum^2"]
-    lines += write_lines("noise_input", ["density"])
+    lines += write_lines(f"noise_input{suffix}", ["density"])
 
     # Norton current into out1 held at AC ground
     lines += drive_lines("out1", True, acmag=0) + ["destroy all", band]
-    lines += read_point_lines([("norton", "i(vdrive_out1)")])
+    lines += read_point_lines([(f"{prefix}norton", "i(vdrive_out1)")])
     lines += ["alter vport1 acmag = 0"]
 
     # STAGE 2 AND THE BUFFER, EACH DRIVEN ALONE
     # out1's admittance and the gate divider come with stage 2's drive, out2's admittance
-    # with the buffer's, each as current out of the drive per volt on the net.
-    figures = {"out1": [("out1_admittance", f"-i(vdrive_out1) / v({out1})"),
-                        ("coupling", f"v({nets['g3']}) / v({out1})")],
+    # with the buffer's, each as current out of the drive per volt on the net. In reduced
+    # gain only out1's drive is run again, for out1's admittance, and stage 2's gain from it
+    # goes to the record beside full gain's.
+    figures = {"out1": [(f"{prefix}out1_admittance", f"-i(vdrive_out1) / v({out1})"),
+                        (f"{prefix}coupling", f"v({nets['g3']}) / v({out1})")],
                "out2": [("out2_admittance", f"-i(vdrive_out2) / v({out2})"),
                         ("buffer_gain", f"v({nets['load']}) / v({out2})")]}
     for net, (output, gate) in DRIVEN_BLOCKS.items():
+        if setting and net != "out1":
+            continue
         lines += drive_lines(net, True) + ["destroy all", band]
         lines += complex_lines([("out", f"v({nets[output]})"), ("drive", f"v({nets[gate]})")])
-        lines += write_lines(f"ac_{net}", ["out_re", "out_im", "drive_re", "drive_im"])
+        lines += write_lines(f"ac_{net}{suffix}", ["out_re", "out_im", "drive_re", "drive_im"])
         lines += read_point_lines(figures[net])
-        lines += [f"noise v({nets[output]}) vdrive_{net} {BAND}", "setplot noise1",
-                  "let density = inoise_spectrum^2"]
-        lines += write_lines(f"noise_{net}", ["density"]) + drive_lines(net, False)
+        if not setting:
+            lines += [f"noise v({nets[output]}) vdrive_{net} {BAND}", "setplot noise1",
+                      "let density = inoise_spectrum^2"]
+            lines += write_lines(f"noise_{net}", ["density"])
+        lines += drive_lines(net, False)
     return lines
 
 
-def block_names():
-    return [name for figure in BLOCK_FIGURES for name in complex_names(figure)]
+def block_names(setting):
+    figures = STAGE1_FIGURES + (() if setting else LATER_FIGURES)
+    return [name for figure in figures for name in complex_names(PREFIX[setting] + figure)]
 
 
 # TRANSFER SWEEPS
@@ -288,28 +321,35 @@ def blocks_deck(env, nets, levels, code):
     lines += ac_driving_lines(nets) + dc_forcing_lines(nets) + [".control"]
 
     # BLOCKS
-    lines += corner_lines(env, code) + ["destroy all", "op", f"let check_blocks = v({nets['rfout']})",
-                                        "print check_blocks"]
-    lines += block_lines(nets)
+    for setting in SETTINGS:
+        check = f"check_{PREFIX[setting]}blocks"
+        lines += corner_lines(env, code, setting)
+        lines += ["destroy all", "op", f"let {check} = v({nets['rfout']})", f"print {check}"]
+        lines += block_lines(nets, setting)
 
     # TRANSFER SWEEPS
-    for net, (half_width, points) in SWEEPS.items():
-        centre = levels[net]
+    for setting, net in SWEPT:
+        centre = levels[setting][net]
+        half_width, points = SWEEPS[net]
         step = 2 * half_width / (points - 1)
         drive = f"v({nets['g1']}) - v({nets['s1']})" if net == "g1" else f"v({nets[net]})"
-        lines += force_setup(net, levels) + corner_lines(env, code)
-        lines += ["destroy all", "op", f"let check_{net} = v({nets['rfout']})", f"print check_{net}",
+        check = f"check_{PREFIX[setting]}{net}"
+        lines += force_setup(net, levels[setting]) + corner_lines(env, code, setting)
+        lines += ["destroy all", "op", f"let {check} = v({nets['rfout']})", f"print {check}",
                   f"dc vforce_{net} {centre - half_width:.9g} {centre + half_width + step / 2:.9g} {step:.9g}",
                   f"let sweep_in = {drive}", f"let sweep_out = v({nets[SWEPT_OUTPUT[net]]})"]
-        lines += write_lines(f"dc_{net}", ["sweep_in", "sweep_out"])
+        lines += write_lines(f"dc_{net}{SUFFIX[setting]}", ["sweep_in", "sweep_out"])
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-CHECKS = ("blocks",) + tuple(SWEEPS)
+# Only stage 1's sweep is repeated in reduced gain
+SWEPT = [(0, net) for net in SWEEPS] + [(1, "g1")]
+CHECKS = [(setting, "blocks") for setting in SETTINGS] + SWEPT
 
 
 def blocks_deck_names():
-    return [f"check_{name}" for name in CHECKS] + block_names()
+    names = [f"check_{PREFIX[setting]}{name}" for setting, name in CHECKS]
+    return names + [name for setting in SETTINGS for name in block_names(setting)]
 
 
 # RECORDS
@@ -336,45 +376,121 @@ def read_table(path, columns, rows=None):
 
 # MODEL
 
-def blocks_at_trimmed_code(folder):
+BLOCK_NAMES = ("input", "stage2", "buffer")
+SETTING_NAMES = {0: "full gain", 1: "reduced gain (low_gain high)"}
+
+
+@dataclass(frozen=True)
+class SettingModel:
+    """The model in one setting at the trimmed code, beside the transistors' S21 per code."""
+    around: model.ReferenceBlocks
+    points: dict
+    model_s21: dict
+    transistor_s21: dict
+    blocks: list  # at 1.6 GHz
+    blocker_blocks: list  # the same polynomials at the blocker's frequency
+    gains: list
+    noise_figures: list
+
+    @property
+    def error_db(self):
+        return max(abs(self.model_s21[code] - self.transistor_s21[code]) for code in CODES)
+
+    @property
+    def iip3_dbm(self):
+        return model.iip3_dbm(self.blocks)
+
+    def desense_db(self, blocks=None):
+        return model.desensitisation_db(blocks or self.blocker_blocks, model.emf_amplitude(BLOCKER_DBM))
+
+
+def band_tables(folder, setting):
     points = trim_bench.BAND_POINTS
     columns = ["out_re", "out_im", "drive_re", "drive_im"]
-    tables = [read_table(folder / f"ac_{name}.txt", columns, points) for name in ("input", "out1", "out2")]
+    names = (f"input{SUFFIX[setting]}", "out1", "out2")
+    tables = [read_table(folder / f"ac_{name}.txt", columns, points) for name in names]
     frequency = tables[0][:, 0]
+    for name, table in zip(names[1:], tables[1:]):
+        if not np.array_equal(table[:, 0], frequency):
+            raise BenchError(f"ac_{name}.txt lies at other frequencies than ac_{names[0]}.txt")
     gains = [table[:, 1] + 1j * table[:, 2] for table in tables]
     # The first block's drive is M1's gate-source voltage per volt of EMF; the later
     # blocks' is the gate behind the coupling capacitor per volt on the input net.
     drives = [table[:, 3] + 1j * table[:, 4] for table in tables]
-    densities = [read_table(folder / f"noise_{name}.txt", ["density"], points)[:, 1]
-                 for name in ("input", "out1", "out2")]
+    densities = [read_table(folder / f"noise_{name}.txt", ["density"], points)[:, 1] for name in names]
     return frequency, gains, drives, densities
 
 
-def polynomial_blocks(folder, gains, drives):
-    blocks = []
-    for name, net, gain, drive in zip(("input", "stage2", "buffer"), SWEEPS, gains, drives):
-        _, points = SWEEPS[net]
-        table = read_table(folder / f"dc_{net}.txt", ["sweep_in", "sweep_out"], points)
-        # The sweep is symmetric about the operating point, so its middle row is that point
-        fit = model.fit_polynomial(table[:, 1], table[:, 2], table[points // 2, 1])
-        blocks.append(model.block_at_frequency(name, fit, abs(gain[READ_INDEX]),
-                                               abs(drive[READ_INDEX])))
-    return blocks
+def sweep_fit(folder, net, setting):
+    _, points = SWEEPS[net]
+    table = read_table(folder / f"dc_{net}{SUFFIX[setting]}.txt", ["sweep_in", "sweep_out"], points)
+    # The sweep is symmetric about the operating point, so its middle row is that point
+    return model.fit_polynomial(table[:, 1], table[:, 2], table[points // 2, 1])
 
 
-def stage2_point(values, code):
-    current = values[f"m3_ids_{code}"]
+def polynomial_blocks(fits, gains, drives, index):
+    return [model.block_at_frequency(name, fit, abs(gain[index]), abs(drive[index]))
+            for name, fit, gain, drive in zip(BLOCK_NAMES, fits, gains, drives)]
+
+
+def stage2_point(values, code, setting=0):
+    prefix = PREFIX[setting]
+    current = values[f"{prefix}m3_ids_{code}"]
     if current <= 0:
-        raise BenchError(f"M3 carries {current:g} A at code {code}")
-    m3 = {quantity: values[f"m3_{quantity}_{code}"] for quantity in STAGE2_QUANTITIES}
+        raise BenchError(f"M3 carries {current:g} A at code {code} in {SETTING_NAMES[setting]}")
+    m3 = {quantity: values[f"{prefix}m3_{quantity}_{code}"] for quantity in STAGE2_QUANTITIES}
     return model.Stage2Point(gm=m3["gm"], gmb=m3["gmb"], gds=m3["gds"],
-                             source_ohm=values[f"rs3_drop_{code}"] / current,
+                             source_ohm=values[f"{prefix}rs3_drop_{code}"] / current,
                              gate_total=m3["cgg"] + m3["cgsol"] + m3["cgdol"],
                              gate_drain=m3["cgd"] + m3["cgdol"], gate_source=m3["cgs"] + m3["cgsol"])
 
 
 def figure(values, name):
     return complex(values[f"{name}_re"], values[f"{name}_im"])
+
+
+def reference_blocks(values, blocks_values, setting):
+    """Stage 1's Norton current and out1's admittance in this setting, the rest from full gain."""
+    prefix = PREFIX[setting]
+    around = model.ReferenceBlocks(
+        norton=figure(blocks_values, f"{prefix}norton"),
+        out1_admittance=figure(blocks_values, f"{prefix}out1_admittance"),
+        coupling=figure(blocks_values, f"{prefix}coupling"), coupling_farad=values["coupling_farad"],
+        out2_admittance=figure(blocks_values, "out2_admittance"), buffer=figure(blocks_values, "buffer_gain"),
+        omega=2 * np.pi * trim_bench.READ_HZ)
+
+    # Stage 1's Norton current over out1's admittance must give the voltage that the same
+    # session measured at out1, or one of the two drives was not switched as the deck says
+    measured = figure(blocks_values, f"{prefix}front_end")
+    mismatch = abs(around.norton / around.out1_admittance / measured - 1)
+    if mismatch > NORTON_TOLERANCE:
+        raise BenchError(f"stage 1's Norton current over out1's admittance is {mismatch:.2e} away "
+                         f"from out1's own voltage in {SETTING_NAMES[setting]}")
+    return around
+
+
+def setting_model(folder, values, blocks_values, code, setting, later_fits):
+    # GAIN PER CODE
+    # The front end, stage 2's gate divider, the load at out2 and the buffer come from the
+    # block runs at the trimmed code; M3 from each code's own operating point.
+    around = reference_blocks(values, blocks_values, setting)
+    points = {index: stage2_point(values, index, setting) for index in CODES}
+    model_s21 = model.s21_per_code(around, points, code)
+    transistor_s21 = {index: values[f"{PREFIX[setting]}s21_{index}"] for index in CODES}
+
+    # TRIMMED CODE
+    frequency, gains, drives, densities = band_tables(folder, setting)
+    for index, hertz in ((READ_INDEX, trim_bench.READ_HZ), (BLOCKER_INDEX, BLOCKER_HZ)):
+        if abs(frequency[index] - hertz) > 1.0:
+            raise BenchError(f"band point {index} lies at {frequency[index]:g} Hz, not {hertz:g} Hz")
+    fits = [sweep_fit(folder, "g1", setting)] + later_fits
+    noise_figures = [model.noise_figure_db([density[index] for density in densities],
+                                           [gain[index] for gain in gains])
+                     for index in range(len(frequency))]
+    return SettingModel(around=around, points=points, model_s21=model_s21, transistor_s21=transistor_s21,
+                        blocks=polynomial_blocks(fits, gains, drives, READ_INDEX),
+                        blocker_blocks=polynomial_blocks(fits, gains, drives, BLOCKER_INDEX),
+                        gains=gains, noise_figures=noise_figures), frequency
 
 
 def main():
@@ -389,90 +505,126 @@ def main():
     # An untrimmable part is modelled at the code where production leaves it, as in the trim bench
     result = trim.trim(lambda code: values[f"trim_s21_{code}"])
     code = result.code
-    levels = {net: values[f"op_{net}_{code}"] for net in OPERATING_NETS}
+    levels = {setting: {net: values[f"{PREFIX[setting]}op_{net}_{code}"] for net in OPERATING_NETS}
+              for setting in SETTINGS}
 
     # BLOCKS AND TRANSFER SWEEPS
     # Every operating point of the second session must leave rfout where the first left it
-    # at this code; this also shows that the second session drew the same mismatch sample.
+    # at this code and setting; this also shows that the second session drew the same
+    # mismatch sample.
     blocks_values = run_deck(blocks_deck(env, nets, levels, code), folder, blocks_deck_names(),
                              deck_name="model_blocks.sp")
-    for name in CHECKS:
-        shift = blocks_values[f"check_{name}"] - levels["rfout"]
+    for setting, name in CHECKS:
+        shift = blocks_values[f"check_{PREFIX[setting]}{name}"] - levels[setting]["rfout"]
         if abs(shift) > OP_TOLERANCE_V:
-            raise BenchError(f"the {name} run moved rfout from the first session's by {shift * 1e3:.1f} mV")
+            raise BenchError(f"the {name} run in {SETTING_NAMES[setting]} moved rfout from the first "
+                             f"session's by {shift * 1e3:.1f} mV")
 
-    # GAIN PER CODE
-    # The front end, stage 2's gate divider, the load at out2 and the buffer come from the
-    # block runs at the trimmed code; M3 from each code's own operating point.
-    blocks_around = model.ReferenceBlocks(
-        norton=figure(blocks_values, "norton"), out1_admittance=figure(blocks_values, "out1_admittance"),
-        coupling=figure(blocks_values, "coupling"), coupling_farad=values["coupling_farad"],
-        out2_admittance=figure(blocks_values, "out2_admittance"), buffer=figure(blocks_values, "buffer_gain"),
-        omega=2 * np.pi * trim_bench.READ_HZ)
-    # Stage 1's Norton current over out1's admittance must give the voltage that the same
-    # session measured at out1, or one of the two drives was not switched as the deck says
-    measured = figure(blocks_values, "front_end")
-    mismatch = abs(blocks_around.norton / blocks_around.out1_admittance / measured - 1)
-    if mismatch > NORTON_TOLERANCE:
-        raise BenchError(f"stage 1's Norton current over out1's admittance is {mismatch:.2e} away "
-                         "from out1's own voltage")
-    points = {index: stage2_point(values, index) for index in CODES}
-    model_s21 = model.s21_per_code(blocks_around, points, code)
-    error = max(abs(model_s21[index] - values[f"s21_{index}"]) for index in CODES)
-
-    # TRIMMED CODE
-    frequency, gains, drives, densities = blocks_at_trimmed_code(folder)
-    if abs(frequency[READ_INDEX] - trim_bench.READ_HZ) > 1.0:
-        raise BenchError(f"band point {READ_INDEX} lies at {frequency[READ_INDEX]:g} Hz, not 1.6 GHz")
-    blocks = polynomial_blocks(folder, gains, drives)
-    noise_figures = [model.noise_figure_db([density[index] for density in densities],
-                                           [gain[index] for gain in gains])
-                     for index in range(len(frequency))]
-    write_record(folder, result, blocks, model_s21, values, noise_figures, frequency,
-                 points, blocks_around, gains)
+    # MODEL IN EACH SETTING
+    later_fits = [sweep_fit(folder, net, 0) for net in ("g3", "g4")]
+    full, frequency = setting_model(folder, values, blocks_values, code, 0, later_fits)
+    reduced, _ = setting_model(folder, values, blocks_values, code, 1, later_fits)
+    write_record(folder, result, {0: full, 1: reduced}, values, frequency)
 
     print(f"code = {code}")
-    print(f"iip3_dbm = {model.iip3_dbm(blocks):.4f}")
-    print(f"s21_model_db = {model_s21[code]:.4f}")
-    print(f"s21_transistor_db = {values[f's21_{code}']:.4f}")
-    print(f"s21_error_db = {error:.4f}")
-    print(f"nf_db = {max(noise_figures):.4f}")
+    print(f"iip3_dbm = {full.iip3_dbm:.4f}")
+    print(f"s21_model_db = {full.model_s21[code]:.4f}")
+    print(f"s21_transistor_db = {full.transistor_s21[code]:.4f}")
+    print(f"s21_error_db = {full.error_db:.4f}")
+    print(f"nf_db = {max(full.noise_figures):.4f}")
+    print(f"iip3_low_gain_dbm = {reduced.iip3_dbm:.4f}")
+    print(f"iip3_rise_db = {reduced.iip3_dbm - full.iip3_dbm:.4f}")
+    print(f"s21_error_low_gain_db = {reduced.error_db:.4f}")
+    print(f"desense_db = {full.desense_db():.4f}")
+    print(f"desense_low_gain_db = {reduced.desense_db():.4f}")
 
 
-def write_record(folder, result, blocks, model_s21, values, noise_figures, frequency,
-                 points, around, gains):
+def block_lines_of_record(blocks):
+    lines = [f"  {block.name:8s} {block.a1:12.5g} {block.a2:12.5g} {block.a3:12.5g}"
+             f"  iip3 {model.available_power_dbm(model.iip3_amplitude(block)):8.2f} dBm at its input"
+             if block.a3 else f"  {block.name:8s} {block.a1:12.5g} linear" for block in blocks]
     cascade = model.cascade(blocks)
-    load = model.load_admittance(around.out2_admittance, points[result.code])
-    stage2 = model.stage2_gain(around.coupling, points[result.code], load)
-    lines = [f"trimmed code {result.code}"]
+    return lines + [f"  cascade  {cascade.a1:12.5g} {cascade.a2:12.5g} {cascade.a3:12.5g}"]
+
+
+def write_record(folder, result, settings, values, frequency):
+    code = result.code
+    full = settings[0]
+    around = full.around
+    load = model.load_admittance(around.out2_admittance, full.points[code])
+    stage2 = model.stage2_gain(around.coupling, full.points[code], load)
+    lines = [f"trimmed code {code}"]
     if not result.trimmable:
         lines.append(f"untrimmable: {result.untrimmable_reason}")
-    lines.append("blocks at 1.6 GHz (a1, a2 per V, a3 per V^2)")
-    lines += [f"  {block.name:8s} {block.a1:12.5g} {block.a2:12.5g} {block.a3:12.5g}"
-              f"  iip3 {model.available_power_dbm(model.iip3_amplitude(block)):8.2f} dBm at its input"
-              if block.a3 else f"  {block.name:8s} {block.a1:12.5g} linear" for block in blocks]
-    lines.append(f"  cascade  {cascade.a1:12.5g} {cascade.a2:12.5g} {cascade.a3:12.5g}")
-    lines.append("linear blocks at 1.6 GHz at the trimmed code")
+
+    # FULL GAIN
+    lines.append("blocks at 1.6 GHz in full gain (a1, a2 per V, a3 per V^2)")
+    lines += block_lines_of_record(full.blocks)
+    lines.append("linear blocks at 1.6 GHz at the trimmed code in full gain")
     lines.append(f"  front end, v(out1) per V of EMF: {abs(around.norton / around.out1_admittance):.4f}")
     lines.append(f"  stage 2, v(out2) per V at out1, model / transistors: {abs(stage2):.4f} / "
-                 f"{abs(gains[1][READ_INDEX]):.4f} ({20 * np.log10(abs(stage2 / gains[1][READ_INDEX])):+.3f} dB)")
+                 f"{abs(full.gains[1][READ_INDEX]):.4f} "
+                 f"({20 * np.log10(abs(stage2 / full.gains[1][READ_INDEX])):+.3f} dB)")
     lines.append(f"  Gm1 {abs(around.norton) * 1e3:.2f} mS per V of EMF, out1's admittance "
                  f"{around.out1_admittance.real * 1e3:.2f} {around.out1_admittance.imag * 1e3:+.2f}j mS")
-    lines.append(f"  gate divider v(g3)/v(out1) {abs(around.coupling):.4f} with Cc {around.coupling_farad * 1e12:.3f} pF, "
-                 f"buffer v(load)/v(out2) {abs(around.buffer):.4f}")
+    lines.append(f"  gate divider v(g3)/v(out1) {abs(around.coupling):.4f} with Cc "
+                 f"{around.coupling_farad * 1e12:.3f} pF, buffer v(load)/v(out2) {abs(around.buffer):.4f}")
     lines.append(f"  load at out2 without M3: {1 / load.real:.2f} ohm in parallel with "
                  f"{load.imag / around.omega * 1e15:.1f} fF")
-    lines.append("S21 at 1.6 GHz (code, M3 gm mS, gmb mS, gds mS, Rs3 ohm, Id mA, Cin fF, "
-                 "model dB, transistors dB, model less transistors dB)")
-    for index in CODES:
-        point = points[index]
-        lines.append(f"  {index:2d}  {point.gm * 1e3:7.3f}  {point.gmb * 1e3:6.3f}  {point.gds * 1e3:6.3f}"
-                     f"  {point.source_ohm:6.3f}  {values[f'm3_ids_{index}'] * 1e3:6.3f}"
-                     f"  {abs(model.input_capacitance(point, load)) * 1e15:6.1f}"
-                     f"  {model_s21[index]:8.3f}  {values[f's21_{index}']:8.3f}"
-                     f"  {model_s21[index] - values[f's21_{index}']:+7.3f}")
-    lines.append("model noise figure at the trimmed code (GHz, dB)")
-    lines += [f"  {hertz / 1e9:6.3f}  {figure:6.3f}" for hertz, figure in zip(frequency, noise_figures)]
+
+    # REDUCED GAIN
+    reduced = settings[1]
+    stage2_reduced = read_table(folder / f"ac_out1{SUFFIX[1]}.txt", ["out_re", "out_im", "drive_re", "drive_im"],
+                                trim_bench.BAND_POINTS)[READ_INDEX]
+    stage2_reduced = complex(stage2_reduced[1], stage2_reduced[2])
+    lines.append("blocks at 1.6 GHz in reduced gain (stage 2 and the buffer measured in full gain)")
+    lines += block_lines_of_record(reduced.blocks)
+    lines.append("linear blocks at 1.6 GHz at the trimmed code in reduced gain")
+    lines.append(f"  front end, v(out1) per V of EMF: "
+                 f"{abs(reduced.around.norton / reduced.around.out1_admittance):.4f}")
+    lines.append(f"  Gm1 {abs(reduced.around.norton) * 1e3:.2f} mS per V of EMF, out1's admittance "
+                 f"{reduced.around.out1_admittance.real * 1e3:.2f} "
+                 f"{reduced.around.out1_admittance.imag * 1e3:+.2f}j mS, "
+                 f"gate divider {abs(reduced.around.coupling):.4f}")
+    lines.append(f"  stage 2, v(out2) per V at out1, transistors in reduced / full gain: "
+                 f"{abs(stage2_reduced):.4f} / {abs(full.gains[1][READ_INDEX]):.4f}")
+
+    # INTERCEPTS AND BLOCKER
+    lines.append("stage intercepts referred to the source EMF at 1.6 GHz, own cubic term only "
+                 "(dBm available; full gain, reduced gain)")
+    referred = {setting: model.stage_intercepts(settings[setting].blocks) for setting in SETTINGS}
+    for index, name in enumerate(("stage 1 with the ladder", "stage 2", "buffer")):
+        lines.append(f"  {name:24s} " + "  ".join(f"{model.available_power_dbm(referred[setting][index]):8.2f}"
+                                                 for setting in SETTINGS))
+    lines.append(f"  {'cascade':24s} " + "  ".join(f"{settings[setting].iip3_dbm:8.2f}" for setting in SETTINGS))
+    lines.append(f"desensitisation of a small 1.6 GHz tone by a {BLOCKER_DBM:g} dBm blocker at "
+                 f"{BLOCKER_HZ / 1e9:g} GHz, dB (full gain, reduced gain)")
+    lines.append("  blocks at the blocker's frequency   " +
+                 "  ".join(f"{settings[setting].desense_db():7.3f}" for setting in SETTINGS))
+    lines.append("  1.6 GHz blocks standing in          " +
+                 "  ".join(f"{settings[setting].desense_db(settings[setting].blocks):7.3f}" for setting in SETTINGS))
+    lines.append(f"blocks at {BLOCKER_HZ / 1e9:g} GHz (full gain, then reduced gain)")
+    for setting in SETTINGS:
+        lines += block_lines_of_record(settings[setting].blocker_blocks)
+
+    # PER CODE
+    for setting in SETTINGS:
+        state = settings[setting]
+        load = model.load_admittance(state.around.out2_admittance, state.points[code])
+        lines.append(f"S21 at 1.6 GHz in {SETTING_NAMES[setting]} (code, M3 gm mS, gmb mS, gds mS, Rs3 ohm, "
+                     "Id mA, Cin fF, model dB, transistors dB, model less transistors dB)")
+        for index in CODES:
+            point = state.points[index]
+            current = values[f"{PREFIX[setting]}m3_ids_{index}"]
+            lines.append(f"  {index:2d}  {point.gm * 1e3:7.3f}  {point.gmb * 1e3:6.3f}  {point.gds * 1e3:6.3f}"
+                         f"  {point.source_ohm:6.3f}  {current * 1e3:6.3f}"
+                         f"  {abs(model.input_capacitance(point, load)) * 1e15:6.1f}"
+                         f"  {state.model_s21[index]:8.3f}  {state.transistor_s21[index]:8.3f}"
+                         f"  {state.model_s21[index] - state.transistor_s21[index]:+7.3f}")
+
+    lines.append("model noise figure at the trimmed code (GHz, dB in full gain, dB in reduced gain)")
+    lines += [f"  {hertz / 1e9:6.3f}  {first:6.3f}  {second:6.3f}" for hertz, first, second
+              in zip(frequency, full.noise_figures, reduced.noise_figures)]
     (folder / "model_record.txt").write_text("\n".join(lines) + "\n")
 
 

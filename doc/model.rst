@@ -5,7 +5,8 @@ The model in omega_lna/model.py describes the LNA as three memoryless blocks at
 1.6 GHz, each a polynomial y = a1 x + a2 x^2 + a3 x^3. The model bench,
 benches/model.py, measures the blocks on the extracted core at each corner through
 signoff's netlist and prints the cascade's IIP3, its S21 beside the transistors' and
-its noise figure.
+its noise figure. It does so in both gain settings (pin low_gain low and high), and
+adds the desensitisation of a small tone by a blocker.
 
 Blocks
 ------
@@ -31,12 +32,13 @@ Blocks
      - The buffer's input is again a gate behind a coupling capacitor.
 
 The bench runs two ngspice sessions on signoff's netlist. The first loads the deck once
-and moves code, supplies and temperature by `alter`: it reads S21 at 27 C and 1.20 V at
-every code for the production trim, and then, at the corner's supply and temperature,
-M3's operating point and the transistors' S21 at every code. The second session sits at
-the trimmed code and runs the blocks and the transfer sweeps below. Every operating point
-of the second session must leave rfout within 2 mV of the first session's, which also
-shows that both drew the same mismatch sample.
+and moves code, supplies, temperature and low_gain by `alter`: it reads S21 at 27 C and
+1.20 V at every code in full gain for the production trim, and then, at the corner's
+supply and temperature, M3's operating point and the transistors' S21 at every code in
+full gain and again in reduced gain. The second session sits at the trimmed code and runs
+the blocks and the transfer sweeps below. Every operating point of the second session
+must leave rfout within 2 mV of the first session's in the same setting, which also shows
+that both drew the same mismatch sample.
 
 Gain per code
 -------------
@@ -145,6 +147,166 @@ cascade's noise factor is
 
 at each of the 33 points from 0.8 to 2.4 GHz, and nf_db is its highest value.
 
+Reduced gain
+------------
+
+With low_gain high, stage 1's cascode sends only part of M1's signal current to out1 and
+the rest through Md and Rd to vdd, which lowers S21 by about 12 dB. The pin reaches
+neither stage 2 nor the buffer, so the bench measures them in full gain only and measures
+stage 1 in both settings. Production trims in full gain and the code holds in reduced
+gain, so both settings are modelled at the code trimmed in full gain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Measurement
+     - Full gain
+     - Reduced gain
+   * - M3's operating point and the transistors' S21 at 1.6 GHz, every code
+     - yes
+     - yes
+   * - Front end from the EMF (AC and .noise), Norton current into out1
+     - yes
+     - yes
+   * - out1 driven alone: out1's admittance, gate divider, stage 2's gain
+     - yes
+     - yes
+   * - g1 transfer sweep
+     - yes
+     - yes
+   * - out2 driven alone, .noise of stage 2 and the buffer, g3 and g4 sweeps
+     - yes
+     - full gain's serve
+
+S21 per code, IIP3 and noise figure in reduced gain follow the equations above with stage
+1's Norton current, out1's admittance, gate divider, front end and g1 sweep of that setting.
+Stage 2's gain with out1 driven alone is read in both settings and written to the record,
+which shows that the pin leaves it alone.
+
+The bench prints these figures beside the full-gain ones:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Figure
+     - Meaning
+     - Row
+   * - iip3_low_gain_dbm
+     - cascade IIP3 in reduced gain
+     - iip3_low_gain, at least -4 dBm
+   * - iip3_rise_db
+     - iip3_low_gain_dbm less iip3_dbm
+     - iip3_rise, at least 6 dB
+   * - s21_error_low_gain_db
+     - largest distance between the model's S21 at 1.6 GHz and the transistors' in reduced
+       gain, over the 16 codes
+     - model_agreement_low_gain, at most 1 dB
+   * - desense_low_gain_db
+     - desensitisation in reduced gain
+     - desense_low_gain, at most 1 dB
+   * - desense_db
+     - desensitisation in full gain
+     - none
+
+Desensitisation
+~~~~~~~~~~~~~~~
+
+A wanted tone A_w at 1.6 GHz and a blocker A_b at 0.9 GHz, both EMF amplitudes, enter a
+cascade y = c1 x + c2 x^2 + c3 x^3. While A_w is small, the wanted tone leaves with the
+amplitude c1 A_w (1 + (3/2)(c3/c1) A_b^2), and the bench prints the fall of its gain:
+
+    desense = -20 log10(1 + (3/2) (c3/c1) A_b^2)
+
+A positive figure is a loss of gain (c3/c1 negative), a negative one a rise. The blocker
+is -20 dBm available from 50 ohm, an EMF of 63.2 mV. A bracket at or below zero lies
+beyond the cubic model and stops the bench.
+
+c1 and c3 belong to the cascade composed at 0.9 GHz: each block's DC polynomial is scaled
+by its own gain and drive at 0.9 GHz, a point of the band sweeps. This matters for stage 1.
+M1's gate-source voltage per volt of EMF reads 0.445 at 0.9 GHz against 0.239 at 1.6 GHz
+(typ, extracted), close to the ratio of the two frequencies, because the matched input
+drives Cgs with much the same current at both. A 0.9 GHz blocker therefore drives M1
+about 5.4 dB harder than a 1.6 GHz tone of the same power, while out1's gain is flat.
+Within the block model (drive ratio, DC polynomial, load) each block's own cubic term then
+acts on the blocker as it really reaches that block. The second-order products that mix
+again in the next block fall at DC, 0.7 GHz and 2.5 GHz, where the bench measures no
+gains, and Cc passes no DC at all. For those the 0.9 GHz composition is a stand-in, as
+the 1.6 GHz composition is for the two-tone intercept. The record also gives the figure
+with the 1.6 GHz blocks standing in for 0.9 GHz.
+
+Stage intercepts
+~~~~~~~~~~~~~~~~
+
+The record lists each stage's own intercept referred to the source EMF in both settings:
+the block's sqrt(4/3 |a1/a3|) divided by the gain of the blocks ahead of it, as
+available power from 50 ohm. The interaction terms belong to no single stage, which is
+why the cascade lies below each of them.
+
+Results
+~~~~~~~
+
+From ``signoff sim signoff/lna.toml model`` on the extracted core on 2026-12-25, at typ
+(17:16 UTC, code 8) and slow_cold (17:21 UTC, code 7). The layout was still being
+redrawn between the two runs, so each holds the core extracted at its own start.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (model, extracted)
+     - typ, full
+     - typ, reduced
+     - slow_cold, full
+     - slow_cold, reduced
+   * - Cascade IIP3 (dBm)
+     - -8.50
+     - -0.22
+     - -10.08
+     - -2.11
+   * - Stage 1 with the ladder, own intercept at the EMF (dBm)
+     - 10.80
+     - 4.94
+     - 11.06
+     - 4.42
+   * - Stage 2, own intercept at the EMF (dBm)
+     - -3.05
+     - 8.61
+     - -3.23
+     - 8.77
+   * - Buffer, own intercept at the EMF (dBm)
+     - 2.37
+     - 14.03
+     - 0.64
+     - 12.64
+   * - Desensitisation, -20 dBm at 0.9 GHz (dB)
+     - 1.92
+     - 0.22
+     - 3.19
+     - 0.41
+   * - Desensitisation, 1.6 GHz blocks standing in (dB)
+     - 1.33
+     - 0.19
+     - 1.98
+     - 0.29
+   * - S21 error over the 16 codes (dB)
+     - 0.22
+     - 0.30
+     - 0.10
+     - 0.19
+
+On the schematic (17:03 UTC, typ at code 6 and slow_cold at code 5) the reduced gain's
+IIP3 read -0.99 and -2.90 dBm, its rise 7.8 and 7.3 dB, its S21 error 0.48 and 0.35 dB
+and its desensitisation 0.28 and 0.50 dB.
+
+Stage 1's own intercept falls by about 6 dB in reduced gain. Its a1 falls by four while
+its a3 moves little (-0.91 against -0.79 per V^2 at typ, extracted), since the
+split between M2a and Md moves with the signal. As M1's current rises, Rd pulls Md's drain
+down further than R1 pulls out1, so M2a's share grows: over the g1 sweep in reduced gain
+(typ, schematic) out1's share of the current rose from about 0.25 to 0.28. The cascade
+still rises by about 8 dB, because stage 2 and the buffer now sit 12 dB further behind.
+
 Limits of the model
 -------------------
 
@@ -161,3 +323,14 @@ Limits of the model
   not fed back into the first block's input.
 - The gate noise currents of stage 2 and the buffer are left out, since they are
   driven from zero impedance.
+- Paths around out1. With the EMF driving the macro in reduced gain, stage 2's
+  v(out2)/v(out1) reads below its gain with out1 driven alone: by 0.32 dB on the
+  schematic (typ, code 6) and by 0.08 dB on the extracted core (typ, code 8), against 0.04
+  and 0.05 dB above it in full gain (AC runs of the blocks deck, 2026-12-25 17:23 UTC). The
+  model has no term for this, and on the schematic it makes most of the reduced gain's S21
+  error. Its cause was not traced. out1's admittance is nearly the same in both settings,
+  and vss moves by about 0.1 V per volt of EMF on both netlists.
+- In reduced gain stage 1's cubic term comes mostly from the split, and the g1 sweep sees
+  it at DC, where out1's load is R1 alone (32 ohm) and Md's drain sees Rd. At 1.6 GHz
+  out1's load is about 70 ohm. No transient in reduced gain has checked how well the DC
+  sweep stands for 1.6 GHz there.

@@ -40,8 +40,14 @@ def cascade(blocks):
     return reduce(compose, blocks)
 
 
+def check_finite(block):
+    if not all(math.isfinite(value) for value in (block.a1, block.a2, block.a3)):
+        raise ModelError(f"{block.name} holds a coefficient that is not a number")
+
+
 def iip3_amplitude(block):
     """Input amplitude where the extrapolated third-order product meets the fundamental."""
+    check_finite(block)
     if block.a1 == 0:
         raise ModelError(f"{block.name} has no linear gain")
     if block.a3 == 0:
@@ -54,8 +60,59 @@ def available_power_dbm(emf_amplitude, source_ohm=SOURCE_OHM):
     return 10 * math.log10(emf_amplitude ** 2 / (8 * source_ohm) / 1e-3)
 
 
+def emf_amplitude(power_dbm, source_ohm=SOURCE_OHM):
+    """Peak EMF behind the source resistance that makes this available power."""
+    if not math.isfinite(power_dbm):
+        raise ModelError(f"available power {power_dbm} dBm is not a number")
+    return math.sqrt(8 * source_ohm * 1e-3 * 10 ** (power_dbm / 10))
+
+
 def iip3_dbm(blocks):
     return available_power_dbm(iip3_amplitude(cascade(blocks)))
+
+
+def stage_intercepts(blocks):
+    """Each block's own intercept as an EMF amplitude, from its a1 and a3 alone.
+
+    The block's intercept at its own input is divided by the linear gain of the blocks ahead
+    of it. The interaction terms of the cascade belong to no single block and are left out,
+    so the cascade's intercept can lie below every one of these."""
+    if not blocks:
+        raise ModelError("no blocks to refer")
+    amplitudes = []
+    gain_ahead = 1.0
+    for block in blocks:
+        amplitudes.append(iip3_amplitude(block) / abs(gain_ahead))
+        gain_ahead *= block.a1
+    return amplitudes
+
+
+# DESENSITISATION
+
+def desensitisation_db(blocks, blocker_amplitude):
+    """Fall of a small wanted tone's gain in dB under a blocker of this EMF amplitude.
+
+    For x = A_w cos(w_w t) + A_b cos(w_b t) into the cascade y = c1 x + c2 x^2 + c3 x^3, the
+    wanted tone leaves as c1 A_w (1 + (3/2)(c3/c1) A_b^2) while A_w is small, so
+
+        desense = -20 log10(1 + (3/2) (c3/c1) A_b^2)
+
+    A positive figure is a loss of gain (c3/c1 negative), a negative one a rise. The blocks
+    should carry the blocker's own gains, each scaled to the blocker's frequency, so that a
+    block's own cubic term acts on the blocker as it reaches that block. A blocker beyond the
+    cubic's reach (a bracket at or below zero) is refused rather than clipped."""
+    if not math.isfinite(blocker_amplitude) or blocker_amplitude < 0:
+        raise ModelError(f"blocker amplitude {blocker_amplitude} V is not an amplitude")
+    for block in blocks:
+        check_finite(block)
+    total = cascade(blocks)
+    if total.a1 == 0:
+        raise ModelError(f"{total.name} has no linear gain")
+    factor = 1 + 1.5 * total.a3 / total.a1 * blocker_amplitude ** 2
+    if not factor > 0:
+        raise ModelError(f"a blocker of {blocker_amplitude:g} V lies beyond the third-order model "
+                         f"of {total.name} (gain factor {factor:g})")
+    return -20 * math.log10(factor)
 
 
 # FITS AND SCALING

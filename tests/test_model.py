@@ -245,3 +245,102 @@ def test_divider_without_a_capacitor_is_refused():
 def test_unbiased_stage_is_refused(gm, gds, source_ohm):
     with pytest.raises(ModelError):
         model.degenerated(model.Stage2Point(gm=gm, gmb=0.0, gds=gds, source_ohm=source_ohm))
+
+
+# BLOCKER
+
+def wanted_gain_under_blocker(function, wanted, blocker):
+    # Wanted on bin 32 and blocker on bin 18 of 256: no third-order product lands on bin 32
+    n = np.arange(256)
+    x = wanted * np.cos(2 * np.pi * 32 * n / 256) + blocker * np.cos(2 * np.pi * 18 * n / 256)
+    return abs(np.fft.rfft(function(x))[32]) * 2 / 256 / wanted
+
+
+def test_emf_of_available_power():
+    # -20 dBm available from 50 ohm is 10 uW, an EMF of sqrt(8 * 50 * 10 uW) = 63.2 mV
+    assert model.emf_amplitude(-20.0) == pytest.approx(0.0632456, rel=1e-5)
+    assert model.available_power_dbm(model.emf_amplitude(-7.3)) == pytest.approx(-7.3)
+    with pytest.raises(ModelError):
+        model.emf_amplitude(float("nan"))
+
+
+def test_desensitisation_of_a_pure_cubic():
+    # 1 + (3/2)(-2/4)(0.1)^2 = 0.9925
+    block = Block("stage", 4.0, 0.0, -2.0)
+    assert model.desensitisation_db([block], 0.1) == pytest.approx(-20 * math.log10(0.9925))
+    assert model.desensitisation_db([block], 0.1) == pytest.approx(0.06543, rel=1e-3)
+    measured = wanted_gain_under_blocker(lambda x: 4.0 * x - 2.0 * x ** 3, 1e-6, 0.1)
+    assert -20 * math.log10(measured / 4.0) == pytest.approx(model.desensitisation_db([block], 0.1), rel=1e-4)
+
+
+def test_expanding_cubic_reads_negative():
+    block = Block("stage", -4.0, 0.0, 2.0)
+    assert model.desensitisation_db([block], 0.1) == pytest.approx(0.06543, rel=1e-3)
+    assert model.desensitisation_db([Block("stage", 4.0, 0.0, 2.0)], 0.1) == pytest.approx(
+        -20 * math.log10(1.0075))
+
+
+def test_desensitisation_of_a_cascade_matches_two_tones():
+    # The second-order terms of both blocks mix again in the second, as in the intercept
+    first = Block("first", 3.0, 0.4, -0.2)
+    second = Block("second", 5.0, -0.6, -0.3)
+
+    def composed(x):
+        y = 3.0 * x + 0.4 * x ** 2 - 0.2 * x ** 3
+        return 5.0 * y - 0.6 * y ** 2 - 0.3 * y ** 3
+
+    expected = model.desensitisation_db([first, second], 0.01)
+    measured = -20 * math.log10(wanted_gain_under_blocker(composed, 1e-7, 0.01) / 15.0)
+    assert measured == pytest.approx(expected, rel=2e-2)
+    without_interaction = -20 * math.log10(1 + 1.5 * (5.0 * -0.2 + -0.3 * 27.0) / 15.0 * 1e-4)
+    assert expected != pytest.approx(without_interaction, rel=0.1)
+
+
+def test_blocker_beyond_the_cubic_is_refused():
+    # 1 + (3/2)(-1)(1)^2 is below zero
+    with pytest.raises(ModelError):
+        model.desensitisation_db([Block("stage", 1.0, 0.0, -1.0)], 1.0)
+
+
+@pytest.mark.parametrize("blocks, amplitude", [([], 0.1),
+                                                ([Block("stage", 4.0, 0.0, -2.0)], float("nan")),
+                                                ([Block("stage", 4.0, 0.0, -2.0)], -0.1),
+                                                ([Block("stage", 4.0, 0.0, float("nan"))], 0.1),
+                                                ([Block("first", 2.0, float("nan"), -1.0),
+                                                  Block("second", 3.0, 0.0, 0.0)], 0.1),
+                                                ([Block("dead", 0.0, 1.0, -2.0)], 0.1)])
+def test_desensitisation_refuses_bad_input(blocks, amplitude):
+    with pytest.raises(ModelError):
+        model.desensitisation_db(blocks, amplitude)
+
+
+# STAGE INTERCEPTS
+
+def test_stage_intercepts_referred_to_the_emf():
+    first = Block("first", 2.0, 0.5, -0.25)
+    second = Block("second", -3.0, 0.2, 0.1)
+    # sqrt(4/3 * 2/0.25) at the EMF, and sqrt(4/3 * 3/0.1) at the second's input over the gain of 2
+    own = model.stage_intercepts([first, second])
+    assert own == pytest.approx([math.sqrt(32 / 3), math.sqrt(40) / 2])
+    swapped = model.stage_intercepts([second, first])
+    assert swapped == pytest.approx([math.sqrt(40), math.sqrt(32 / 3) / 3])
+
+
+def test_cascade_lies_below_its_stages_with_interaction():
+    first = Block("first", 3.0, 0.4, -0.2)
+    second = Block("second", 5.0, -0.6, -0.3)
+    cascade = model.iip3_amplitude(model.cascade([first, second]))
+    assert cascade < min(model.stage_intercepts([first, second]))
+
+
+def test_linear_stage_has_no_intercept():
+    own = model.stage_intercepts([Block("ladder", 2.0, 0.0, 0.0), Block("stage", 10.0, 0.0, -40.0)])
+    assert own[0] == math.inf
+    assert own[1] == pytest.approx(math.sqrt(1 / 3) / 2)
+
+
+@pytest.mark.parametrize("blocks", [[], [Block("dead", 0.0, 0.0, -1.0)],
+                                    [Block("garbled", 2.0, 0.0, float("inf"))]])
+def test_stage_intercepts_refuse_bad_input(blocks):
+    with pytest.raises(ModelError):
+        model.stage_intercepts(blocks)

@@ -80,3 +80,78 @@ def test_bench_without_its_environment_fails(tmp_path):
     assert run.returncode != 0
     assert "missing environment" in run.stderr
     assert "=" not in run.stdout
+
+
+# GAIN SETTINGS
+
+ENVIRONMENT = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_DIR": ".",
+               "SIGNOFF_TEMP": "-40", "SIGNOFF_VDD": "1.08", "SIGNOFF_VDDB": "1.08"}
+NETS = model_bench.net_names("")
+LEVELS = {0: {"g1": 0.55, "g3": 0.6, "g4": 0.7, "rfout": 0.4},
+          1: {"g1": 0.56, "g3": 0.61, "g4": 0.71, "rfout": 0.41}}
+
+
+def settings_of_writes(deck, setting_line):
+    """The setting in force at each wrdata and print of a deck, from its setting lines."""
+    setting, writes, prints = None, {}, {}
+    for line in deck.splitlines():
+        held = setting_line(line)
+        if held is not None:
+            setting = held
+        elif line.startswith("wrdata "):
+            writes[line.split()[1]] = setting
+        elif line.startswith("print "):
+            for name in line.split()[1:]:
+                prints[name] = setting
+    return writes, prints
+
+
+def test_blocker_lies_on_a_band_point():
+    start, step = model_bench.trim_bench.BAND_START_HZ, model_bench.BAND_STEP_HZ
+    assert start + model_bench.BLOCKER_INDEX * step == pytest.approx(0.9e9)
+    assert start + model_bench.READ_INDEX * step == pytest.approx(1.6e9)
+
+
+def test_blocks_deck_measures_stage_1_in_each_setting():
+    deck = model_bench.blocks_deck(ENVIRONMENT, NETS, LEVELS, 6)
+
+    def setting_line(line):
+        return int(line.split("=")[1]) if line.startswith("alterparam low_gain=") else None
+
+    writes, prints = settings_of_writes(deck, setting_line)
+    assert writes == {"ac_input.txt": 0, "noise_input.txt": 0, "ac_out1.txt": 0, "noise_out1.txt": 0,
+                      "ac_out2.txt": 0, "noise_out2.txt": 0, "dc_g1.txt": 0, "dc_g3.txt": 0, "dc_g4.txt": 0,
+                      "ac_input_low_gain.txt": 1, "noise_input_low_gain.txt": 1,
+                      "ac_out1_low_gain.txt": 1, "dc_g1_low_gain.txt": 1}
+    for name in model_bench.blocks_deck_names():
+        assert prints[name] == (1 if "low_" in name else 0), name
+    # Each sweep is centred on its own setting's operating point
+    assert "dc vforce_g1 0.51 " in deck and "dc vforce_g1 0.52 " in deck
+    assert deck.count("reset") == 2 + len(model_bench.SWEPT)
+
+
+def test_macro_deck_trims_in_full_gain_and_reads_both_settings():
+    devices, capacitors = ["xlna.xcore.xstage2.xm3"], ["xlna.xcore.xstage2.xcc"]
+    deck = model_bench.macro_deck(ENVIRONMENT, NETS, devices, capacitors)
+
+    def setting_line(line):
+        return float(line.split("=")[1]) if line.startswith("alter vlow_gain dc=") else None
+
+    _, prints = settings_of_writes(deck, setting_line)
+    for name in model_bench.macro_names():
+        if name.startswith("trim_s21_"):
+            assert prints[name] == 0, name
+        else:
+            assert prints[name] == (1.08 if name.startswith("low_") else 0), name
+
+
+def test_stage2_point_of_each_setting():
+    values = {}
+    for prefix, current in (("", 2e-3), ("low_", 2.1e-3)):
+        values.update({f"{prefix}m3_{quantity}_3": 1e-15 for quantity in model_bench.STAGE2_QUANTITIES})
+        values.update({f"{prefix}m3_gm_3": 0.03, f"{prefix}m3_ids_3": current, f"{prefix}rs3_drop_3": 6.6e-3})
+    assert model_bench.stage2_point(values, 3, 0).source_ohm == pytest.approx(3.3)
+    assert model_bench.stage2_point(values, 3, 1).source_ohm == pytest.approx(6.6e-3 / 2.1e-3)
+    values["low_m3_ids_3"] = 0.0
+    with pytest.raises(model_bench.BenchError, match="reduced gain"):
+        model_bench.stage2_point(values, 3, 1)
