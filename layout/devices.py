@@ -132,9 +132,11 @@ def cut_array(cell, layer, box, size, space, enclosure, array_space=None):
     nx, ny, gap = counts[-1]
     if nx < 1 or ny < 1:
         raise ValueError(f"{layer} does not fit in {box}")
+    # The array's corner goes on the grid once, so every cut keeps the pitch. Rounding each cut
+    # instead leaves gaps 5 nm short of the space rule where the corner falls between grid points.
     pitch = size + gap
-    left = x0 + (x1 - x0 - (nx - 1) * pitch - size) / 2
-    bottom = y0 + (y1 - y0 - (ny - 1) * pitch - size) / 2
+    left = snap(x0 + (x1 - x0 - (nx - 1) * pitch - size) / 2)
+    bottom = snap(y0 + (y1 - y0 - (ny - 1) * pitch - size) / 2)
     for i in range(nx):
         for j in range(ny):
             x = snap(left + i * pitch)

@@ -17,12 +17,12 @@ SIZES = {
     "base": ("pmos", {"w": "50u", "l": "1u", "ng": "5"}),
     "dummy": ("pmos", {"w": "20u", "l": "1u", "ng": "2"}),
     "mpb1": ("pmos", {"w": "320u", "l": "1u", "ng": "32"}),
-    "mpcas": ("pmos", {"w": "160u", "l": "1u", "ng": "16"}),
+    "mpcas": ("pmos", {"w": "320u", "l": "1u", "ng": "32"}),
     "mpbs": ("pmos", {"w": "320u", "l": "1u", "ng": "32"}),
     "mpbb": ("pmos", {"w": "320u", "l": "1u", "ng": "32"}),
     "switch": ("pmos", {"w": "2u", "l": "0.13u", "ng": "1"}),  # Ms1-Ms15 and Msbase
-    "m2r": ("nmos", {"w": "3.75u", "l": "0.13u", "ng": "1"}),
-    "rcas": ("rppd", {"w": "0.5u", "l": "11u"}),
+    "m2r": ("nmos", {"w": "7.5u", "l": "0.13u", "ng": "2"}),
+    "rcas": ("rppd", {"w": "1u", "l": "11u"}),
     "inv_p": ("pmos", {"w": "2u", "l": "0.13u", "ng": "1"}),  # trim and pd inverters
     "inv_n": ("nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
     "keeper": ("nmos", {"w": "0.3u", "l": "5u", "ng": "1"}),  # XMkp0-XMkp3 and XMkpd

@@ -19,7 +19,7 @@ BANK_COLUMNS = 7  # two rows of seven, the upper row behind the damper
 
 # FLOORPLAN
 # The bias block sits in the south-west corner with the stages stacked above it, RF side west.
-STAGE_OFFSETS = {"stage1": 0.0, "stage2": 64.0, "buffer": 112.0}  # above the bias block
+STAGE_OFFSETS = {"stage1": 0.0, "stage2": 64.5, "buffer": 112.5}  # above the bias block
 STAGE_GAP = 3.0
 # east of the stage column: two TopMetal2 spines, then Metal4 tracks down to the bias block's east edge
 VSS_SPINE = (2.0, 6.0)
@@ -83,11 +83,13 @@ def core(dev):
     first_track = max(east + TRACK_START, bias_box[1][0] + 2.3)
     tracks = {net: first_track + index * TRACK_PITCH for index, net in enumerate(TRACK_ORDER)}
     stage1, stage2, buffer = pins["stage1"], pins["stage2"], pins["buffer"]
-    ports = {net: stage1[net] for net in ("g1", "s1", "pk")}
+    ports = {net: stage1[net] for net in ("g1", "s1", "pk", "low_gain")}
     ports["rfout"] = buffer["rfout"]
 
     # RF CHAIN
-    rect(cell, "Metal3", (stage1["out1"][1][0], stage1["out1"][1][3] - 1.0, stage1["out1"][1][2], stage2["out1"][1][3]))
+    out1, into = stage1["out1"][1], stage2["out1"][1]
+    rect(cell, "Metal3", (out1[0], out1[3] - 1.0, out1[2], into[3]))
+    rect(cell, "Metal3", (min(out1[0], into[0]), into[1], max(out1[2], into[2]), into[3]))
     rect(cell, "Metal3", (stage2["out2"][1][0], stage2["out2"][1][3] - 1.0, stage2["out2"][1][2], buffer["out2"][1][3]))
 
     # DECOUPLING BANKS
@@ -138,9 +140,10 @@ def core(dev):
         layer, box = stage["vss"]
         rect(cell, layer, (box[0], box[1], vss_spine[1], box[3]))
         via_stack(cell, layer, "TopMetal2", (vss_spine[0], box[3] - 3.4, vss_spine[1], box[3]))
-    layer, box = stage2["vdd"]
-    rect(cell, layer, (box[0], box[1], vdd_spine[1], box[3]))
-    via_stack(cell, layer, "TopMetal2", (vdd_spine[0], box[1], vdd_spine[1], box[3]))
+    for stage in (stage1, stage2):
+        layer, box = stage["vdd"]
+        rect(cell, layer, (box[0], box[1], vdd_spine[1], box[3]))
+        via_stack(cell, layer, "TopMetal2", (vdd_spine[0], box[1], vdd_spine[1], box[3]))
 
     # bias supplies: vdd over the block's top to its spine, vss under the block to the other
     layer, box = bias_pins["vdd"]
@@ -174,7 +177,8 @@ def core(dev):
         via_stack(cell, *ordered(bias_layer, "Metal4"), (track, end[1], track + TRACK_WIDTH, end[3]))
         rect(cell, "Metal4", (track, end[1], track + TRACK_WIDTH, landing[3]))
 
-    # pd_b's track passes stage 2 on its way to the buffer and feeds its clamp too
+    # pd_b's track passes stages 1 and 2 on its way to the buffer and feeds their clamps too
+    onto_track(stage1["pd_b"], tracks["pd_b"])
     onto_track(stage2["pd_b"], tracks["pd_b"])
 
     # PORTS
@@ -182,10 +186,11 @@ def core(dev):
         label(cell, layer, net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 
     # PROBES
-    # The model bench probes these inner nets. Labelled in the top cell, they keep the
+    # The model and mode benches probe these inner nets. Labelled in the top cell, they keep the
     # schematic's flat names in a planted fault's extraction too.
     probes = {"out1": stage2["out1"], "out2": buffer["out2"],
-              "xstage2_g3": stage2["g3"], "xbuffer_g4": buffer["g4"]}
+              "xstage2_g3": stage2["g3"], "xbuffer_g4": buffer["g4"],
+              "xstage1_gb": stage1["gb"], "xstage1_gd": stage1["gd"], "xstage1_dmd": stage1["dmd"]}
     for net, (layer, box) in probes.items():
         rect(cell, layer, box)
         label(cell, layer, net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
