@@ -27,9 +27,10 @@ XCx g1 dmd cap_cmim w=5u l=5u                           ; 38 fF
 * No switch sits between a gate and its capacitor. M2b's and Md's gates are held firmly, and
 * with M2a's in the same ratio the step fell by 1.4 dB from 1.2 to 2.4 GHz (typ, schematic).
 * M2a's gate is left light on purpose: it then follows out1 through M2a's Cgd as Lp lifts
-* out1's impedance, which takes M2a's share down with frequency and holds the step within
-* 0.9 dB over the band. Ra keeps vcas's dip at a change of setting off M2a's gate.
-XCa ga vss cap_cmim w=18u l=18u                         ; 0.49 pF; a micron more side lowers the step about 0.2 dB
+* out1's impedance, which takes M2a's share down with frequency, so the step falls by 1.1 to
+* 1.7 dB over the band instead of 2 dB or more. Ra keeps vcas's dip at a change of setting
+* off M2a's gate.
+XCa ga vss cap_cmim w=14u l=14u                         ; 0.29 pF; 18 um read 0.8 dB less step, 11 um 0.9 dB more (extracted)
 XRa vcas ga vss rppd w=0.5u l=40u                       ; about 20 kohm, its noise filtered by Ca well below the band
 XCb1 gb vss cap_cmim w=35u l=35u                        ; 1.84 pF a half
 XCb2 gb vss cap_cmim w=35u l=35u

@@ -31,7 +31,7 @@ DEVICES = {
     "s1_md2": cascode(HALVES[1]),
     "s1_byp": ("nmos", {"w": "20u", "l": "0.13u", "ng": "4"}),
     "s1_cp": ("cmim", {"w": "11u", "l": "11u"}),
-    "s1_ca": ("cmim", {"w": "18u", "l": "18u"}),
+    "s1_ca": ("cmim", {"w": "14u", "l": "14u"}),
     "s1_ra": ("rppd", {"w": "0.5u", "l": "40u"}),
     "s1_cb": ("cmim", {"w": "35u", "l": "35u"}),  # Cb1 and Cb2
     "s1_cd": ("cmim", {"w": "35u", "l": "35u"}),  # Cd1 and Cd2
