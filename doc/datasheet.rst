@@ -164,6 +164,20 @@ the share of samples inside the window. The bench also writes the S21 and the no
 figure over the band at every code into band_record.csv beside trim_record.txt in its
 run folder.
 
+Gain setting
+------------
+
+low_gain high steps the gain down by about 12 dB for strong blockers, and low_gain low, or
+an open pin, leaves full gain. Stage 1's cascode is split at mid. In full gain M2a and M2b
+carry M1's current to out1. In reduced gain M2a and the steering device Md carry it, so
+about a quarter reaches out1 and the rest flows through Md's own load Rd to vdd. M1's
+current is the same in both settings. Production trims in full gain, and the code holds
+in reduced gain.
+
+The step, S11, K and mu in reduced gain at every code, the noise figure at the trimmed
+code, the model's IIP3 and desensitisation, and the settling after a change of setting
+are given under Reduced gain in the results below.
+
 Power-down
 ----------
 

@@ -22,7 +22,9 @@ MAX_PNG_BYTES = 200_000
 BAND_HZ = (0.8e9, 2.4e9)
 READ_HZ = 1.6e9
 CODES = range(16)
+STEP_CODE = 8  # both settings' S21 is drawn at mid code
 TRIM_FIGURES = ("code", "s21_db", "in_window", "nf_max_db", "s21_ripple_db", "s21_trim_db", "s21_drift_db")
+REDUCED_TRIM_FIGURES = ("code", "s21_db", "nf_max_db", "s21_ripple_db")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TWO_TONE_HEADER = ["corner", "code", "pin_dbm", "fundamental_dbm", "im3_dbm"]
 MODEL_HEADER = ["corner", "code", "iip3_dbm"]
@@ -49,15 +51,26 @@ FIGURES = (
     Figure("trim", "Gain and trim", "datasheet_trim.png",
            ("s21", "trim_yield", "flatness", "trim_drift", "model_agreement")),
     Figure("linearity", "Linearity", "datasheet_linearity.png", ("iip3",)),
+    Figure("reduced_gain", "Reduced gain", "datasheet_reduced_gain.png",
+           ("step", "step_ceiling", "s11_low_gain", "stability_low_gain", "stability_mu_low_gain",
+            "noise_figure_low_gain", "mode_settle", "mode_settle_aim", "mode_step", "mode_rail_excursion",
+            "iip3_low_gain", "iip3_rise", "model_agreement_low_gain", "desense_low_gain")),
     Figure("wake", "Power-down", "datasheet_wake.png",
-           ("off_current", "wake_up", "wake_up_aim", "turn_off", "wake_spur", "wake_spur_plain", "rail_excursion")),
+           ("off_current", "wake_up", "wake_up_aim", "turn_off", "wake_spur", "rail_excursion")),
 )
 OTHER_ROWS = ("power", "m5_vds")
-MODEL_ROWS = ("iip3", "model_agreement")
+MODEL_ROWS = ("iip3", "model_agreement", "iip3_low_gain", "iip3_rise", "model_agreement_low_gain", "desense_low_gain")
+REDUCED_ROWS = next(figure.rows for figure in FIGURES if figure.name == "reduced_gain")
 WAKE_ROWS = next(figure.rows for figure in FIGURES if figure.name == "wake")
-WAKE_POST = ROOT / "benches" / "wake_post.py"
-WAKE_FIGURES = ("off_ua", "supplies_off_ua", "pd_pin_ua", "trim_pins_ua", "iref_ua", "on_ma", "gain_db", "spur_plain_dbc",
-                "settle_drift_db", "woken_gain_db", "wake_ns", "turnoff_ns", "spur_dbc", "rail_excursion_v")
+
+# BENCH OUTPUT
+# Each tuple holds the figures that the datasheet reads from one bench's log, and each must be printed once
+OFF_FIGURES = ("off_ua", "supplies_off_ua", "pd_pin_ua", "trim_pins_ua")
+WAKE_FIGURES = ("turnoff_ns", "gain_db", "wake_ns", "spur_dbc", "spur_fitted_dbc", "rail_excursion_v")
+MODE_FIGURES = ("step_db", "settle_ns", "rail_excursion_v")
+MODEL_REDUCED_FIGURES = ("code", "iip3_low_gain_dbm", "iip3_rise_db", "s21_error_low_gain_db", "desense_db",
+                         "desense_low_gain_db")
+SPARAM_REDUCED_FIGURES = ("s11_max_db", "k_min", "mu_min", "step_min_db", "step_max_db", "step_db")
 
 RECORD_FILE = "release_record.csv"
 RECORD_HEADER = ["row", "label", "limit", "unit", "decimals", "lowest", "lowest_at", "highest", "highest_at"]
@@ -84,8 +97,21 @@ LABELS = {
     "wake_up_aim": "Wake-up, aim (stretch)",
     "turn_off": "Turn-off to 1 % of the on current",
     "wake_spur": "Strongest spur after wake-up",
-    "wake_spur_plain": "Strongest line after wake-up, settling included (stretch)",
     "rail_excursion": "Rail excursion through turn-off and wake-up",
+    "step": "Step to reduced gain, 0.8 to 2.4 GHz, lowest, every code",
+    "step_ceiling": "Step to reduced gain, 0.8 to 2.4 GHz, highest, every code",
+    "s11_low_gain": "S11 in reduced gain, 0.8 to 2.4 GHz, highest, every code",
+    "stability_low_gain": "Rollett K in reduced gain, 0.1 to 10 GHz, lowest, every code",
+    "stability_mu_low_gain": "mu in reduced gain, 0.1 to 10 GHz, lowest, every code",
+    "noise_figure_low_gain": "Noise figure in reduced gain, 0.8 to 2.4 GHz, highest, trimmed code",
+    "mode_settle": "Settling after a low_gain edge, slower of the two",
+    "mode_settle_aim": "Settling after a low_gain edge, aim (stretch)",
+    "mode_step": "Step of the tone's gain to reduced gain",
+    "mode_rail_excursion": "Rail excursion through both low_gain edges",
+    "iip3_low_gain": "IIP3 in reduced gain at 1.6 GHz, trimmed code",
+    "iip3_rise": "IIP3 rise from full to reduced gain",
+    "model_agreement_low_gain": "Model against transistors in reduced gain, S21 at 1.6 GHz",
+    "desense_low_gain": "Desensitisation by the 0.9 GHz blocker in reduced gain",
 }
 
 
@@ -112,6 +138,7 @@ class Run:
     trimmed: dict = field(default_factory=dict)
     nominal: dict = field(default_factory=dict)
     samples: dict = field(default_factory=dict)
+    reduced: dict = field(default_factory=dict)  # trim bench with low_gain high, by corner
 
     def span(self):
         end = "%H:%M" if self.finished.date() == self.started.date() else "%Y-%m-%d %H:%M"
@@ -193,14 +220,105 @@ def read_run(folder):
     return Run(folder, command, started, finished, time_source, values, report)
 
 
-def trim_figures(folder):
-    log = folder / "command.log"
+# BENCH LOGS AND RUN FOLDERS
+def printed_figures(log, names):
     if not log.exists():
         raise RecordError(f"{log} is missing")
     try:
-        return parse_values(log.read_text(), TRIM_FIGURES)
+        return parse_values(log.read_text(), names)
     except SpiceError as error:
         raise RecordError(f"{log}: {error}") from None
+
+
+def measured_figures(log, names):
+    # A meas line may end in the point where it was read (at= ...), which parse_values refuses
+    if not log.exists():
+        raise RecordError(f"{log} is missing")
+    text = log.read_text()
+    figures = {}
+    for name in names:
+        found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+        if len(found) != 1:
+            raise RecordError(f"{log} gives {name} {len(found)} times")
+        try:
+            figures[name] = parse_number(name, found[0])
+        except SpiceError as error:
+            raise RecordError(f"{log}: {error}") from None
+    return figures
+
+
+def trim_figures(folder, names=TRIM_FIGURES):
+    return printed_figures(folder / "command.log", names)
+
+
+CONDITION = re.compile(r"_(code|low_gain)_(\d+)(?:\.0+)?")
+
+
+def bench_runs(run, bench, corners):
+    """Run folders of one bench by corner, code and setting. Mismatch samples and folders of other
+    conditions are passed over."""
+    runs = {}
+    for folder in sorted((run.folder / "spec" / bench).glob("*")):
+        corner = next((name for name in sorted(corners, key=len, reverse=True)
+                       if folder.name == name or folder.name.startswith(name + "_")), None)
+        if not folder.is_dir() or corner is None:
+            continue
+        rest = folder.name[len(corner):]
+        if not re.fullmatch(f"(?:{CONDITION.pattern})*", rest):
+            continue
+        conditions = {name: int(value) for name, value in CONDITION.findall(rest)}
+        key = (corner, conditions.get("code"), conditions.get("low_gain", 0))
+        if key in runs:
+            raise RecordError(f"two {bench} runs at {where_text(*key)}: {runs[key]} and {folder}")
+        runs[key] = folder
+    return runs
+
+
+def where_text(corner, code, low_gain):
+    return corner + (f", code {code}" if code is not None else "") + (", low_gain high" if low_gain else "")
+
+
+def bench_run(runs, run, bench, corner, code=None, low_gain=0):
+    folder = runs.get((corner, code, low_gain))
+    if folder is None:
+        raise RecordError(f"{run.folder}/spec/{bench} holds no run at {where_text(corner, code, low_gain)}")
+    return folder
+
+
+def check_logged(run, specs, corner, figures, log, code=None):
+    # values.csv and the bench's own log must give each row's figure alike
+    for spec in specs:
+        logged = figures[spec["figure"].split(".", 1)[1]]
+        for entry in run.values.get(spec["name"], []):
+            if entry.corner != corner or code is not None and entry.code != code:
+                continue
+            if abs(logged - entry.value) > 1e-3 * max(1.0, abs(logged)):
+                raise RecordError(f"row {spec['name']} reads {entry.value:g} at {corner} in values.csv "
+                                  f"and {logged:g} in {log}, so they are not one run")
+
+
+def bench_of(spec):
+    return spec["figure"].split(".", 1)[0]
+
+
+def low_gain(spec):
+    return spec.get("at", {}).get("low_gain", 0)
+
+
+def rows_code(by_name, names, what):
+    codes = {by_name[name].get("at", {}).get("code") for name in names}
+    if len(codes) != 1 or not isinstance(next(iter(codes)), int):
+        raise RecordError(f"the {what} rows are not read at one trim code: {sorted(map(str, codes))}")
+    return codes.pop()
+
+
+@functools.cache
+def bench_script(name):
+    # The post scripts are bench files, not modules of the package, so they are loaded by path
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def read_trim_runs(run, corners, samples):
@@ -301,67 +419,41 @@ def intercept_lines(pin_dbm, gain_db, iip3_dbm):
     return pin_dbm + gain_db, 3 * pin_dbm - 2 * iip3_dbm + gain_db
 
 
-# WAKE RECORDS
+# POWER-DOWN RECORDS
 @dataclass
 class WakeRecord:
     folder: Path
     code: int
     figures: dict
+    off: dict  # the off bench's figures at the same corner and code
     since_fall: object  # end of each envelope window after pd falls, s
     gain_change: object  # envelope gain less the settled gain, dB
 
 
-@functools.cache
 def wake_post():
-    # The post script is a bench file, not a module of the package, so it is loaded by path
-    spec = importlib.util.spec_from_file_location("wake_post", WAKE_POST)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return bench_script("wake_post")
 
 
-def wake_code(by_name):
-    codes = {by_name[name].get("at", {}).get("code") for name in WAKE_ROWS}
-    if len(codes) != 1 or not isinstance(next(iter(codes)), int):
-        raise RecordError(f"the power-down rows are not read at one trim code: {sorted(map(str, codes))}")
-    return codes.pop()
-
-
-def wake_runs(run):
-    runs = {}
-    for folder in sorted((run.folder / "spec/wake").glob("*")):
-        match = touchstone.RUN_FOLDER.match(folder.name)
-        if folder.is_dir() and match:
-            key = (match.group("corner"), int(match.group("code")))
-            if key in runs:
-                raise RecordError(f"two wake runs at {key[0]}, code {key[1]}: {runs[key]} and {folder}")
-            runs[key] = folder
-    return runs
+def read_off(run, corners, code, specs):
+    runs = bench_runs(run, "off", corners)
+    records = {}
+    for corner in corners:
+        log = bench_run(runs, run, "off", corner, code) / "post.log"
+        records[corner] = printed_figures(log, OFF_FIGURES)
+        check_logged(run, [spec for spec in specs if bench_of(spec) == "off"], corner, records[corner], log)
+    return records
 
 
 def read_wake(run, corners, code, specs):
     post = wake_post()
-    runs = wake_runs(run)
+    off = read_off(run, corners, code, specs)
+    runs = bench_runs(run, "wake", corners)
     records = {}
     for corner in corners:
-        folder = runs.get((corner, code))
-        if folder is None:
-            raise RecordError(f"{run.folder}/spec/wake holds no run at {corner}, code {code}")
+        folder = bench_run(runs, run, "wake", corner, code)
         log = folder / "post.log"
-        if not log.exists():
-            raise RecordError(f"{log} is missing")
-        try:
-            figures = parse_values(log.read_text(), WAKE_FIGURES)
-        except SpiceError as error:
-            raise RecordError(f"{log}: {error}") from None
-
-        for spec in specs:
-            figure = spec["figure"].split(".", 1)[1]
-            for entry in run.values.get(spec["name"], []):
-                logged = figures[figure]
-                if entry.corner == corner and abs(logged - entry.value) > 1e-3 * max(1.0, abs(logged)):
-                    raise RecordError(f"row {spec['name']} reads {entry.value:g} at {corner} in values.csv "
-                                      f"and {logged:g} in {log}, so they are not one run")
+        figures = printed_figures(log, WAKE_FIGURES)
+        check_logged(run, [spec for spec in specs if bench_of(spec) == "wake"], corner, figures, log)
 
         path = folder / "wake_wave.txt"
         if not path.exists():
@@ -378,7 +470,74 @@ def read_wake(run, corners, code, specs):
             raise RecordError(f"{path} gives a settled gain of {settled:.4f} dB and {log} "
                               f"{figures['gain_db']:.4f} dB, so they are not one run")
         ends = starts + post.ENVELOPE_CYCLES * post.PERIOD - fall
-        records[corner] = WakeRecord(folder, code, figures, ends, gains - figures["gain_db"])
+        records[corner] = WakeRecord(folder, code, figures, off[corner], ends, gains - figures["gain_db"])
+    return records
+
+
+# REDUCED GAIN RECORDS
+@dataclass
+class ReducedRecord:
+    folder: Path  # the sparam run with low_gain high at STEP_CODE
+    sparam: dict
+    full: touchstone.TwoPort
+    reduced: touchstone.TwoPort
+    trim: dict
+    mode: dict
+    mode_code: int
+    model: dict | None  # None where the run holds no model rows
+
+
+def reduced_trim(run, corner, corners):
+    """The trim bench with low_gain high, which trims in full gain and reads the corner in reduced gain."""
+    if corner not in run.reduced:
+        folder = bench_run(bench_runs(run, "trim", corners), run, "trim", corner, low_gain=1)
+        figures = trim_figures(folder, REDUCED_TRIM_FIGURES)
+        if figures["code"] != run.trimmed[corner]:
+            raise RecordError(f"{folder} trimmed code {figures['code']:g} and {run.folder}/spec/trim/{corner} "
+                              f"code {run.trimmed[corner]}, so they are not one part")
+        run.reduced[corner] = figures
+    return run.reduced[corner]
+
+
+def read_reduced(run, corners, by_name):
+    specs = [by_name[name] for name in REDUCED_ROWS]
+    sparam_specs = [spec for spec in specs if bench_of(spec) == "sparam"]
+    mode_names = [spec["name"] for spec in specs if bench_of(spec) == "mode"]
+    mode_code = rows_code(by_name, mode_names, "change-of-setting")
+    model_specs = [spec for spec in specs if bench_of(spec) == "model"]
+    with_model = any(run.values.get(spec["name"]) for spec in model_specs)
+    sparam_runs, mode_runs = bench_runs(run, "sparam", corners), bench_runs(run, "mode", corners)
+
+    records = {}
+    for corner in corners:
+        folder = bench_run(sparam_runs, run, "sparam", corner, STEP_CODE, 1)
+        log = folder / "run.log"
+        sparam = measured_figures(log, SPARAM_REDUCED_FIGURES)
+        check_logged(run, sparam_specs, corner, sparam, log, STEP_CODE)
+        try:
+            # check_run holds sparam.s2p to the reduced setting's S21 in run.log
+            reduced = touchstone.check_run(folder)
+            full = touchstone.read(folder / "sparam_full.s2p")
+        except touchstone.TouchstoneError as error:
+            raise RecordError(str(error)) from None
+        if full.frequency_hz != reduced.frequency_hz:
+            raise RecordError(f"{folder}: sparam_full.s2p and sparam.s2p lie at different frequencies")
+        step = full.s21_db_at(READ_HZ) - reduced.s21_db_at(READ_HZ)
+        if abs(step - sparam["step_db"]) > 2 * touchstone.AGREEMENT_DB:
+            raise RecordError(f"{folder}: the step at 1.6 GHz reads {step:.4f} dB from sparam_full.s2p and "
+                              f"sparam.s2p and {sparam['step_db']:.4f} dB in run.log, so they are not one run")
+
+        log = bench_run(mode_runs, run, "mode", corner, mode_code) / "post.log"
+        mode = printed_figures(log, MODE_FIGURES)
+        check_logged(run, [by_name[name] for name in mode_names], corner, mode, log)
+
+        model = None
+        if with_model:
+            log = run.folder / "spec/model" / corner / "command.log"
+            model = printed_figures(log, MODEL_REDUCED_FIGURES)
+            check_logged(run, model_specs, corner, model, log)
+        trim = reduced_trim(run, corner, corners)
+        records[corner] = ReducedRecord(folder, sparam, full, reduced, trim, mode, mode_code, model)
     return records
 
 
@@ -467,7 +626,15 @@ def row_result(run, spec, corners, optional):
     elif at_codes is not None:
         span += f", code {at_codes}"
 
-    if bench == "trim" and "samples" not in spec:
+    if bench == "trim" and low_gain(spec):
+        # The reduced setting is read on the nominal part alone
+        for entry in entries:
+            logged = reduced_trim(run, entry.corner, corners)[figure]
+            if abs(logged - entry.value) > 1e-3 * max(1.0, abs(logged)):
+                raise RecordError(f"row {name} reads {entry.value:g} at {entry.corner} in values.csv "
+                                  f"and {logged:g} in its trim run with low_gain high, so they are not one run")
+        span += ", code trimmed in full gain"
+    elif bench == "trim" and "samples" not in spec:
         # Nominal parts come from values.csv, and each must match its own run's log
         for entry in entries:
             logged = run.nominal[entry.corner][figure]
@@ -494,8 +661,8 @@ def results(run, by_name, corners, config_name, skip=()):
         raise RecordError(f"{config_name} holds no row named {', '.join(missing)}")
     read_trim_runs(run, corners, by_name["trim_yield"]["samples"])
 
-    # A run without the wake bench can still give the rest when the figure is skipped
-    optional = MODEL_ROWS + (WAKE_ROWS if "wake" in skip else ())
+    # A run without the wake or mode bench can still give the rest when its figure is skipped
+    optional = MODEL_ROWS + (WAKE_ROWS if "wake" in skip else ()) + (REDUCED_ROWS if "reduced_gain" in skip else ())
     return {name: row_result(run, by_name[name], corners, optional) for name in names}
 
 
@@ -523,19 +690,53 @@ def table_lines(rows):
     return list_table(header, body, "30 14 9 9 9 6 23 12")
 
 
-WAKE_COLUMNS = (("Off current (uA)", "off_ua", 2), ("vdd and vddb (uA)", "supplies_off_ua", 2),
-                ("pd pin (uA)", "pd_pin_ua", 3),
-                ("Trim pins (uA)", "trim_pins_ua", 3), ("Wake-up (ns)", "wake_ns", 0),
-                ("Turn-off (ns)", "turnoff_ns", 0), ("Spur (dBc)", "spur_dbc", 1),
-                ("Line with settling (dBc)", "spur_plain_dbc", 1),
-                ("Settled gain (dB)", "gain_db", 2))
+WAKE_COLUMNS = (("Off current (uA)", "off", "off_ua", 2), ("vdd and vddb (uA)", "off", "supplies_off_ua", 2),
+                ("pd pin (uA)", "off", "pd_pin_ua", 3), ("Trim pins (uA)", "off", "trim_pins_ua", 3),
+                ("Wake-up (ns)", "wake", "wake_ns", 0), ("Turn-off (ns)", "wake", "turnoff_ns", 0),
+                ("Spur (dBc)", "wake", "spur_dbc", 1),
+                ("Spur, settling fitted out (dBc)", "wake", "spur_fitted_dbc", 1),
+                ("Settled gain (dB)", "wake", "gain_db", 2))
 
 
 def wake_table_lines(records):
-    header = ["Corner"] + [title for title, _, _ in WAKE_COLUMNS]
-    body = [[corner] + [f"{record.figures[name]:.{decimals}f}" for _, name, decimals in WAKE_COLUMNS]
-            for corner, record in records.items()]
+    header = ["Corner"] + [title for title, _, _, _ in WAKE_COLUMNS]
+    body = []
+    for corner, record in records.items():
+        sources = {"off": record.off, "wake": record.figures}
+        body.append([corner] + [f"{sources[source][name]:.{decimals}f}" for _, source, name, decimals in WAKE_COLUMNS])
     return list_table(header, body, "14 10 10 10 10 9 9 9 10 9")
+
+
+def worst_over_codes(run, spec, corner, pick):
+    entries = [entry for entry in run.values[spec["name"]] if entry.corner == corner]
+    value = pick(entry.value for entry in entries)
+    codes = [entry.code for entry in entries if entry.value == value]
+    return value, codes
+
+
+def reduced_table_lines(run, by_name, corners, records):
+    header = ["Corner", "Trimmed code", "Step, lowest (dB)", "Step, highest (dB)", "S11, highest (dB)",
+              "Noise figure (dB)", "IIP3 (dBm)", "Desensitisation (dB)", "Desensitisation, full gain (dB)",
+              "Settling (ns)"]
+    body = []
+    for corner, record in records.items():
+        code = run.trimmed[corner]
+        cells = [corner, str(code)]
+        for name, pick, decimals in (("step", min, 2), ("step_ceiling", max, 2), ("s11_low_gain", max, 1)):
+            checked_entries(run, by_name[name], corners)
+            value, codes = worst_over_codes(run, by_name[name], corner, pick)
+            cells.append(f"{value:.{decimals}f} (code {', '.join(map(str, codes))})")
+        cells.append(f"{record.trim['nf_max_db']:.2f}")
+        if record.model is None:
+            cells += [NOT_IN_RUN, "", ""]
+        else:
+            # The model bench trims the part in its own session
+            at = f" (code {record.model['code']:g})" if record.model["code"] != code else ""
+            cells += [f"{record.model[name]:.2f}{at}" for name in ("iip3_low_gain_dbm", "desense_low_gain_db",
+                                                                   "desense_db")]
+        cells.append(f"{record.mode['settle_ns']:.0f}")
+        body.append(cells)
+    return list_table(header, body, "12 8 11 11 11 9 9 10 10 9")
 
 
 # PLOTS
@@ -683,6 +884,36 @@ def plot_linearity(linearity, limits, source, path):
     finish(plt, figure, path, source)
 
 
+def band_points(two_port, values):
+    # The sweep points in the band, and one beyond each edge so the lines reach the axes
+    inside = [index for index, hz in enumerate(two_port.frequency_hz) if BAND_HZ[0] <= hz <= BAND_HZ[1]]
+    chosen = range(max(inside[0] - 1, 0), min(inside[-1] + 2, len(two_port.frequency_hz)))
+    return [two_port.frequency_hz[index] / 1e9 for index in chosen], [touchstone.db(values[index]) for index in chosen]
+
+
+def plot_reduced_gain(records, source, path, run):
+    plt = pyplot()
+    from matplotlib.lines import Line2D
+    figure, axes = plt.subplots(figsize=(8, 4.5))
+    handles = []
+    for corner, record in records.items():
+        colour = COLOURS.get(corner)
+        axes.plot(*band_points(record.full, record.full.s21), color=colour)
+        axes.plot(*band_points(record.reduced, record.reduced.s21), color=colour, linestyle="dashed")
+        handles.append(Line2D([], [], color=colour, label=f"{corner}, step {record.sparam['step_min_db']:.2f} "
+                                                          f"to {record.sparam['step_max_db']:.2f} dB"))
+    handles += [Line2D([], [], color="black", label="full gain"),
+                Line2D([], [], color="black", linestyle="dashed", label="reduced gain, low_gain high")]
+    axes.set_xlim(BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("S21 (dB)")
+    axes.set_title(f"S21 in both settings at code {STEP_CODE}, {source}")
+    axes.grid(True, color="0.85", linewidth=0.5)
+    axes.legend(handles=handles, fontsize=8, loc="center right")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    finish(plt, figure, path, f"{run.folder}, {run.span()}")
+
+
 def plot_wake(records, limits, source, path):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(8, 4.5))
@@ -719,6 +950,10 @@ def caption(figure, run, corners, linearity_source):
                 "and temperature. The circled point is the code that the production trim picked.",
         "linearity": f"Two-tone fundamental and IM3 with the model's intercept, from {linearity_source}. "
                      f"The dotted lines of slope 1 and 3 run through the intercept.",
+        "reduced_gain": f"S21 at code {STEP_CODE} in full gain (solid, sparam_full.s2p) and in reduced gain "
+                        f"(dashed, sparam.s2p), from the sparam bench's run with low_gain high at each corner "
+                        f"(spec/sparam/CORNER_code_{STEP_CODE}_low_gain_1). The legend gives each corner's "
+                        f"step over the band at this code.",
         "wake": "Gain of the -30 dBm 1.6 GHz tone after pd falls, from each corner's wake_wave.txt, less "
                 "the corner's settled gain before pd rose. Each point is one window of four periods, "
                 "placed at the window's end, so the last point outside the band is the wake-up time.",
@@ -726,25 +961,47 @@ def caption(figure, run, corners, linearity_source):
     return texts[figure.name]
 
 
+def reduced_lines(rows, reduced, table, skipped):
+    if reduced is None:
+        return [f"The figure and the corner table were not made in this build: {skipped['reduced_gain']}.", ""]
+    mode_code = next(iter(reduced.values())).mode_code
+    model = ("The model bench is not in this run." if rows["iip3_low_gain"].absent else
+             "IIP3 and the desensitisation under the blocker in both settings are the model's "
+             "(spec/model/CORNER/command.log), at the code that the model bench trimmed.")
+    return [f"With low_gain high the macro runs in reduced gain. The sparam bench reads full gain and then "
+            f"reduced gain on one part at every code, the trim bench trims in full gain and reads the noise "
+            f"figure in reduced gain, and the mode bench (benches/mode.sp) raises and lowers low_gain with a "
+            f"tone on at code {mode_code}.", "",
+            f"The table below gives each corner of the run above, on the {rows['step'].source}. The step is "
+            f"S21 in full gain less S21 in reduced gain. Its lowest and highest over the band and the codes, "
+            f"and the highest S11 in reduced gain over the same, come from values.csv with the codes where "
+            f"they lie. The noise figure is the highest over the band at the code trimmed in full gain "
+            f"(spec/trim/CORNER_low_gain_1/command.log). {model} The settling is the slower of the two "
+            f"changes of setting, from spec/mode/CORNER_code_{mode_code}/post.log.", ""] + table
+
+
 def wake_lines(rows, wake, skipped):
     if wake is None:
         return [f"The figure and the corner table were not made in this build: {skipped['wake']}.", ""]
     code = next(iter(wake.values())).code
-    lines = [f"The wake bench (benches/wake.sp) runs at code {code} at every corner with the tone on. "
-             f"The table below gives the figures that benches/wake_post.py printed into "
-             f"spec/wake/CORNER_code_{code}/post.log of the run above, on the {rows['off_current'].source}. "
-             f"The off current counts vdd, vddb, pd and the four trim pins together, 70 to 120 ns after pd "
-             f"rose, and the columns beside it give the supplies and the pins apart over the same window. "
-             f"The reference current is left out, and each pin's current is its mean, so the tone's ripple "
-             f"through the keepers averages out. The spur is the strongest line beside the tone and its "
-             f"harmonics 580 to 600 ns after pd falls, once the DC's and the tone's linear settling over "
-             f"that window are taken out; the line with settling is the same window's plain spectrum, in "
-             f"which a gain still moving shows on the lines next to the tone. The settled gain is the "
-             f"tone's gain before pd rose.", ""]
+    off, post = bench_script("off_post"), wake_post()
+    lines = [f"The off bench (benches/off.sp) and the wake bench (benches/wake.sp) run at code {code} at every "
+             f"corner, on the {rows['off_current'].source}. The table below gives what benches/off_post.py "
+             f"printed into spec/off/CORNER_code_{code}/post.log and benches/wake_post.py into "
+             f"spec/wake/CORNER_code_{code}/post.log of the run above. The off bench has no tone and reads the "
+             f"off current {off.DELAY * 1e9:.0f} to {(off.DELAY + off.WINDOW) * 1e9:.0f} ns after pd rose. "
+             f"It counts vdd, vddb, pd and the four trim pins together, and the columns beside it give the "
+             f"supplies and the pins apart over the same window. The reference current is left out, and each "
+             f"pin's current is its mean. The wake bench runs with the tone on. Its spur is the strongest line "
+             f"beside the tone and its harmonics in the plain spectrum of the run's last "
+             f"{post.SETTLED_CYCLES} periods, which start at least {post.SPUR_DELAY * 1e9:.0f} ns after pd "
+             f"falls, so a gain still settling counts. The column beside it gives the same window with the "
+             f"DC's and the tone's linear settling fitted out. The settled gain is the tone's gain before pd "
+             f"rose.", ""]
     return lines + wake_table_lines(wake)
 
 
-def document(run, rows, corners, drawn, skipped, linearity_source, wake=None):
+def document(run, rows, corners, drawn, skipped, linearity_source, wake=None, reduced=None, reduced_table=()):
     lines = [f".. Generated by ``python -m omega_lna.datasheet`` (make datasheet) from {run.folder}.",
              "   Edit omega_lna/datasheet.py rather than this file.", ""]
     lines += [f"The tables and the figures other than linearity come from one run: {run.describe()}. "
@@ -755,8 +1012,10 @@ def document(run, rows, corners, drawn, skipped, linearity_source, wake=None):
         if figure.name in drawn:
             lines += [f".. figure:: {figure.file}", "   :width: 100%", "",
                       f"   {caption(figure, run, corners, linearity_source)}", ""]
-        elif figure.name != "wake":
+        elif figure.name not in ("wake", "reduced_gain"):
             lines += [f"The figure was not drawn in this build: {skipped[figure.name]}.", ""]
+        if figure.name == "reduced_gain":
+            lines += reduced_lines(rows, reduced, list(reduced_table), skipped)
         if figure.name == "wake":
             lines += wake_lines(rows, wake, skipped)
         lines += table_lines([rows[name] for name in figure.rows])
@@ -800,8 +1059,23 @@ README_ROWS = (
     ReadmeRow("wake_up_aim", "Wake-up, aim", 0),
     ReadmeRow("turn_off", "Turn-off to 1 % of the on current", 0),
     ReadmeRow("wake_spur", "Spur after wake-up", 1),
-    ReadmeRow("wake_spur_plain", "Line after wake-up, the gain's settling included", 1),
     ReadmeRow("rail_excursion", "Rail excursion through turn-off and wake-up", 3),
+    ReadmeRow("step", "Step to reduced gain, 0.8 to 2.4 GHz, lowest, every code", 2),
+    ReadmeRow("step_ceiling", "Step to reduced gain, 0.8 to 2.4 GHz, highest, every code", 2),
+    ReadmeRow("s11_low_gain", "S11 in reduced gain, 0.8 to 2.4 GHz, every code", 1),
+    ReadmeRow("stability_low_gain", "Rollett K in reduced gain, 0.1 to 10 GHz, every code", 3),
+    ReadmeRow("stability_mu_low_gain", "mu in reduced gain, 0.1 to 10 GHz, every code", 3),
+    ReadmeRow("noise_figure_low_gain", "Noise figure in reduced gain, 0.8 to 2.4 GHz, trimmed code", 2,
+              trimmed=True),
+    ReadmeRow("mode_step", "Tone gain step to reduced gain, code 8", 2),
+    ReadmeRow("mode_settle", "Settling after a low_gain edge, code 8", 0),
+    ReadmeRow("mode_settle_aim", "Settling after a low_gain edge, aim", 0),
+    ReadmeRow("mode_rail_excursion", "Rail excursion through both low_gain edges", 3),
+    ReadmeRow("iip3_low_gain", "IIP3 from the model in reduced gain, trimmed code", 2, trimmed=True),
+    ReadmeRow("iip3_rise", "IIP3 rise from full to reduced gain, trimmed code", 2, trimmed=True),
+    ReadmeRow("model_agreement_low_gain", "Model against transistors in reduced gain, S21 at 1.6 GHz, every code", 3),
+    ReadmeRow("desense_low_gain", "Desensitisation by the 0.9 GHz blocker in reduced gain, trimmed code", 2,
+              trimmed=True),
     ReadmeRow("flatness", "Flatness, 0.8 to 2.4 GHz, trimmed code", 2, trimmed=True),
     ReadmeRow("noise_figure_typical", "Noise figure at typ, trimmed code", 2, trimmed=True),
 )
@@ -1015,10 +1289,16 @@ def build(run_dir, linearity_dir, doc_dir, skip=(), config=ROOT / CONFIG, readme
         record = release_record(run, by_name, corners, own_rows(config), Path(config).name, rows["s11"].source)
         readme_text = readme_with_table(readme, record)
 
+    reduced, reduced_table = None, []
+    if "reduced_gain" not in skip:
+        reduced = read_reduced(run, corners, by_name)
+        reduced_table = reduced_table_lines(run, by_name, corners, reduced)
+
     # The wake waveforms take seconds a corner, so they come last
     wake = None
     if "wake" not in skip:
-        wake = read_wake(run, corners, wake_code(by_name), [by_name[name] for name in WAKE_ROWS])
+        wake = read_wake(run, corners, rows_code(by_name, WAKE_ROWS, "power-down"),
+                         [by_name[name] for name in WAKE_ROWS])
 
     doc_dir = Path(doc_dir)
     doc_dir.mkdir(parents=True, exist_ok=True)
@@ -1027,6 +1307,7 @@ def build(run_dir, linearity_dir, doc_dir, skip=(), config=ROOT / CONFIG, readme
         "noise_figure": lambda path: plot_noise_figure(run, corners, by_name, path),
         "trim": lambda path: plot_trim(run, corners, by_name, path),
         "linearity": lambda path: plot_linearity(linearity, by_name, linearity_source, path),
+        "reduced_gain": lambda path: plot_reduced_gain(reduced, rows["step"].source, path, run),
         "wake": lambda path: plot_wake(wake, by_name, f"{run.folder}, {run.span()}", path),
     }
     drawn, skipped = [], {}
@@ -1040,7 +1321,8 @@ def build(run_dir, linearity_dir, doc_dir, skip=(), config=ROOT / CONFIG, readme
         drawn.append(figure.name)
 
     target = doc_dir / "datasheet_results.rst"
-    target.write_text(document(run, rows, corners, drawn, skipped, linearity_source, wake) + "\n")
+    target.write_text(document(run, rows, corners, drawn, skipped, linearity_source, wake, reduced, reduced_table)
+                      + "\n")
     written = [doc_dir / figure.file for figure in FIGURES if figure.name in drawn] + [target]
     if readme is not None:
         (doc_dir / RECORD_FILE).write_text(record)

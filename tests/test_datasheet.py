@@ -9,14 +9,17 @@ from pathlib import Path
 
 import pytest
 
-from omega_lna import datasheet
+from omega_lna import datasheet, touchstone
+from test_mode_post import mode_post, write_run as write_mode_run
+from test_off_post import off_post, write_run as write_off_run
 from test_readme_results import assert_record_is_generated, assert_sentence_names_run, assert_table_matches
-from test_wake_post import wake_post, write_run
+from test_wake_post import wake_post, write_run as write_wake_run
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
 CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
 TRIMMED = {"typ": 10, "slow_hot": 12, "slow_cold": 11, "fast_cold": 7}
 SAMPLES = 20
+SPECS = {spec["name"]: spec for spec in datasheet.read_config(datasheet.ROOT / datasheet.CONFIG)[0]}
 
 # Nominal trim figures a corner; the samples spread about them
 NOMINAL = {
@@ -30,6 +33,32 @@ YIELD = {"typ": 1.0, "slow_hot": 0.95, "slow_cold": 1.0, "fast_cold": 1.0}
 # Synthetic wake runs a corner: gain recovery time constant and off current
 WAKE = {"typ": (100e-9, 2e-6), "slow_hot": (130e-9, 4e-6), "slow_cold": (150e-9, 1e-6), "fast_cold": (80e-9, 3e-6)}
 WAKE_CODE = 8
+
+# REDUCED GAIN
+# Figures over the codes as the value at code 0 and the change a code, so that the worst lies at
+# code 0 at some corners and at code 15 at others
+SWEPT = {
+    "step": {"typ": (11.60, 0.01), "slow_hot": (11.50, -0.01), "slow_cold": (11.70, 0.02), "fast_cold": (11.66, -0.02)},
+    "step_ceiling": {"typ": (12.40, -0.01), "slow_hot": (12.30, 0.02), "slow_cold": (12.50, -0.02),
+                     "fast_cold": (12.20, 0.01)},
+    "s11_low_gain": {"typ": (-9.0, 0.02), "slow_hot": (-8.8, -0.01), "slow_cold": (-9.5, 0.01),
+                     "fast_cold": (-9.2, -0.02)},
+}
+STEP_AT_READ = {"typ": 11.95, "slow_hot": 11.62, "slow_cold": 12.21, "fast_cold": 11.70}  # at code 8 and 1.6 GHz
+REDUCED_NF = {"typ": 9.8, "slow_hot": 11.2, "slow_cold": 9.1, "fast_cold": 10.4}
+MODEL = {  # the model bench's figures in reduced gain, and desense_db in full gain
+    "typ": {"iip3_low_gain_dbm": -2.1, "iip3_rise_db": 6.9, "s21_error_low_gain_db": 0.42, "desense_db": 0.30,
+            "desense_low_gain_db": 0.12},
+    "slow_hot": {"iip3_low_gain_dbm": -3.2, "iip3_rise_db": 7.2, "s21_error_low_gain_db": 0.61, "desense_db": 0.45,
+                 "desense_low_gain_db": 0.21},
+    "slow_cold": {"iip3_low_gain_dbm": -1.5, "iip3_rise_db": 6.4, "s21_error_low_gain_db": 0.55, "desense_db": 0.25,
+                  "desense_low_gain_db": 0.08},
+    "fast_cold": {"iip3_low_gain_dbm": -2.8, "iip3_rise_db": 6.6, "s21_error_low_gain_db": 0.38, "desense_db": 0.52,
+                  "desense_low_gain_db": 0.17},
+}
+# Synthetic mode runs a corner: time constants after low_gain rises and after it falls
+MODE = {"typ": (40e-9, 20e-9), "slow_hot": (60e-9, 120e-9), "slow_cold": (30e-9, 25e-9), "fast_cold": (50e-9, 30e-9)}
+MODE_CODE = 8
 
 
 def sample_figures(corner, index):
@@ -47,10 +76,17 @@ def trim_log(code, figures):
     return "\n".join(lines) + "\n"
 
 
-def touchstone_text(s21_db):
-    s21 = 10 ** (s21_db / 20)
+def reduced_trim_log(corner, code):
+    # The trim bench with low_gain high prints four figures
+    return (f"code = {code}\ns21_db = {NOMINAL[corner]['s21_db'] - 12:.4f}\n"
+            f"nf_max_db = {REDUCED_NF[corner]:.4f}\ns21_ripple_db = 1.2000\n")
+
+
+def touchstone_text(s21_db, tilt_db=0.0):
+    # tilt_db is the change of S21 from 1.6 GHz to 2 GHz, and the same the other way to 1 GHz
     lines = ["!2-port S-parameter file", "# Hz S RI R 50"]
-    for hz in (1e8, 1e9, 1.6e9, 2e9, 1e10):
+    for hz, tilt in ((1e8, -1.0), (1e9, -1.0), (1.6e9, 0.0), (2e9, 1.0), (1e10, 1.0)):
+        s21 = 10 ** ((s21_db + tilt * tilt_db) / 20)
         lines.append(f" {hz:e}  0.2 0.0  {s21:.7e} 0.0  0.01 0.0  0.3 0.0")
     return "\n".join(lines) + "\n"
 
@@ -65,40 +101,61 @@ def band_text(corner):
     return "\n".join(lines) + "\n"
 
 
-def value_rows(wake, model=False):
-    specs, _ = datasheet.read_config(datasheet.ROOT / datasheet.CONFIG)
+def row_value(name, corner, code, logs):
+    spec = SPECS[name]
+    bench, figure = spec["figure"].split(".")
+    if name == "trim_yield":
+        return YIELD[corner]
+    if name in SWEPT:
+        start, change = SWEPT[name][corner]
+        return start + change * code
+    if bench == "trim":
+        return REDUCED_NF[corner] if datasheet.low_gain(spec) else NOMINAL[corner][figure]
+    if bench in ("wake", "off", "mode"):
+        return logs[bench][corner]["figures"][figure]
+    if bench == "model" and figure in MODEL[corner]:
+        return MODEL[corner][figure]
+    return -5.0 + CORNERS.index(corner) + 0.01 * (code or 0)
+
+
+def value_rows(logs, model=False):
     rows = []
-    for spec in specs:
-        name = spec["name"]
-        bench = spec["figure"].split(".")[0]
-        if bench == "model" and not model:
+    for name, spec in SPECS.items():
+        if spec["figure"].startswith("model.") and not model:
             continue
-        corners = spec.get("corners", CORNERS)
         codes = spec.get("at", {}).get("code")
         codes = codes if isinstance(codes, list) else [codes]
-        for position, corner in enumerate(corners):
+        setting = " low_gain=1" if datasheet.low_gain(spec) else ""
+        for corner in spec.get("corners", CORNERS):
             for code in codes:
-                where = corner if code is None else f"{corner} code={code}"
+                where = (corner if code is None else f"{corner} code={code}") + setting
                 if name == "trim_yield":
-                    rows.append((name, f"{corner}, mean of {SAMPLES} samples", YIELD[corner], ""))
-                elif bench == "trim":
-                    figure = spec["figure"].split(".")[1]
-                    rows.append((name, where, NOMINAL[corner][figure], "dB"))
-                elif bench == "wake":
-                    figure = spec["figure"].split(".")[1]
-                    rows.append((name, where, wake[corner][figure], spec.get("unit", "")))
-                else:
-                    rows.append((name, where, -5.0 + position + 0.01 * (code or 0), spec.get("unit", "")))
+                    where = f"{corner}, mean of {SAMPLES} samples"
+                rows.append((name, where, row_value(name, corner, code, logs), spec.get("unit", "")))
     return rows
 
 
-def make_run(folder, wake, model=False, netlist="configured"):
+def sparam_log(corner):
+    # As ngspice's meas prints it, with the point where a lowest or highest lies
+    code = datasheet.STEP_CODE
+    figures = {"s11_max_db": row_value("s11_low_gain", corner, code, {}),
+               "s21_db": NOMINAL[corner]["s21_db"] - STEP_AT_READ[corner],
+               "k_min": row_value("stability_low_gain", corner, code, {}),
+               "mu_min": row_value("stability_mu_low_gain", corner, code, {}),
+               "step_min_db": row_value("step", corner, code, {}),
+               "step_max_db": row_value("step_ceiling", corner, code, {}), "step_db": STEP_AT_READ[corner]}
+    lines = ["Note: No compatibility mode selected!", "No. of Data Rows : 201"]
+    for name, value in figures.items():
+        at = "" if name in ("s21_db", "step_db") else " at=  1.071519e+09"
+        lines.append(f"{name:<20}=  {value:e}{at}")
+    return "\n".join(lines + ["ngspice-45 done"]) + "\n"
+
+
+def make_run(folder, logs, model=False, netlist="configured"):
     spec = folder / "spec"
     spec.mkdir(parents=True)
-    figures = {corner: case["figures"] for corner, case in wake.items()}
     lines = ["row,where,value,unit,netlist"]
-    lines += [f'{name},"{where}",{value:.6g},{unit},{netlist}'
-              for name, where, value, unit in value_rows(figures, model)]
+    lines += [f'{name},"{where}",{value:.6g},{unit},{netlist}' for name, where, value, unit in value_rows(logs, model)]
     (spec / "values.csv").write_text("\n".join(lines) + "\n")
     (folder / "netlists").mkdir()
     (folder / "netlists/lna_core.spice").write_text("* lna_core, extracted by Magic\n.subckt lna_core a\n.ends\n")
@@ -111,6 +168,13 @@ def make_run(folder, wake, model=False, netlist="configured"):
         (sparam / "run.log").write_text(f"s21_db              =  {NOMINAL[corner]['s21_db']:e}\n")
         (sparam / "run.log.cmd").write_text("ngspice -b run.sp\n")
 
+        reduced = spec / "sparam" / f"{corner}_code_{datasheet.STEP_CODE}_low_gain_1"
+        reduced.mkdir(parents=True)
+        (reduced / "sparam_full.s2p").write_text(touchstone_text(NOMINAL[corner]["s21_db"], 0.3))
+        (reduced / "sparam.s2p").write_text(touchstone_text(NOMINAL[corner]["s21_db"] - STEP_AT_READ[corner], 0.6))
+        (reduced / "run.log").write_text(sparam_log(corner))
+        (reduced / "run.log.cmd").write_text("ngspice -b run.sp\n")
+
         nominal = spec / "trim" / corner
         nominal.mkdir(parents=True)
         (nominal / "command.log").write_text(trim_log(code, NOMINAL[corner]))
@@ -120,52 +184,77 @@ def make_run(folder, wake, model=False, netlist="configured"):
             sample = spec / "trim" / f"{corner}_sample_{index + 1}"
             sample.mkdir()
             (sample / "command.log").write_text(trim_log(code, sample_figures(corner, index)))
+        low = spec / "trim" / f"{corner}_low_gain_1"
+        low.mkdir()
+        (low / "command.log").write_text(reduced_trim_log(corner, code))
+        (low / "command.log.cmd").write_text("python3 benches/trim.py\n")
 
         if model:
             bench = spec / "model" / corner
             bench.mkdir(parents=True)
-            (bench / "command.log").write_text(f"code = {code}\niip3_dbm = -5.0000\n")
+            figures = "".join(f"{name} = {value:.4f}\n" for name, value in MODEL[corner].items())
+            (bench / "command.log").write_text(f"code = {code}\niip3_dbm = -5.0000\n" + figures)
             (bench / "command.log.cmd").write_text("python3 benches/model.py\n")
 
-        records = spec / "wake" / f"{corner}_code_{WAKE_CODE}"
-        records.mkdir(parents=True)
-        (records / "run.log").write_text("Note: No compatibility mode selected!\n")
-        (records / "run.log.cmd").write_text("ngspice -b wake.sp\n")
-        (records / "post.log").write_text(wake[corner]["post"])
-        shutil.copy(wake[corner]["wave"], records / "wake_wave.txt")
+        for name in ("wake", "off", "mode"):
+            records = spec / name / f"{corner}_code_{WAKE_CODE}"
+            records.mkdir(parents=True)
+            (records / "run.log").write_text("Note: No compatibility mode selected!\n")
+            (records / "run.log.cmd").write_text(f"ngspice -b {name}.sp\n")
+            (records / "post.log").write_text(logs[name][corner]["post"])
+        shutil.copy(logs["wake"][corner]["wave"], spec / "wake" / f"{corner}_code_{WAKE_CODE}" / "wake_wave.txt")
     return folder
 
 
-def make_release_run(folder, wake):
-    make_run(folder, wake, model=True)
+def make_release_run(folder, logs):
+    make_run(folder, logs, model=True)
     report = {"version": "1.6c", "name": "lna", "verdict": "PASS", "release": True}
     (folder / "report.json").write_text(json.dumps(report))
     return folder
 
 
+def post_figures(module, folder):
+    # The real post script on a synthetic run, as signoff would call it
+    printed = io.StringIO()
+    with pytest.MonkeyPatch.context() as patch, contextlib.redirect_stdout(printed):
+        patch.setenv("SIGNOFF_DIR", str(folder))
+        module.main()
+    figures = {}
+    for line in printed.getvalue().splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return {"post": printed.getvalue(), "figures": figures}
+
+
 @pytest.fixture(scope="session")
 def wake(tmp_path_factory):
-    # One wake run a corner through the real post script, shared by every fake run folder
+    # One run of each post script a corner, shared by every fake run folder
     cases = {}
     for corner, (wake_tau, off_current) in WAKE.items():
         folder = tmp_path_factory.mktemp(f"wake_{corner}")
-        write_run(folder, wake_tau=wake_tau, off_current=off_current)
-        printed = io.StringIO()
-        with pytest.MonkeyPatch.context() as patch, contextlib.redirect_stdout(printed):
-            patch.setenv("SIGNOFF_DIR", str(folder))
-            wake_post.main()
-        figures = {}
-        for line in printed.getvalue().splitlines():
-            if " = " in line:
-                name, value = line.split(" = ")
-                figures[name] = float(value)
-        cases[corner] = {"post": printed.getvalue(), "wave": folder / "wake_wave.txt", "figures": figures}
+        write_wake_run(folder, wake_tau=wake_tau, off_current=off_current)
+        cases[corner] = post_figures(wake_post, folder) | {"wave": folder / "wake_wave.txt"}
     return cases
 
 
+@pytest.fixture(scope="session")
+def logs(tmp_path_factory, wake):
+    off, mode = {}, {}
+    for corner in CORNERS:
+        folder = tmp_path_factory.mktemp(f"off_{corner}")
+        write_off_run(folder, off_current=WAKE[corner][1])
+        off[corner] = post_figures(off_post, folder)
+        folder = tmp_path_factory.mktemp(f"mode_{corner}")
+        down_tau, up_tau = MODE[corner]
+        write_mode_run(folder, down_tau=down_tau, up_tau=up_tau)
+        mode[corner] = post_figures(mode_post, folder)
+    return {"wake": wake, "off": off, "mode": mode}
+
+
 @pytest.fixture
-def run(tmp_path, wake):
-    return make_run(tmp_path / "run", wake)
+def run(tmp_path, logs):
+    return make_run(tmp_path / "run", logs)
 
 
 def build(run, tmp_path, **options):
@@ -183,8 +272,8 @@ def row_cells(text, label):
 def test_build_draws_every_figure_and_table(run, tmp_path):
     written = build(run, tmp_path)
     names = sorted(path.name for path in written)
-    assert names == ["datasheet_linearity.png", "datasheet_noise_figure.png", "datasheet_results.rst",
-                     "datasheet_sparameters.png", "datasheet_trim.png", "datasheet_wake.png"]
+    assert names == ["datasheet_linearity.png", "datasheet_noise_figure.png", "datasheet_reduced_gain.png",
+                     "datasheet_results.rst", "datasheet_sparameters.png", "datasheet_trim.png", "datasheet_wake.png"]
     for path in written:
         if path.suffix == ".png":
             assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
@@ -192,7 +281,7 @@ def test_build_draws_every_figure_and_table(run, tmp_path):
 
     text = (tmp_path / "doc/datasheet_results.rst").read_text()
     assert text.startswith(".. Generated by ``python -m omega_lna.datasheet``")
-    assert "``signoff sim signoff/lna.toml sparam trim wake`` (no report.json in the folder)" in text
+    assert "``signoff sim signoff/lna.toml mode off sparam trim wake`` (no report.json in the folder)" in text
     assert "file times of the first bench command file and of spec/values.csv" in text
     for figure in datasheet.FIGURES:
         assert f".. figure:: {figure.file}" in text
@@ -214,39 +303,43 @@ def test_build_draws_every_figure_and_table(run, tmp_path):
     assert row_cells(text, "Model against transistors, S21 at 1.6 GHz")[1] == "not in this run"
 
 
-def test_power_down_table(run, tmp_path, wake):
+def test_power_down_table(run, tmp_path, logs):
     text = build(run, tmp_path)[-1].read_text()
     section = text.split("Power-down\n~~~~~~~~~~\n", 1)[1].split("Other rows\n", 1)[0]
     assert ".. figure:: datasheet_wake.png" in section
-    assert "spec/wake/CORNER_code_8/post.log of the run above, on the extracted layout" in section
+    assert "benches/off_post.py printed into spec/off/CORNER_code_8/post.log" in section
+    assert "benches/wake_post.py into spec/wake/CORNER_code_8/post.log of the run above" in section
+    assert "on the extracted layout" in section
+    assert "off current 70 to 120 ns after pd rose" in section
+    assert "the run's last 32 periods, which start at least 1000 ns after pd falls" in section
     assert row_cells(section, "Corner") == ["Off current (uA)", "vdd and vddb (uA)", "pd pin (uA)", "Trim pins (uA)",
-                                            "Wake-up (ns)", "Turn-off (ns)", "Spur (dBc)", "Line with settling (dBc)",
-                                            "Settled gain (dB)"]
+                                            "Wake-up (ns)", "Turn-off (ns)", "Spur (dBc)",
+                                            "Spur, settling fitted out (dBc)", "Settled gain (dB)"]
     for corner, (wake_tau, off_current) in WAKE.items():
         cells = row_cells(section, corner)
-        figures = wake[corner]["figures"]
-        # the synthetic trim pins draw 0.1 uA, which the off current counts with the supplies
-        assert cells[:4] == [f"{off_current * 1e6 + 0.1:.2f}", f"{off_current * 1e6:.2f}", "0.000", "0.100"]
+        figures = logs["wake"][corner]["figures"]
+        # the synthetic pd pin draws 0.4 uA and the trim pins 0.15 uA, which the off current counts with the supplies
+        assert cells[:4] == [f"{off_current * 1e6 + 0.55:.2f}", f"{off_current * 1e6:.2f}", "0.400", "0.150"]
         # within 0.5 dB once 1 - exp(-t / tau) reaches 10^(-0.5/20)
         assert float(cells[4]) == pytest.approx(-wake_tau * 1e9 * math.log(1 - 10 ** (-0.5 / 20)), abs=4)
         assert cells[4:] == [f"{figures['wake_ns']:.0f}", f"{figures['turnoff_ns']:.0f}",
-                             f"{figures['spur_dbc']:.1f}", f"{figures['spur_plain_dbc']:.1f}", "14.00"]
+                             f"{figures['spur_dbc']:.1f}", f"{figures['spur_fitted_dbc']:.1f}", "14.00"]
 
     # The rows come from values.csv, which must agree with each post.log
     cells = row_cells(section, "Off current from vdd, vddb and the pins, pd high")[1:7]
-    assert [float(cell) for cell in cells[:3]] == pytest.approx([2.1, 1.1, 4.1], abs=0.01)
+    assert [float(cell) for cell in cells[:3]] == pytest.approx([2.55, 1.55, 4.55], abs=0.01)
     assert cells[3:] == ["uA", "4 corners, code 8", "extracted layout"]
     assert row_cells(section, "Wake-up, aim (stretch)")[0] == "at most 500 (stretch)"
 
 
-def test_wake_records_of_case(run, wake):
-    specs, _ = datasheet.read_config(datasheet.ROOT / datasheet.CONFIG)
-    by_name = {spec["name"]: spec for spec in specs}
-    specs = [by_name[name] for name in datasheet.WAKE_ROWS]
-    records = datasheet.read_wake(datasheet.read_run(run), CORNERS, WAKE_CODE, specs)
+def test_wake_records_of_case(run, logs):
+    records = datasheet.read_wake(datasheet.read_run(run), CORNERS, WAKE_CODE,
+                                  [SPECS[name] for name in datasheet.WAKE_ROWS])
     assert list(records) == CORNERS
     record = records["slow_cold"]
-    assert record.figures == wake["slow_cold"]["figures"]
+    printed = logs["wake"]["slow_cold"]["figures"]
+    assert record.figures == {name: printed[name] for name in datasheet.WAKE_FIGURES}
+    assert record.off == {name: logs["off"]["slow_cold"]["figures"][name] for name in datasheet.OFF_FIGURES}
     # Gain against time after pd falls, less the settled gain: far down at first, inside the band at the end
     assert record.since_fall[0] == pytest.approx(4 / 1.6e9)
     assert record.gain_change[0] < -20
@@ -255,16 +348,90 @@ def test_wake_records_of_case(run, wake):
     assert inside[0] * 1e9 == pytest.approx(record.figures["wake_ns"], abs=1)
 
 
-def test_model_rows_are_used_when_present(tmp_path, wake):
-    run = make_run(tmp_path / "run", wake, model=True)
+def reduced_section(text):
+    return text.split("Reduced gain\n~~~~~~~~~~~~\n", 1)[1].split("Power-down\n", 1)[0]
+
+
+def test_reduced_gain_section(tmp_path, logs):
+    run = make_run(tmp_path / "run", logs, model=True)
+    written = build(run, tmp_path)
+    assert tmp_path / "doc/datasheet_reduced_gain.png" in written
+    section = reduced_section(written[-1].read_text())
+    assert ".. figure:: datasheet_reduced_gain.png" in section
+    assert "S21 at code 8 in full gain (solid, sparam_full.s2p) and in reduced gain (dashed, sparam.s2p)" in section
+    assert "spec/sparam/CORNER_code_8_low_gain_1" in section
+    assert "spec/mode/CORNER_code_8/post.log" in section
+    assert row_cells(section, "Corner") == [
+        "Trimmed code", "Step, lowest (dB)", "Step, highest (dB)", "S11, highest (dB)", "Noise figure (dB)",
+        "IIP3 (dBm)", "Desensitisation (dB)", "Desensitisation, full gain (dB)", "Settling (ns)"]
+
+    # Each corner's worst over the codes lies at code 0 at some corners and at code 15 at others
+    expected = {"typ": ["11.60 (code 0)", "12.40 (code 0)", "-8.7 (code 15)"],
+                "slow_hot": ["11.35 (code 15)", "12.60 (code 15)", "-8.8 (code 0)"],
+                "slow_cold": ["11.70 (code 0)", "12.50 (code 0)", "-9.3 (code 15)"],
+                "fast_cold": ["11.36 (code 15)", "12.35 (code 15)", "-9.2 (code 0)"]}
+    for corner in CORNERS:
+        cells = row_cells(section, corner)
+        mode = logs["mode"][corner]["figures"]
+        assert cells[:4] == [str(TRIMMED[corner])] + expected[corner]
+        assert cells[4:] == [f"{REDUCED_NF[corner]:.2f}", f"{MODEL[corner]['iip3_low_gain_dbm']:.2f}",
+                             f"{MODEL[corner]['desense_low_gain_db']:.2f}", f"{MODEL[corner]['desense_db']:.2f}",
+                             f"{mode['settle_ns']:.0f}"]
+    # The slower change sets the settling: back to full gain at slow_hot, down to reduced gain at typ
+    assert logs["mode"]["slow_hot"]["figures"]["settle_ns"] == logs["mode"]["slow_hot"]["figures"]["settle_up_ns"]
+    assert logs["mode"]["typ"]["figures"]["settle_ns"] == logs["mode"]["typ"]["figures"]["settle_down_ns"]
+
+    # The rows beneath span the corners and codes
+    assert row_cells(section, "Step to reduced gain, 0.8 to 2.4 GHz, lowest, every code") == [
+        "at least 11", "11.7", "11.35", "12", "dB", "4 corners, 16 codes each", "extracted layout"]
+    assert row_cells(section, "Noise figure in reduced gain, 0.8 to 2.4 GHz, highest, trimmed code")[1:7] == [
+        "9.8", "9.1", "11.2", "dB", "4 corners, code trimmed in full gain", "extracted layout"]
+    settles = [logs["mode"][corner]["figures"]["settle_ns"] for corner in CORNERS]
+    cells = row_cells(section, "Settling after a low_gain edge, slower of the two")
+    assert [float(cell) for cell in cells[2:4]] == pytest.approx([min(settles), max(settles)], abs=0.1)
+    assert cells[5] == "4 corners, code 8"
+    assert row_cells(section, "Settling after a low_gain edge, aim (stretch)")[0] == "at most 200 (stretch)"
+    assert row_cells(section, "Desensitisation by the 0.9 GHz blocker in reduced gain")[1:4] == ["0.12", "0.08", "0.21"]
+
+
+def test_model_trimmed_another_code(tmp_path, logs):
+    run = make_run(tmp_path / "run", logs, model=True)
+    path = run / "spec/model/slow_cold/command.log"
+    path.write_text(path.read_text().replace("code = 11\n", "code = 10\n"))
+    cells = row_cells(reduced_section(build(run, tmp_path, skip={"wake"})[-1].read_text()), "slow_cold")
+    assert cells[0] == "11"
+    assert cells[5:8] == ["-1.50 (code 10)", "0.08 (code 10)", "0.25 (code 10)"]
+
+
+def test_reduced_gain_without_model(run, tmp_path):
+    section = reduced_section(build(run, tmp_path, skip={"wake"})[-1].read_text())
+    assert "The model bench is not in this run." in section
+    assert row_cells(section, "typ")[5:8] == ["not in this run", "", ""]
+    assert row_cells(section, "IIP3 in reduced gain at 1.6 GHz, trimmed code")[1] == "not in this run"
+
+
+def test_reduced_gain_records_of_case(run):
+    records = datasheet.read_run(run)
+    datasheet.read_trim_runs(records, CORNERS, SAMPLES)
+    record = datasheet.read_reduced(records, CORNERS, SPECS)["fast_cold"]
+    assert record.full.s21_db_at(1.6e9) == pytest.approx(14.4, abs=1e-5)
+    assert record.reduced.s21_db_at(1.6e9) == pytest.approx(14.4 - 11.70, abs=1e-5)
+    # the full sweep tilts 0.3 dB and the reduced one 0.6 dB from 1.6 to 2 GHz
+    assert record.full.s21_db_at(2e9) - record.reduced.s21_db_at(2e9) == pytest.approx(11.70 - 0.3, abs=1e-5)
+    assert record.sparam["step_min_db"] == pytest.approx(11.66 - 0.02 * 8)
+    assert record.mode_code == MODE_CODE and record.model is None
+
+
+def test_model_rows_are_used_when_present(tmp_path, logs):
+    run = make_run(tmp_path / "run", logs, model=True)
     text = build(run, tmp_path, skip={"wake"})[-1].read_text()
     assert "not in this run" not in text
     assert row_cells(text, "IIP3 at 1.6 GHz, trimmed code")[1:4] == ["-5", "-5", "-2"]
     assert row_cells(text, "IIP3 at 1.6 GHz, trimmed code")[-1] == "model"
 
 
-def test_schematic_run_says_schematic(tmp_path, wake):
-    run = make_run(tmp_path / "run", wake, netlist="schematic")
+def test_schematic_run_says_schematic(tmp_path, logs):
+    run = make_run(tmp_path / "run", logs, netlist="schematic")
     text = build(run, tmp_path, skip={"wake"})[-1].read_text()
     assert row_cells(text, "S21 at 1.6 GHz after trim")[-1] == "schematic"
 
@@ -388,6 +555,127 @@ def test_run_without_wake_bench(run, tmp_path):
     assert row_cells(text, "S21 at 1.6 GHz after trim")[1] == "13.5"
 
 
+def rewrite(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+def drop_lines(path, start):
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if not line.startswith(start)))
+
+
+def edit_file(name, old, new):
+    return lambda run: rewrite(run / name, old, new)
+
+
+def drop_file(name):
+    return lambda run: (run / name).unlink()
+
+
+def drop_folder(name):
+    return lambda run: shutil.rmtree(run / name)
+
+
+REDUCED_RUN = "spec/sparam/typ_code_8_low_gain_1"
+GARBLED_TOUCHSTONE = "# Hz S RI R 50\n1e8 0.2 0.0 nan\n"
+REDUCED_EDITS = {
+    "sparam run missing": (drop_folder("spec/sparam/slow_cold_code_8_low_gain_1"),
+                           "spec/sparam holds no run at slow_cold, code 8, low_gain high"),
+    "sparam run at another code": (lambda run: (run / REDUCED_RUN).rename(run / "spec/sparam/typ_code_9_low_gain_1"),
+                                   "spec/sparam holds no run at typ, code 8, low_gain high"),
+    "two sparam runs": (lambda run: shutil.copytree(run / REDUCED_RUN, run / "spec/sparam/typ_code_8.0_low_gain_1.0"),
+                        "two sparam runs at typ, code 8, low_gain high"),
+    "full gain missing": (drop_file(f"{REDUCED_RUN}/sparam_full.s2p"), "sparam_full.s2p is missing"),
+    "full gain garbled": (lambda run: (run / REDUCED_RUN / "sparam_full.s2p").write_text(GARBLED_TOUCHSTONE),
+                          "not 9 finite"),
+    "full gain of another run": (lambda run: (run / REDUCED_RUN / "sparam_full.s2p").write_text(touchstone_text(13.0)),
+                                 "the step at 1.6 GHz reads 11.4500 dB .* and 11.9500 dB in run.log"),
+    "full gain on another sweep": (edit_file(f"{REDUCED_RUN}/sparam_full.s2p", "1.000000e+09", "1.100000e+09"),
+                                   "lie at different frequencies"),
+    "reduced gain of another run": (lambda run: (run / REDUCED_RUN / "sparam.s2p").write_text(touchstone_text(2.0)),
+                                    "2.0000 dB in sparam.s2p and 1.5500 dB in run.log"),
+    "step not measured": (lambda run: drop_lines(run / REDUCED_RUN / "run.log", "step_db"), "gives step_db 0 times"),
+    "step of another run": (edit_file("spec/values.csv", 'step,"typ code=8 low_gain=1",11.68',
+                                      'step,"typ code=8 low_gain=1",11.5'),
+                            "row step reads 11.5 at typ in values.csv and 11.68 in .*run.log, so they are not one run"),
+    "step missing at one code": (lambda run: drop_lines(run / "spec/values.csv", 'step,"fast_cold code=3'),
+                                 "63 values of row step, not 64"),
+    "trim run missing": (drop_folder("spec/trim/fast_cold_low_gain_1"),
+                         "spec/trim holds no run at fast_cold, low_gain high"),
+    "trim run of another part": (edit_file("spec/trim/fast_cold_low_gain_1/command.log", "code = 7", "code = 9"),
+                                 "trimmed code 9 and .* code 7, so they are not one part"),
+    "trim run garbled": (edit_file("spec/trim/typ_low_gain_1/command.log", "nf_max_db = 9.8000", "nf_max_db = nan"),
+                         "value of nf_max_db is not finite"),
+    "noise figure of another run": (edit_file("spec/values.csv", 'noise_figure_low_gain,"slow_hot low_gain=1",11.2',
+                                              'noise_figure_low_gain,"slow_hot low_gain=1",10.2'),
+                                    "noise_figure_low_gain reads 10.2 at slow_hot .* so they are not one run"),
+    "mode run missing": (drop_folder("spec/mode/typ_code_8"), "spec/mode holds no run at typ, code 8"),
+    "mode post log missing": (drop_file("spec/mode/slow_hot_code_8/post.log"),
+                              "mode/slow_hot_code_8/post.log is missing"),
+    "mode post log without settling": (lambda run: drop_lines(run / "spec/mode/typ_code_8/post.log", "settle_ns"),
+                                       "no value for settle_ns"),
+    "mode values of another run": (edit_file("spec/values.csv", 'mode_step,"slow_cold code=8",',
+                                             'mode_step,"slow_cold code=8",1'),
+                                   "row mode_step reads 1[0-9.]* at slow_cold in values.csv"),
+}
+
+
+@pytest.mark.parametrize("edit, match", REDUCED_EDITS.values(), ids=REDUCED_EDITS.keys())
+def test_missing_or_garbled_reduced_gain_records(run, tmp_path, edit, match):
+    edit(run)
+    assert_fails_and_writes_nothing(run, tmp_path, match, skip={"wake"})
+
+
+POWER_DOWN_EDITS = {
+    "off run missing": (drop_folder("spec/off/slow_cold_code_8"), "spec/off holds no run at slow_cold, code 8"),
+    "off post log missing": (drop_file("spec/off/typ_code_8/post.log"), "off/typ_code_8/post.log is missing"),
+    "off post log garbled": (edit_file("spec/off/fast_cold_code_8/post.log", "pd_pin_ua = 0.4000", "pd_pin_ua = n/a"),
+                             "value of pd_pin_ua is not a number"),
+    "wake post log without the fitted spur": (lambda run: drop_lines(run / "spec/wake/typ_code_8/post.log", "spur_fit"),
+                                              "no value for spur_fitted_dbc"),
+}
+
+
+@pytest.mark.parametrize("edit, match", POWER_DOWN_EDITS.values(), ids=POWER_DOWN_EDITS.keys())
+def test_missing_or_garbled_power_down_records(run, tmp_path, edit, match):
+    edit(run)
+    assert_fails_and_writes_nothing(run, tmp_path, match)
+
+
+@pytest.mark.parametrize("edit, match", [
+    (drop_file("spec/model/slow_hot/command.log"), "model/slow_hot/command.log is missing"),
+    (lambda run: drop_lines(run / "spec/model/typ/command.log", "desense_db"), "no value for desense_db"),
+    (edit_file("spec/values.csv", 'desense_low_gain,"fast_cold",0.17', 'desense_low_gain,"fast_cold",0.7'),
+     "row desense_low_gain reads 0.7 at fast_cold in values.csv and 0.17 in"),
+])
+def test_missing_or_garbled_model_records(tmp_path, logs, edit, match):
+    run = make_run(tmp_path / "run", logs, model=True)
+    edit(run)
+    assert_fails_and_writes_nothing(run, tmp_path, match, skip={"wake"})
+
+
+def test_run_without_mode_bench(run, tmp_path):
+    stale = tmp_path / "doc/datasheet_reduced_gain.png"
+    stale.parent.mkdir()
+    stale.write_bytes(b"old")
+    shutil.rmtree(run / "spec/mode")
+    path = run / "spec/values.csv"
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines()
+                            if not line.startswith("mode_")))
+    with pytest.raises(datasheet.RecordError, match="0 values of row mode_settle, not 4"):
+        build(run, tmp_path, skip={"wake"})
+    assert stale.read_bytes() == b"old"
+
+    written = build(run, tmp_path, skip={"wake", "reduced_gain"})
+    assert not stale.exists() and stale not in written
+    section = reduced_section(written[-1].read_text())
+    assert "The figure and the corner table were not made in this build: it was left out with --skip" in section
+    assert "Corner" not in section
+    assert row_cells(section, "Settling after a low_gain edge, slower of the two")[1] == "not in this run"
+    assert row_cells(section, "Step to reduced gain, 0.8 to 2.4 GHz, lowest, every code")[1] == "11.7"
+
+
 def test_missing_corner_in_values(run, tmp_path):
     path = run / "spec/values.csv"
     path.write_text("".join(line + "\n" for line in path.read_text().splitlines()
@@ -426,8 +714,8 @@ def test_missing_run_folder(tmp_path, capsys):
 
 # RELEASE RECORD AND README
 @pytest.fixture
-def release(tmp_path, wake):
-    run = make_release_run(tmp_path / "run", wake)
+def release(tmp_path, logs):
+    run = make_release_run(tmp_path / "run", logs)
     readme = shutil.copy(CASES / "readme.md", tmp_path / "README.md")
     return run, readme
 
@@ -437,7 +725,7 @@ def table_cells(readme, label):
     return [cell.strip() for cell in line.strip("|").split("|")][1:]
 
 
-def test_readme_table_and_record_from_run(release, tmp_path):
+def test_readme_table_and_record_from_run(release, tmp_path, logs):
     run, readme = release
     written = build(run, tmp_path, readme=readme)
     record = tmp_path / "doc" / datasheet.RECORD_FILE
@@ -473,15 +761,62 @@ def test_readme_table_and_record_from_run(release, tmp_path):
     assert table_cells(readme, "Model against transistors, S21 at 1.6 GHz, every code")[1:] == [
         "-2.000 dB", "fast_cold"]
     assert table_cells(readme, "Off current, pd high, code 8 (own row)") == [
-        "at most 10 uA", "4.10 uA", "slow_hot at code 8"]
+        "at most 10 uA", "4.55 uA", "slow_hot at code 8"]
     assert table_cells(readme, "Wake-up, aim (own row)")[0] == "at most 500 ns (stretch)"
     assert table_cells(readme, "Rail excursion through turn-off and wake-up (own row)")[1:] == [
+        "0.000 V", "every corner at code 8"]
+
+    # Reduced gain: the lowest step lies at code 15 and the highest S11 at code 15 of another corner
+    assert table_cells(readme, "Step to reduced gain, 0.8 to 2.4 GHz, lowest, every code (own row)") == [
+        "at least 11 dB", "11.35 dB", "slow_hot at code 15"]
+    assert table_cells(readme, "Step to reduced gain, 0.8 to 2.4 GHz, highest, every code (own row)") == [
+        "at most 13 dB", "12.60 dB", "slow_hot at code 15"]
+    assert table_cells(readme, "S11 in reduced gain, 0.8 to 2.4 GHz, every code (own row)") == [
+        "at most -8 dB", "-8.7 dB", "typ at code 15"]
+    assert table_cells(readme, "Noise figure in reduced gain, 0.8 to 2.4 GHz, trimmed code (own row)") == [
+        "at most 13 dB", "11.20 dB", "slow_hot at code 12"]
+    assert table_cells(readme, "IIP3 from the model in reduced gain, trimmed code (own row)") == [
+        "at least -4 dBm", "-3.20 dBm", "slow_hot at code 12"]
+    assert table_cells(readme, "IIP3 rise from full to reduced gain, trimmed code (own row)") == [
+        "at least 6 dB", "6.40 dB", "slow_cold at code 11"]
+    assert table_cells(readme, "Model against transistors in reduced gain, S21 at 1.6 GHz, every code (own row)") == [
+        "at most 1 dB", "0.610 dB", "slow_hot"]
+    assert table_cells(readme, "Desensitisation by the 0.9 GHz blocker in reduced gain, trimmed code (own row)") == [
+        "at most 1 dB", "0.21 dB", "slow_hot at code 12"]
+    settle = max(logs["mode"][corner]["figures"]["settle_ns"] for corner in CORNERS)
+    assert table_cells(readme, "Settling after a low_gain edge, code 8 (own row)") == [
+        "at most 500 ns", f"{settle:.0f} ns", "slow_hot at code 8"]
+    assert table_cells(readme, "Settling after a low_gain edge, aim (own row)")[0] == "at most 200 ns (stretch)"
+    assert table_cells(readme, "Tone gain step to reduced gain, code 8 (own row)")[0] == "11 to 13 dB"
+    assert table_cells(readme, "Rail excursion through both low_gain edges (own row)")[1:] == [
         "0.000 V", "every corner at code 8"]
 
     rows = [line.split(",")[0] for line in record.read_text().splitlines() if not line.startswith("#")][1:]
     specs, _ = datasheet.read_config(datasheet.ROOT / datasheet.CONFIG)
     assert set(rows) == {spec["name"] for spec in specs}
     assert rows.count("s21") == rows.count("noise_figure") == 2
+
+
+@pytest.mark.parametrize("lowered, where", [
+    ({"typ code=0": "11.2"}, "typ at code 0"),
+    ({"fast_cold code=15": "11.2"}, "fast_cold at code 15"),
+    ({"typ code=0": "11.2", "fast_cold code=15": "11.2"}, "typ at code 0 and fast_cold at code 15"),
+])
+def test_lowest_step_in_either_order(release, tmp_path, lowered, where):
+    # The first and the last step in values.csv, each taken lower than slow_hot's 11.35 at code 15
+    run, readme = release
+    path = run / "spec/values.csv"
+    text = path.read_text()
+    for place, value in lowered.items():
+        text = re.sub(rf'(?m)^(step,"{place} low_gain=1"),[^,]+', rf"\g<1>,{value}", text)
+    path.write_text(text)
+    build(run, tmp_path, readme=readme, skip={"wake"})
+    assert table_cells(readme, "Step to reduced gain, 0.8 to 2.4 GHz, lowest, every code (own row)")[1:] == [
+        "11.20 dB", where]
+    section = reduced_section((tmp_path / "doc/datasheet_results.rst").read_text())
+    for place in lowered:
+        corner, code = place.split(" code=")
+        assert row_cells(section, corner)[1] == f"11.20 (code {code})"
 
 
 def test_readme_rewrite_is_repeatable(release, tmp_path):
@@ -539,8 +874,8 @@ def test_readme_row_missing_from_run(release, tmp_path):
     assert_release_fails(run, readme, tmp_path, "no value of row trim_reach_low")
 
 
-def test_readme_needs_model_rows(tmp_path, wake):
-    run = make_run(tmp_path / "run", wake)
+def test_readme_needs_model_rows(tmp_path, logs):
+    run = make_run(tmp_path / "run", logs)
     (run / "report.json").write_text(json.dumps({"version": "1.6c", "name": "lna", "verdict": "PASS"}))
     readme = shutil.copy(CASES / "readme.md", tmp_path / "README.md")
     assert_release_fails(run, readme, tmp_path, "no value of row iip3")
@@ -605,6 +940,29 @@ def test_where_column(where, expected):
 def test_where_without_corner():
     with pytest.raises(datasheet.RecordError):
         datasheet.parse_where(" code=3")
+
+
+def test_bench_output_of_case():
+    # Logs and Touchstone files as the benches wrote them at typ, one `signoff sim` a bench on the extracted core
+    # (the mode bench on the schematic)
+    output = datasheet.Run(CASES / "bench_output", "", None, None, "", {})
+    runs = {bench: datasheet.bench_runs(output, bench, CORNERS) for bench in ("sparam", "trim", "off", "mode", "wake")}
+    assert list(runs["sparam"]) == [("typ", 8, 1)] and list(runs["trim"]) == [("typ", None, 1)]
+
+    folder = datasheet.bench_run(runs["sparam"], output, "sparam", "typ", 8, 1)
+    sparam = datasheet.measured_figures(folder / "run.log", datasheet.SPARAM_REDUCED_FIGURES)
+    full, reduced = touchstone.read(folder / "sparam_full.s2p"), touchstone.check_run(folder)
+    assert full.s21_db_at(1.6e9) - reduced.s21_db_at(1.6e9) == pytest.approx(sparam["step_db"], abs=1e-3)
+    assert sparam["step_min_db"] < sparam["step_db"] < sparam["step_max_db"]
+
+    trim = datasheet.trim_figures(runs["trim"][("typ", None, 1)], datasheet.REDUCED_TRIM_FIGURES)
+    # the trim bench and the sparam bench read the same part at code 8
+    assert trim["code"] == 8 and trim["s21_db"] == pytest.approx(reduced.s21_db_at(1.6e9), abs=1e-3)
+    model = datasheet.printed_figures(output.folder / "spec/model/typ/command.log", datasheet.MODEL_REDUCED_FIGURES)
+    assert model["desense_low_gain_db"] < model["desense_db"]
+    for bench, names in (("off", datasheet.OFF_FIGURES), ("mode", datasheet.MODE_FIGURES),
+                         ("wake", datasheet.WAKE_FIGURES)):
+        datasheet.printed_figures(datasheet.bench_run(runs[bench], output, bench, "typ", 8) / "post.log", names)
 
 
 def test_intercept_lines_meet_at_iip3():
