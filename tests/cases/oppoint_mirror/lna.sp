@@ -1,5 +1,5 @@
 * four diodes of one finger width on iref, so the reference splits 1:4:1:2 by fingers
-.subckt lna rfin rfout iref pd trim0 trim1 trim2 trim3 vdd vddb vss vssb vssi
+.subckt lna rfin rfout iref pd low_gain trim0 trim1 trim2 trim3 vdd vddb vss vssb vssi
 Xcore iref vss lna_core
 .ends lna
 
