@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV := .venv
 VPY := $(VENV)/bin/python
-BENCHES := sparam tone power trim wake
+BENCHES := sparam tone power trim wake off mode
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -79,6 +79,7 @@ touchstone: setup layout
 # The same run rewrites doc/release_record.csv and the README's results table. SKIP=linearity
 # leaves out the linearity figure where LINEARITY_DIR holds no records. SKIP=wake leaves out
 # the power-down figure and corner table, which read each corner's wake_wave.txt.
+# SKIP=reduced_gain leaves out the reduced-gain plot and corner table.
 datasheet: setup
 	$(VPY) -m omega_lna.datasheet --run $(RUN_DIR) --linearity $(LINEARITY_DIR) --readme README.md \
 	  $(addprefix --skip ,$(SKIP))
@@ -116,7 +117,7 @@ crossings-report: setup
 # writes doc/power_down.rst from the runs.
 # make -j3 power-down runs the three at once, eight ngspice runs in all.
 POWER_DOWN_DIR := build/power_down
-POWER_DOWN_SIM := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim verify/lna_power_down.toml wake
+POWER_DOWN_SIM := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim verify/lna_power_down.toml wake off
 
 power-down: power-down-codes power-down-hot power-down-cold
 	$(VPY) -m omega_lna.power_down --runs $(POWER_DOWN_DIR)

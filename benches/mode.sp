@@ -28,12 +28,12 @@ Rload load 0 50
 * The part powers up in full gain, low_gain rises at 1200 ns and falls at 1750 ns, with 1 ns
 * edges. Each setting then holds for 550 ns, so a settling of up to about 520 ns can be read
 * against the gain of the setting's last 20 ns; a slower one fails the bench.
-* trtol of 25 as in the wake bench.
+* trtol of 25 as in the wake bench. Only nets of the core's own level are saved, since the
+* drawn core names stage 1's inner nets apart from the schematic.
 .options trtol=25
 .tran 20p 2300n 1000n 1n
 .save v(rfout) v(emf) v(low_gain) v(vdd) v(vddb) v(vss) v(vssb)
 .save v(xlna.g1) v(xlna.xcore.mid) v(xlna.xcore.out1) v(xlna.xcore.out2) v(xlna.xcore.vcas)
-.save v(xlna.xcore.xstage1.gb) v(xlna.xcore.xstage1.gd) v(xlna.xcore.xstage1.dmd)
 
 * The block ends in quit because ngspice in batch mode would run the analysis again after it.
 .control
@@ -44,7 +44,7 @@ alter @vlow_gain[pwl] = [ 0 0 $&rise_at 0 $&rise_end $&supply $&fall_at $&supply
 run
 set wr_singlescale
 set wr_vecnames
-wrdata mode_wave.txt v(rfout) v(emf) v(low_gain) v(xlna.xcore.vcas) v(xlna.g1) v(xlna.xcore.mid) v(xlna.xcore.out1) v(xlna.xcore.out2) v(xlna.xcore.xstage1.gb) v(xlna.xcore.xstage1.gd) v(xlna.xcore.xstage1.dmd) v(vdd) v(vddb) v(vss) v(vssb)
+wrdata mode_wave.txt v(rfout) v(emf) v(low_gain) v(xlna.xcore.vcas) v(xlna.g1) v(xlna.xcore.mid) v(xlna.xcore.out1) v(xlna.xcore.out2) v(vdd) v(vddb) v(vss) v(vssb)
 quit
 .endc
 

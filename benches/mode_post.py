@@ -17,11 +17,9 @@ TAIL = 20e-9  # margin after a settle time, so that it is not the end of its win
 LARGEST_STEP = 0.15  # of a period, as in the wake bench with the same trtol
 
 SIGNALS = ["v(xlna.g1)", "v(xlna.xcore.mid)", "v(xlna.xcore.out1)", "v(xlna.xcore.out2)",
-           "v(xlna.xcore.xstage1.gb)", "v(xlna.xcore.xstage1.gd)", "v(xlna.xcore.xstage1.dmd)",
            "v(xlna.xcore.vcas)", "v(rfout)"]
 COLUMNS = (["time", "v(rfout)", "v(emf)", "v(low_gain)", "v(xlna.xcore.vcas)", "v(xlna.g1)", "v(xlna.xcore.mid)",
-            "v(xlna.xcore.out1)", "v(xlna.xcore.out2)", "v(xlna.xcore.xstage1.gb)", "v(xlna.xcore.xstage1.gd)",
-            "v(xlna.xcore.xstage1.dmd)", "v(vdd)", "v(vddb)", "v(vss)", "v(vssb)"])
+            "v(xlna.xcore.out1)", "v(xlna.xcore.out2)", "v(vdd)", "v(vddb)", "v(vss)", "v(vssb)"])
 
 
 def read_waveforms(path):

@@ -1,6 +1,7 @@
-LNA power-down: off current, wake-up and turn-off with a 1.6 GHz tone on
+LNA power-down: turn-off and wake-up with a 1.6 GHz tone on
 
 .param code=8
+.param low_gain=0
 .param cold=0
 .param tone_freq=1.6G
 .param tone_emf=20m
@@ -25,16 +26,17 @@ Rload load 0 50
 
 * ANALYSIS
 * The part powers up on, and its settled gain is read from 1160 to 1180 ns. pd rises at
-* 1180 ns and falls again at 1300 ns, when the nodes have discharged, and the run goes on for
-* 600 ns of wake-up, so a wake-up longer than about 560 ns fails the bench, as does a supply
-* current still above 1 % of its on value when the off current is read.
+* 1180 ns and falls again at 1300 ns, when the nodes have discharged. The run goes on for
+* 1120 ns of wake-up, so that a wake-up of up to about 1080 ns can be seen and the spur is
+* read over the last 20 ns, more than 1 us after pd falls. A supply current still above 1 %
+* of its on value 20 ns before pd falls fails the bench. benches/off.sp reads the off current.
 * trtol of 25 (ngspice's own is 7) took the step with the tone on from about 27 ps to about
 * 47 ps on the schematic, 1.75 times fewer steps, at a cost of about 0.01 dB in the gains and
 * 3 dB of spur floor.
 .options trtol=25
-.tran 20p 1900n 1000n 1n
-.save v(rfout) v(emf) v(pd) i(vvdd) i(vvddb) i(vpd) i(vtrim0) i(vtrim1) i(vtrim2) i(vtrim3)
-.save @iref[current] v(xlna.g1) v(xlna.xcore.out1) v(xlna.xcore.out2) v(vdd) v(vddb) v(vss) v(vssb)
+.tran 20p 2420n 1000n 1n
+.save v(rfout) v(emf) v(pd) i(vvdd) i(vvddb)
+.save v(xlna.g1) v(xlna.xcore.out1) v(xlna.xcore.out2) v(vdd) v(vddb) v(vss) v(vssb)
 
 * The block ends in quit because ngspice in batch mode would run the analysis again after it.
 .control
@@ -49,12 +51,10 @@ else
   alter @vpd[pwl] = [ 0 0 1180n 0 1181n $&pd_level 1300n $&pd_level 1301n 0 ]
   run
 end
-* The pins' currents are written signed, since the tone's ripple through the keepers
-* averages out of a pin's DC current but not out of its magnitude.
 let supply = -(i(vvdd) + i(vvddb))
 set wr_singlescale
 set wr_vecnames
-wrdata wake_wave.txt v(rfout) v(emf) v(pd) supply i(vpd) i(vtrim0) i(vtrim1) i(vtrim2) i(vtrim3) @iref[current] v(xlna.g1) v(xlna.xcore.out1) v(xlna.xcore.out2) v(vdd) v(vddb) v(vss) v(vssb)
+wrdata wake_wave.txt v(rfout) v(emf) v(pd) supply v(xlna.g1) v(xlna.xcore.out1) v(xlna.xcore.out2) v(vdd) v(vddb) v(vss) v(vssb)
 quit
 .endc
 

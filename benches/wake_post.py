@@ -13,9 +13,9 @@ SETTLED_CYCLES = 32
 ENVELOPE_CYCLES = 4
 WAKE_BAND_DB = 0.5
 OFF_FRACTION = 0.01
-OFF_WINDOW = 50e-9  # ends 1 ns before pd falls
-GUARD = 1e-9
 TAIL = 20e-9  # margin after a time figure, so that it is not the end of its window
+SPUR_DELAY = 1e-6  # the spur window starts at least this long after pd falls
+COLD_LEAD = 50e-9  # a cold run's excursion is watched from this long before pd falls
 SETTLED_DRIFT_DB = 0.05  # between the settled window and the one before it; the runs read at most 0.009
 
 # The deck's trtol of 25 lets a step reach about 0.13 of a period where the tone bench keeps
@@ -23,10 +23,8 @@ SETTLED_DRIFT_DB = 0.05  # between the settled window and the one before it; the
 # own trtol, the gains within 0.014 dB and the spur floor within 3.5 dB of it.
 LARGEST_STEP = 0.15
 
-TRIM_PINS = [f"i(vtrim{bit})" for bit in range(4)]
 SIGNALS = ["v(xlna.g1)", "v(xlna.xcore.out1)", "v(xlna.xcore.out2)", "v(rfout)"]
-COLUMNS = (["time", "v(rfout)", "v(emf)", "v(pd)", "supply", "i(vpd)"] + TRIM_PINS + ["@iref[current]"]
-           + SIGNALS[:3] + ["v(vdd)", "v(vddb)", "v(vss)", "v(vssb)"])
+COLUMNS = ["time", "v(rfout)", "v(emf)", "v(pd)", "supply"] + SIGNALS[:3] + ["v(vdd)", "v(vddb)", "v(vss)", "v(vssb)"]
 
 
 def read_waveforms(path):
@@ -73,21 +71,6 @@ def envelope(wave, start):
     return start + PERIOD * np.arange(count), 20.0 * np.log10(2.0 * np.abs(tones[0]) / np.abs(tones[1]))
 
 
-def off_figures(wave, fall):
-    """Mean currents over the off window in uA: vdd and vddb with the pins, then the supplies, the
-    pd pin, the trim pins and the reference apart. The reference is the system's, so only the
-    pins join the supplies."""
-    start, stop = fall - GUARD - OFF_WINDOW, fall - GUARD
-
-    def mean_ua(name):
-        return 1e6 * average(wave["time"], wave[name], start, stop)
-
-    supply, iref = mean_ua("supply"), mean_ua("@iref[current]")
-    pd_pin = abs(mean_ua("i(vpd)"))
-    trim_pins = sum(abs(mean_ua(name)) for name in TRIM_PINS)
-    return supply + pd_pin + trim_pins, supply, pd_pin, trim_pins, iref
-
-
 def wake_time(wave, fall, settled_db):
     """From pd's fall to the end of the last envelope window more than the band from settled_db."""
     last = wave["time"][-1] - SETTLED_CYCLES * PERIOD
@@ -98,6 +81,21 @@ def wake_time(wave, fall, settled_db):
         raise ValueError(f"the gain is still more than {WAKE_BAND_DB:g} dB from its settled value "
                          f"{(wave['time'][-1] - fall - wake) * 1e9:.0f} ns before the run ends")
     return wake
+
+
+def spur_figures(wave, fall):
+    """The strongest line beside the tone and its harmonics over the last periods of the run, in
+    dBc: the plain spectrum, then with the DC's and the tone's linear settling fitted out, and the
+    frequency of each."""
+    time = wave["time"]
+    start = time[-1] - SETTLED_CYCLES * PERIOD
+    if start - fall < SPUR_DELAY:
+        raise ValueError(f"the spur window starts {(start - fall) * 1e9:.0f} ns after pd falls, "
+                         f"less than {SPUR_DELAY * 1e9:.0f} ns")
+    plain = spectrum.measure(time, wave["v(rfout)"], FREQUENCY, SETTLED_CYCLES, start, LARGEST_STEP)
+    fitted, fitted_hz = spectrum.settled_spur_dbc(time, wave["v(rfout)"], FREQUENCY, SETTLED_CYCLES, start,
+                                                  LARGEST_STEP)
+    return spectrum.spur_dbc(plain), plain.spur_frequency, fitted, fitted_hz
 
 
 def excursion(wave, start):
@@ -122,7 +120,7 @@ def main():
         fall = crossing(time, wave["v(pd)"], level, False, time[0])
         settled_db, _ = gain(wave, SETTLED_CYCLES, last)
         figures = {}
-        excursion_start = fall - OFF_WINDOW
+        excursion_start = fall - COLD_LEAD
     else:
         rise, fall = edges(wave)
 
@@ -141,28 +139,23 @@ def main():
                           for k in range(count)])
         high = np.flatnonzero(means > OFF_FRACTION * on_ma * 1e-3)
         turnoff = (high[-1] + 1) * PERIOD if len(high) else 0.0
-        if rise + turnoff + TAIL > fall - GUARD - OFF_WINDOW:
+        if rise + turnoff + TAIL > fall:
             raise ValueError(f"the supply current is still above {OFF_FRACTION:.0%} of its on value "
-                             f"{TAIL * 1e9:.0f} ns before the off current is read")
+                             f"{TAIL * 1e9:.0f} ns before pd falls")
         figures = {"on_ma": f"{on_ma:.3f}", "settle_drift_db": f"{settled_db - earlier_db:.4f}",
                    "woken_gain_db": f"{gain(wave, SETTLED_CYCLES, last)[0]:.4f}",
                    "turnoff_ns": f"{turnoff * 1e9:.1f}"}
         excursion_start = rise
 
-    # OFF STATE, WAKE-UP AND WHAT FOLLOWS
-    off_ua, supplies_ua, pd_pin_ua, trim_pins_ua, iref_ua = off_figures(wave, fall)
+    # WAKE-UP AND WHAT FOLLOWS
     wake = wake_time(wave, fall, settled_db)
-    spur, spur_hz = spectrum.settled_spur_dbc(time, wave["v(rfout)"], FREQUENCY, SETTLED_CYCLES, last, LARGEST_STEP)
-    plain = spectrum.measure(time, wave["v(rfout)"], FREQUENCY, SETTLED_CYCLES, last, LARGEST_STEP)
-    figures.update({"off_ua": f"{off_ua:.4f}", "supplies_off_ua": f"{supplies_ua:.4f}",
-                    "pd_pin_ua": f"{pd_pin_ua:.4f}", "trim_pins_ua": f"{trim_pins_ua:.4f}",
-                    "iref_ua": f"{iref_ua:.3f}", "gain_db": f"{settled_db:.4f}", "wake_ns": f"{wake * 1e9:.1f}",
-                    "spur_dbc": f"{spur:.2f}", "spur_plain_dbc": f"{spectrum.spur_dbc(plain):.2f}",
-                    "rail_excursion_v": f"{excursion(wave, excursion_start):.4f}"})
+    spur, spur_hz, fitted, fitted_hz = spur_figures(wave, fall)
+    figures.update({"gain_db": f"{settled_db:.4f}", "wake_ns": f"{wake * 1e9:.1f}", "spur_dbc": f"{spur:.2f}",
+                    "spur_fitted_dbc": f"{fitted:.2f}", "rail_excursion_v": f"{excursion(wave, excursion_start):.4f}"})
     for name, value in figures.items():
         print(f"{name} = {value}")
     print(f"strongest spur at the end of the run at {spur_hz / 1e9:.3f} GHz, "
-          f"before the settling is taken out at {plain.spur_frequency / 1e9:.3f} GHz")
+          f"with the linear settling taken out at {fitted_hz / 1e9:.3f} GHz")
 
 
 if __name__ == "__main__":

@@ -379,3 +379,92 @@ all four corners instead of reading an off current. LVS on the patched copy name
 unmatched nets. The patch now keeps the output's route and takes the keeper's gate to the
 pin's own line on Metal2, LVS matches the patched schematic, and the fault reads 11.3 to
 32.7 uA of off current.
+
+Wake bench shorter than its own limit
+-------------------------------------
+The wake bench ended 600 ns after pd fell. A wake-up between about 560 ns and the wake_up
+limit of 1 us could not be read and stopped the bench, and the spur row read a window 580 to
+600 ns after pd fell, before that limit, with the gain's settling fitted out of it. The run
+now goes on to 1120 ns after pd falls. The wake_spur row reads the plain spectrum of the
+last 20 ns, 1100 to 1120 ns after pd falls, where the gain has had its whole allowance, and
+the fitted figure is printed beside it. The longer run made every rerun of the wake bench
+dearer, so the off current moved to a bench of its own (benches/off.sp). It powers up
+without a tone, lifts pd 1 us later and reads the current 70 to 120 ns after that, in about
+20 s a run, and the planted fault gated_by_own_pin now reruns that bench alone.
+
+On the extracted core at code 8 (a copy of commit 50f6c0c with the new benches, 2026-12-25
+16:36 to 17:06 UTC), the wake-up took 239, 293, 485 and 240 ns at typ, slow_hot, slow_cold
+and fast_cold, and the spur read -58.6, -59.0, -61.3 and -63.3 dBc. At slow_cold the plain
+spectrum of the old window had read -46.8 dBc in the release run of 13:34 UTC. The off bench
+read 0.58 to 1.11 uA at the four corners, and with gated_by_own_pin applied to a copy of the
+same tree 11.2 to 32.6 uA, every corner over 10 uA (both 18:08 UTC).
+
+Supply current still rising after wake-up at slow_cold
+------------------------------------------------------
+At slow_cold the supply current was still rising 600 ns after pd fell, and g1 with it. To
+find the node that set this tail, the wake bench was run with the bias lines saved as well
+(slow_cold, code 8, extracted, 2026-12-25 16:36 to 16:46 UTC, on the copy above). The supply
+current read 18.4 mA 300 ns after pd fell, 21.0 mA at 600 ns and 21.3 mA at 1.1 us. All of
+the rise is on vdd, and from 300 ns on vddb stayed within 0.25 mA of its final 10.05 mA.
+
+The bias itself had settled. 300 ns after pd fell, vbp, iref, nw and vbs sat within 0.7 mV
+of their values at 1.1 us. vb1, vcas, vb2 and vbb sat 2.4, 3.1, 2.0 and 12.6 mV low, each
+by the charging current of a gate feed across the line's own output resistance, and they
+followed the gates in. The slow node is g1. The wake pulse ended 241 ns after pd fell with
+g1 still 30 mV below vb1, because the bypass has little gate drive at slow_cold, and g1 then
+settled through Rg into the 17 pF DC block with a time constant of 135 ns. M1's current, read
+from the drop across its load, was 30 % short at 300 ns and 3.6 % at 600 ns. As it rose,
+out1 fell and pulled g3 down through Cc. Stage 2's gate sat 28 mV low at 300 ns and followed
+g1 with a time constant of 140 to 150 ns, and M3's current was 25 % short. The schematic at
+slow_cold (17:00 UTC) gave the same picture, with g1 22 mV and g3 27 mV low at 300 ns and a
+time constant of 133 ns. The same extracted deck without the tone, run by hand on to 4 us
+after pd fell, showed no node moving by more than 0.01 mV after 1.5 us. With the gain
+setting built (commit 365322d, schematic, slow_cold, 18:09 UTC), M2b's gate and vcas were
+8 and 6 mV low 300 ns after pd fell and within 0.2 mV at 600 ns, so the tail is still g1's,
+and the wake-up took 471 ns.
+
+No change was made. The wake-up took 485 ns at slow_cold, inside the limit of 1 us and the
+aim of 500 ns, and the spur 1100 to 1120 ns after pd fell read -61.3 dBc. The tail can be
+shortened only at g1. A longer wake pulse, or a bypass that keeps its drive at slow_cold,
+would leave less of g1's step to the 5.2 kohm feed, while Rg and the DC block are held by
+the noise figure and the input match.
+
+Reduced gain detuned the input ladder
+-------------------------------------
+With Md's drain straight on vdd, S11 in reduced gain read -5.7 dB at typ and code 8 against
+-6.9 dB in full gain (schematic, 2026-12-25 16:31 UTC). Md then sees a lower load than out1
+gives M2b, so mid swings less, M1's Miller capacitance falls and the ladder's last arm is
+short of capacitance. A separate ideal supply on Md's drain changed nothing, which ruled out
+the vdd bond wire. Rd (50 ohm) gives Md's drain a load of its own, and Cx (38 fF) from g1 to
+Md's drain restores the Miller share in reduced gain only, since that node is quiet in full
+gain. S11 in reduced gain then read -7.5 dB on the schematic and -9.0 to -10.1 dB extracted.
+
+The step tilted across the band
+-------------------------------
+With every cascode gate held by a capacitor in the ratio of its fingers, as planned, the step
+fell by 1.2 to 2.2 dB from 1.2 to 2.4 GHz (typ, code 8, schematic, 16:35 to 16:50 UTC). Full
+gain keeps Lp's peaking up to 2.4 GHz, while in reduced gain the input ladder, detuned by the
+smaller Miller capacitance, passes more of the upper band to g1. Three remedies were tried:
+
+- The gate capacitors at 25, 35 and 49 um square a half. The larger ones flattened the step
+  (tilt 1.2 dB at 49 um) but held M2b's gate so firmly that full gain rose by 1 dB and its S11
+  worsened by 0.9 dB, which the locked S11 row cannot spare.
+- Cx from 4 to 11 um square. It set S11 in reduced gain but left the tilt at about 2 dB.
+- M2a's gate left light, on its own capacitor behind Ra. It then follows out1 through M2a's
+  Cgd as out1's impedance rises, which takes M2a's share down with frequency. With Ca at
+  14 um square and 21 fingers in M2a, the step reads 11.09 to 12.96 dB over the band, the 16
+  codes and the four locked corners (extracted, 17:38 UTC), inside the 11 to 13 dB row with
+  under 0.1 dB to spare at each end. Code 0 tilts most, 1.7 dB at slow_hot.
+
+The step's margin is therefore small, and a crossing or mismatch sample that moves it by
+0.1 dB would miss the row.
+
+Weak gate switches slowed the change of setting
+-----------------------------------------------
+The PMOS that takes a cascode gate to vcas was first drawn 0.5 um wide. It charged its
+3.7 pF at about 18 uA, M2b's gate had emptied through its NMOS long before Md's was up, and
+mid fell to 0.13 V for about 100 ns. The change of setting took 314 ns to settle within
+0.5 dB (typ, schematic, 16:38 UTC). At 2 um the gate charges in about 60 ns and the change
+settles in 153 ns at typ and 194 ns at slow_cold (schematic, 16:55 UTC). A 200 uA vcas leg
+instead of 100 uA settled no faster, because the charge then comes from the vcas capacitors
+first.

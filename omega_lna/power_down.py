@@ -14,9 +14,10 @@ CASES = (("codes", "Codes 2, 6 and 15 at the locked corners"),
          ("cold", "After 5 us off from power-up, slow_cold, code 8"))
 FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)_code_(?P<code>\d+)(?:\.0)?(?:_cold_(?P<cold>[01])(?:\.0)?)?$")
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+BENCHES = (("off", "off_ua"), ("wake", "wake_ns"))  # each with a figure that every run prints
 COLUMNS = (("Off current (uA)", "off_ua", 2), ("vdd and vddb (uA)", "supplies_off_ua", 2),
            ("Pins (uA)", None, 3), ("Wake-up (ns)", "wake_ns", 0), ("Turn-off (ns)", "turnoff_ns", 0),
-           ("Spur (dBc)", "spur_dbc", 1), ("Line with settling (dBc)", "spur_plain_dbc", 1),
+           ("Spur (dBc)", "spur_dbc", 1), ("Settling fitted out (dBc)", "spur_fitted_dbc", 1),
            ("Settled gain (dB)", "gain_db", 2))
 CORNER_ORDER = ("typ", "slow_hot", "slow_cold", "fast_cold", "fast_hot_high")
 AIM_NS = 500
@@ -35,21 +36,24 @@ When pd falls, the bypass across M1's 5.2 kohm gate feed stays closed for about 
 g1 and the 17 pF DC block follow vb1 while it slews, and the gain then settles through the
 feed.
 
-CI runs benches/wake.sp at code 8 at the four locked corners (rows off_current, wake_up,
-wake_up_aim, turn_off, wake_spur and rail_excursion of signoff/lna.toml). The cases below
-repeat the bench where CI does not: at the codes that the trim picks, at fast devices with
-85 C and 1.32 V, where leakage is highest, and once after a long off state from power-up,
-with rfout and the output bias tee's capacitor starting at 0 V. `make -j3 power-down` runs
-them on the extracted core through verify/lna_power_down.toml, and this file is written
-from its runs by `python -m omega_lna.power_down`.
+CI runs benches/off.sp and benches/wake.sp at code 8 at the four locked corners (rows
+off_current, wake_up, wake_up_aim, turn_off, wake_spur and rail_excursion of
+signoff/lna.toml). The cases below repeat both benches where CI does not: at the codes that
+the trim picks, at fast devices with 85 C and 1.32 V, where leakage is highest, and once
+after a long off state from power-up, with rfout and the output bias tee's capacitor
+starting at 0 V. `make -j3 power-down` runs them on the extracted core through
+verify/lna_power_down.toml, and this file is written from its runs by
+`python -m omega_lna.power_down`.
 
-The off current counts vdd, vddb, pd and the trim pins together, 70 to 120 ns after pd
-rose (in the long case, the 50 ns before pd falls), and leaves out the reference current.
+The off current counts vdd, vddb, pd and the trim pins together and leaves out the
+reference current. The off bench reads it without a tone, 70 to 120 ns after pd rose 1 us
+after power-up, or in the long case over the 50 ns before 5 us with pd high from power-up.
 The wake-up runs from pd's fall until the gain of the -30 dBm 1.6 GHz tone stays within
 0.5 dB of its settled value, which is the gain before pd rose, or in the long case the gain
-over the last 20 ns of its 1.5 us run. The long case has no turn-off. The spur is read
-over the last 20 ns of each run with the DC's and the tone's linear settling taken out, and
-the line with settling is the plain spectrum of the same 20 ns, whose limit is only an aim.
+over the last 20 ns of its 1.5 us run. The long case has no turn-off. The spur is the
+strongest line of the plain spectrum over the last 20 ns of each run, more than 1.1 us
+after pd falls, so a gain still settling counts. The column beside it takes the DC's and
+the tone's linear settling over that window out first and gates nothing.
 """
 
 
@@ -61,16 +65,16 @@ def utc(timestamp):
     return datetime.fromtimestamp(timestamp, tz=timezone.utc)
 
 
-def read_case(folder):
-    """{(corner, code): figures} from each run's post.log, and the span of the runs' file times."""
-    wake = folder / "spec" / "wake"
-    if not wake.is_dir():
-        raise RecordError(f"{wake} is missing")
+def read_bench(folder, bench, needed):
+    """{(corner, code): figures} from each run's post.log of one bench, and the runs' file times."""
+    runs_folder = folder / "spec" / bench
+    if not runs_folder.is_dir():
+        raise RecordError(f"{runs_folder} is missing")
     runs, times = {}, []
-    for run in sorted(wake.iterdir()):
+    for run in sorted(runs_folder.iterdir()):
         match = FOLDER.match(run.name)
         if not match:
-            raise RecordError(f"{run} is not a run folder of the wake bench")
+            raise RecordError(f"{run} is not a run folder of the {bench} bench")
         post = run / "post.log"
         if not post.is_file():
             raise RecordError(f"{post} is missing")
@@ -79,12 +83,27 @@ def read_case(folder):
             found = FIGURE.match(line)
             if found:
                 figures[found.group(1)] = float(found.group(2))
-        if "off_ua" not in figures or "wake_ns" not in figures:
-            raise RecordError(f"{post} holds no off current or wake-up time: the run failed")
+        if needed not in figures:
+            raise RecordError(f"{post} holds no {needed}: the run failed")
         runs[(match["corner"], int(match["code"]))] = figures
         times += [(run / "run.log.cmd").stat().st_mtime, post.stat().st_mtime]
     if not runs:
-        raise RecordError(f"{wake} holds no run")
+        raise RecordError(f"{runs_folder} holds no run")
+    return runs, times
+
+
+def read_case(folder):
+    """{(corner, code): figures} of both benches, and the span of the runs' file times."""
+    runs, times = {}, []
+    for bench, needed in BENCHES:
+        bench_runs, bench_times = read_bench(folder, bench, needed)
+        for where, figures in bench_runs.items():
+            runs.setdefault(where, {}).update(figures)
+        times += bench_times
+    for (corner, code), figures in runs.items():
+        missing = [bench for bench, needed in BENCHES if needed not in figures]
+        if missing:
+            raise RecordError(f"{folder} holds no {' or '.join(missing)} run at {corner}, code {code}")
     return runs, (utc(min(times)), utc(max(times)))
 
 
@@ -111,7 +130,7 @@ def worst(cases):
     every = [figures for runs, _ in cases.values() for figures in runs.values()]
     return (max(figures["off_ua"] for figures in every), max(figures["wake_ns"] for figures in every),
             max(figures.get("turnoff_ns", 0.0) for figures in every), max(figures["spur_dbc"] for figures in every),
-            max(figures["spur_plain_dbc"] for figures in every))
+            max(figures["spur_fitted_dbc"] for figures in every))
 
 
 def slow_wakes(cases):
@@ -129,12 +148,12 @@ def paragraph(text):
 
 def document(folder):
     cases = {name: read_case(folder / name) for name, _ in CASES}
-    off, wake, turnoff, spur, plain = worst(cases)
+    off, wake, turnoff, spur, fitted = worst(cases)
     slow = slow_wakes(cases)
     summary = (f"Over every case below the off current was at most {off:.2f} uA against 10 uA, the wake-up "
                f"at most {wake:.0f} ns against 1 us, the turn-off at most {turnoff:.0f} ns against 200 ns, and "
-               f"the spur after wake-up at most {spur:.1f} dBc against -50 dBc. With the gain's settling "
-               f"left in, the strongest line read {plain:.1f} dBc at most. ")
+               f"the spur after wake-up at most {spur:.1f} dBc against -50 dBc. With the linear settling "
+               f"fitted out, the strongest line read {fitted:.1f} dBc at most. ")
     summary += (f"The aim of {AIM_NS} ns for the wake-up is missed at " + ", ".join(slow) + "." if slow
                 else f"The wake-up met the aim of {AIM_NS} ns in every case.")
     lines = INTRODUCTION.splitlines() + ["", "Results", "-------", ""] + paragraph(summary)
@@ -142,7 +161,7 @@ def document(folder):
         runs, (first, last) = cases[name]
         where = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
         lines += ["", title, "~" * len(title), ""]
-        lines += paragraph(f"`signoff sim verify/lna_power_down.toml wake` into {where}/{name}, run from "
+        lines += paragraph(f"`signoff sim verify/lna_power_down.toml wake off` into {where}/{name}, run from "
                            f"{first:%Y-%m-%d %H:%M} to {last:%H:%M} UTC (file times of its runs), on the "
                            f"extracted core.")
         lines += [""] + table(runs)

@@ -37,8 +37,7 @@ def write_run(folder, down_tau=40e-9, up_tau=20e-9, dip=0.15, stray=0.0, start_h
     columns = {"time": time, "v(rfout)": rfout, "v(emf)": emf, "v(low_gain)": low_gain,
                "v(xlna.xcore.vcas)": vcas, "v(xlna.g1)": flat, "v(xlna.xcore.mid)": flat,
                "v(xlna.xcore.out1)": flat + stray * (np.abs(time - 1800e-9) < 1e-9),
-               "v(xlna.xcore.out2)": flat, "v(xlna.xcore.xstage1.gb)": flat, "v(xlna.xcore.xstage1.gd)": flat,
-               "v(xlna.xcore.xstage1.dmd)": flat, "v(vdd)": np.full_like(time, 1.2),
+               "v(xlna.xcore.out2)": flat, "v(vdd)": np.full_like(time, 1.2),
                "v(vddb)": np.full_like(time, 1.2), "v(vss)": np.zeros_like(time), "v(vssb)": np.zeros_like(time)}
     table = np.column_stack([columns[name] for name in mode_post.COLUMNS])
     lines = [" ".join(mode_post.COLUMNS)] + [" ".join(f"{value:.12e}" for value in row) for row in table]
