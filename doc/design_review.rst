@@ -8,7 +8,8 @@ schematic added rows 11 to 15 before the core was drawn. Rows 16 to 20 came with
 model and its benches. Rows 21 to 27 come from a review of the drawn and extracted design
 after the crossings were run, whose findings 14 to 20 they follow in order. Rows 28 to 31
 come from the review of the power-down mode in the plan, findings 21 to 24, before it was
-designed. The table
+designed, and rows 32 to 35 from the review of the gain-reduced mode, findings 25 to 28,
+before it was designed. The table
 keeps each failing case, its severity, the fix, and what now covers it. No limit was
 eased.
 
@@ -265,7 +266,7 @@ eased.
      - XMoffr shunts iref to vss from pd_b. It holds iref at 9.1 mV at most with
        100 uA at slow_cold (extracted, code 8, 2026-12-25 13:40 UTC), against 30 mV
        allowed, and the reference current is counted apart.
-     - off_current row (benches/wake.sp) at the four locked corners; make
+     - off_current row (benches/off.sp) at the four locked corners; make
        power-down at fast devices, 85 C and 1.32 V
    * - 29
      - The plan timed g1 as 5.2 kohm into about 3 pF, but g1 carries the 17 pF DC
@@ -292,13 +293,56 @@ eased.
        bias tee's capacitor at 0 V. Codes 8 and 15 miss the codes that the trim
        picks, and leakage was not checked at fast devices and 85 C.
      - misses the worst wake-up and leakage
-     - benches/wake.sp runs with cold set (pd high from power-up for 5 us), at
-       codes 2, 6 and 15, and at fast devices, 85 C and 1.32 V. The spur row
-       takes the gain's linear settling out of its window; the plain spectrum,
-       which counts that settling as the plan does, is the stretch row
-       wake_spur_plain and misses at slow_cold (doc/failures.rst).
+     - benches/wake.sp and benches/off.sp run with cold set (pd high from
+       power-up for 5 us), at codes 2, 6 and 15, and at fast devices, 85 C and
+       1.32 V. The wake run reaches 1120 ns after pd falls, and the spur row
+       reads the plain spectrum of its last 20 ns, which counts the gain's own
+       settling as the plan does.
      - make power-down (verify/lna_power_down.toml), recorded in
        doc/power_down.rst
+   * - 32
+     - The reduced-gain noise figure was budgeted at 6.9 to 8.9 dB without two
+       terms. M2a and Md act as a differential pair on M1's current, so their
+       channel noise reaches out1 through a quarter of stage 1's
+       transconductance, and R1 with Lp grows 16 times like stage 2. The figure
+       is about 10.7 to 11.8 dB, so a 10 dB row fails at every corner.
+     - blocks the reduced-gain noise row
+     - The row is at most 13 dB, from the trim bench's .noise with low_gain high
+       at the code trimmed in full gain.
+     - noise_figure_low_gain row at the four locked corners
+   * - 33
+     - Switches in series with the steered cascode gates put their resistance in
+       the RF path. With 100 ohm the step reads 11.3 dB at 0.8 GHz and 8.0 dB at
+       2.4 GHz, each ohm adds about 0.19 to F at 2.4 GHz, and an NMOS pass cannot
+       reach vcas at slow_cold.
+     - blocks the step and noise rows
+     - Each gate has its own cap_cmim (Ca, Cb1 and Cb2, Cd1 and Cd2) and the
+       switches only move DC levels, toward vcas through a 2 um PMOS. Every gate
+       takes its level from vcas, whose leg now runs at 100 uA with a 2.4 pF
+       reservoir (Cvcas) for the gate that turns on. M2a's capacitor was made
+       lighter than the ratio of fingers, because the step then holds flatter
+       over the band (doc/failures.rst).
+     - step and step_ceiling rows over the band at every code; mode bench,
+       which prints vcas's dip; planted fault gb_switch_phase
+   * - 34
+     - The step is not 12.04 dB. M2a's gds into out1's load keeps about 0.87 of
+       its share and Md sits higher in Vds, so a 25:75 split reads about 12.8 to
+       13.1 dB, on the edge of a 13 dB row.
+     - puts the step row at its limit
+     - The split was centred on the sparam bench, extracted, at the four locked
+       corners and every code: M2a has 21 fingers with Ca at 14 um square, and
+       Md's drain has a 50 ohm load of its own, Rd.
+     - step and step_ceiling rows at every corner and code
+   * - 35
+     - A transient bench with both mode changes and a blocker leg needs 1.8 to
+       2.5 us of tones, 10 to 14 CPU-minutes a run, and takes CI from 21 to
+       about 29 to 33 minutes.
+     - misses CI's 30-minute aim
+     - The mode bench keeps the two changes of setting with a -40 dBm wanted tone
+       (1.2 us of tone) and desensitisation comes from the model. The blocker
+       transient stays out of CI and is not built yet.
+     - mode_settle, mode_step and mode_rail_excursion rows; desense_low_gain row;
+       CI time in the README
 
 With the code frozen at 27 C and 1.20 V, the slow_hot part drops from about
 13.4 dB at trim to 12.2 to 12.7 dB, and the fast_cold part rises to 14.2 to
