@@ -26,7 +26,7 @@ Rload load 0 50
 
 * ANALYSIS
 * The part powers up in full gain, low_gain rises at 1200 ns and falls at 1750 ns, with 1 ns
-* edges. Each setting then holds for 550 ns, so a settling of up to about 520 ns can be read
+* edges. Each setting then holds for 550 ns, so a settling of up to 510 ns can be read
 * against the gain of the setting's last 20 ns; a slower one fails the bench.
 * trtol of 25 as in the wake bench. Only nets of the core's own level are saved, since the
 * drawn core names stage 1's inner nets apart from the schematic.

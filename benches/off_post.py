@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from omega_lna import spectrum  # noqa: E402
+from omega_lna import spectrum, waveform  # noqa: E402
 
 DELAY = 70e-9  # from pd's rise to the start of the off window
 WINDOW = 50e-9
@@ -18,14 +18,6 @@ COLUMNS = ["time", "v(pd)", "supply"] + PINS + ["@iref[current]"]
 
 def read_waveforms(path):
     return spectrum.read_columns(path, COLUMNS)
-
-
-def average(time, values, start, stop):
-    if start < time[0] or stop > time[-1]:
-        raise ValueError(f"{start * 1e9:.1f} to {stop * 1e9:.1f} ns lies beyond the samples, "
-                         f"which run from {time[0] * 1e9:.1f} to {time[-1] * 1e9:.1f} ns")
-    grid = np.linspace(start, stop, 2001)
-    return float(np.mean(np.interp(grid, time, values)))
 
 
 def rise(time, pd, level):
@@ -48,7 +40,7 @@ def off_window(wave):
     else:
         edge = rise(time, pd, level)
         start, stop = edge + DELAY, edge + DELAY + WINDOW
-        on = average(time, wave["supply"], edge - ON_WINDOW, edge)
+        on = waveform.average(time, wave["supply"], edge - ON_WINDOW, edge)
         if on < LEAST_ON:
             raise ValueError(f"the supply current before pd rose was {on * 1e3:.3f} mA, so the part was never on")
 
@@ -65,7 +57,7 @@ def off_figures(wave):
     start, stop, on = off_window(wave)
 
     def mean_ua(name):
-        return 1e6 * average(wave["time"], wave[name], start, stop)
+        return 1e6 * waveform.average(wave["time"], wave[name], start, stop)
 
     supplies = mean_ua("supply")
     pd_pin = abs(mean_ua("i(vpd)"))

@@ -197,7 +197,7 @@ def write_band_record(folder, values, codes=CODES):
 
 
 def sample_run(env, folder, netlist, reduced=0):
-    """A mismatch sample needs the corner's figures at its trimmed code only.
+    """A mismatch sample, or a run in reduced gain, needs the corner's figures at its trimmed code only.
 
     The production reads pick the code in one session, and a second session reads the part at
     that code, first at 27 C and 1.20 V again and then at the corner. Both load the same header

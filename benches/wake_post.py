@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from omega_lna import spectrum  # noqa: E402
+from omega_lna import spectrum, waveform  # noqa: E402
 
 FREQUENCY = 1.6e9
 PERIOD = 1.0 / FREQUENCY
@@ -31,44 +31,20 @@ def read_waveforms(path):
     return spectrum.read_columns(path, COLUMNS)
 
 
-def crossing(time, values, level, rising, after):
-    """First time after `after` where values cross level in the given direction."""
-    above = values > level
-    edges = np.flatnonzero(above[1:] != above[:-1])
-    for index in edges:
-        if time[index + 1] <= after or above[index + 1] != rising:
-            continue
-        fraction = (level - values[index]) / (values[index + 1] - values[index])
-        return time[index] + fraction * (time[index + 1] - time[index])
-    raise ValueError(f"pd does not {'rise' if rising else 'fall'} through {level:.3g} V after {after * 1e9:.1f} ns")
-
-
-def average(time, values, start, stop):
-    if start < time[0] or stop > time[-1]:
-        raise ValueError(f"{start * 1e9:.1f} to {stop * 1e9:.1f} ns lies beyond the samples")
-    grid = np.linspace(start, stop, 2001)
-    return float(np.mean(np.interp(grid, time, values)))
-
-
 def gain(wave, cycles, start):
-    output = spectrum.measure(wave["time"], wave["v(rfout)"], FREQUENCY, cycles, start, LARGEST_STEP)
-    emf = spectrum.measure(wave["time"], wave["v(emf)"], FREQUENCY, cycles, start, LARGEST_STEP)
-    return spectrum.gain_db(output, emf), output
+    return waveform.tone_gain(wave, FREQUENCY, cycles, start, LARGEST_STEP)
 
 
 def edges(wave):
     """pd's rise and the fall after it, at half its high level."""
     level = 0.5 * float(np.max(wave["v(pd)"]))
-    rise = crossing(wave["time"], wave["v(pd)"], level, True, wave["time"][0])
-    return rise, crossing(wave["time"], wave["v(pd)"], level, False, rise)
+    rise = waveform.crossing(wave["time"], wave["v(pd)"], level, True, wave["time"][0], "pd")
+    return rise, waveform.crossing(wave["time"], wave["v(pd)"], level, False, rise, "pd")
 
 
 def envelope(wave, start):
     """Gain in windows of a few periods, one period apart, from start to the end of the run."""
-    count = int((wave["time"][-1] - start) / PERIOD) - ENVELOPE_CYCLES + 1
-    tones = [spectrum.sliding_tone(wave["time"], wave[name], FREQUENCY, ENVELOPE_CYCLES, start, count, LARGEST_STEP)
-             for name in ("v(rfout)", "v(emf)")]
-    return start + PERIOD * np.arange(count), 20.0 * np.log10(2.0 * np.abs(tones[0]) / np.abs(tones[1]))
+    return waveform.envelope(wave, FREQUENCY, ENVELOPE_CYCLES, start, wave["time"][-1], LARGEST_STEP)
 
 
 def wake_time(wave, fall, settled_db):
@@ -98,15 +74,6 @@ def spur_figures(wave, fall):
     return spectrum.spur_dbc(plain), plain.spur_frequency, fitted, fitted_hz
 
 
-def excursion(wave, start):
-    """The furthest any signal node strays above vdd or below vss from start on, at least 0."""
-    after = wave["time"] >= start
-    top = np.maximum(wave["v(vdd)"], wave["v(vddb)"])[after]
-    bottom = np.minimum(wave["v(vss)"], wave["v(vssb)"])[after]
-    stray = [max(float(np.max(wave[name][after] - top)), float(np.max(bottom - wave[name][after]))) for name in SIGNALS]
-    return max(max(stray), 0.0)
-
-
 def main():
     if "SIGNOFF_DIR" not in os.environ:
         raise ValueError("SIGNOFF_DIR is not set")
@@ -117,7 +84,7 @@ def main():
 
     # A run that starts with pd high wakes once from power-up and settles by its end
     if wave["v(pd)"][0] > level:
-        fall = crossing(time, wave["v(pd)"], level, False, time[0])
+        fall = waveform.crossing(time, wave["v(pd)"], level, False, time[0], "pd")
         settled_db, _ = gain(wave, SETTLED_CYCLES, last)
         figures = {}
         excursion_start = fall - COLD_LEAD
@@ -131,11 +98,11 @@ def main():
         if abs(settled_db - earlier_db) > SETTLED_DRIFT_DB:
             raise ValueError(f"the gain before pd rose still moved {settled_db - earlier_db:+.3f} dB "
                              "between its last two windows, so it is no settled reference")
-        on_ma = 1e3 * average(time, wave["supply"], settled_start, rise)
+        on_ma = 1e3 * waveform.average(time, wave["supply"], settled_start, rise)
 
         # TURN-OFF: the end of the last period whose mean supply current is above 1 % of the on current
         count = int((fall - rise) / PERIOD)
-        means = np.array([average(time, wave["supply"], rise + k * PERIOD, rise + (k + 1) * PERIOD)
+        means = np.array([waveform.average(time, wave["supply"], rise + k * PERIOD, rise + (k + 1) * PERIOD)
                           for k in range(count)])
         high = np.flatnonzero(means > OFF_FRACTION * on_ma * 1e-3)
         turnoff = (high[-1] + 1) * PERIOD if len(high) else 0.0
@@ -151,7 +118,8 @@ def main():
     wake = wake_time(wave, fall, settled_db)
     spur, spur_hz, fitted, fitted_hz = spur_figures(wave, fall)
     figures.update({"gain_db": f"{settled_db:.4f}", "wake_ns": f"{wake * 1e9:.1f}", "spur_dbc": f"{spur:.2f}",
-                    "spur_fitted_dbc": f"{fitted:.2f}", "rail_excursion_v": f"{excursion(wave, excursion_start):.4f}"})
+                    "spur_fitted_dbc": f"{fitted:.2f}",
+                    "rail_excursion_v": f"{waveform.excursion(wave, SIGNALS, excursion_start):.4f}"})
     for name, value in figures.items():
         print(f"{name} = {value}")
     print(f"strongest spur at the end of the run at {spur_hz / 1e9:.3f} GHz, "

@@ -111,7 +111,7 @@ def cap(cell, device, x, y):
 
 
 # MODE LOGIC
-# Rows at the trim cells' pitch, drawn with the bias block's helpers: the low_gain pin with its
+# Rows at the trim cells' pitch, drawn with the bias block's drawing functions: the low_gain pin with its
 # keeper and first inverter, the second inverter, then a row for each switched gate.
 X_LG_N = X_PD_N  # lg_n riser on Metal3, where the bias block runs pd_n
 X_LG_B = 5.5  # lg_b riser on Metal3
