@@ -247,58 +247,59 @@ why the cascade lies below each of them.
 Results
 ~~~~~~~
 
-From ``signoff sim signoff/lna.toml model`` on the extracted core on 2026-12-25, at typ
-(17:16 UTC, code 8) and slow_cold (17:21 UTC, code 7). The layout was still being
-redrawn between the two runs, so each holds the core extracted at its own start.
+From the model bench's record (model_record.txt) and command log of each corner in the
+release run ``signoff run signoff/lna.toml --release`` of 2026-12-25, 18:29 to 18:49 UTC, on
+the extracted core, at the code trimmed in full gain (9, 8, 7 and 9 at typ, slow_hot,
+slow_cold and fast_cold). Each cell gives full gain, then reduced gain.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 15 15 15 15
 
    * - Figure (model, extracted)
-     - typ, full
-     - typ, reduced
-     - slow_cold, full
-     - slow_cold, reduced
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
    * - Cascade IIP3 (dBm)
-     - -8.50
-     - -0.22
-     - -10.08
-     - -2.11
+     - -8.47 / 0.82
+     - -8.17 / 1.27
+     - -9.92 / -1.39
+     - -8.87 / 0.28
    * - Stage 1 with the ladder, own intercept at the EMF (dBm)
-     - 10.80
-     - 4.94
-     - 11.06
-     - 4.42
+     - 10.89 / 4.99
+     - 17.35 / 5.20
+     - 11.15 / 4.46
+     - 9.83 / 4.74
    * - Stage 2, own intercept at the EMF (dBm)
-     - -3.05
-     - 8.61
-     - -3.23
-     - 8.77
+     - -3.70 / 8.80
+     - -3.77 / 8.70
+     - -3.05 / 9.77
+     - -3.57 / 9.09
    * - Buffer, own intercept at the EMF (dBm)
-     - 2.37
-     - 14.03
-     - 0.64
-     - 12.64
+     - 2.17 / 14.68
+     - 2.28 / 14.75
+     - 0.82 / 13.63
+     - 1.72 / 14.38
    * - Desensitisation, -20 dBm at 0.9 GHz (dB)
-     - 1.92
-     - 0.22
-     - 3.19
-     - 0.41
+     - 1.89 / 0.17
+     - 1.63 / 0.13
+     - 3.14 / 0.35
+     - 2.30 / 0.22
    * - Desensitisation, 1.6 GHz blocks standing in (dB)
-     - 1.33
-     - 0.19
-     - 1.98
-     - 0.29
+     - 1.32 / 0.15
+     - 1.22 / 0.13
+     - 1.90 / 0.24
+     - 1.46 / 0.16
    * - S21 error over the 16 codes (dB)
-     - 0.22
-     - 0.30
-     - 0.10
-     - 0.19
+     - 0.22 / 0.30
+     - 0.24 / 0.40
+     - 0.09 / 0.26
+     - 0.17 / 0.19
 
-On the schematic (17:03 UTC, typ at code 6 and slow_cold at code 5) the reduced gain's
-IIP3 read -0.99 and -2.90 dBm, its rise 7.8 and 7.3 dB, its S21 error 0.48 and 0.35 dB
-and its desensitisation 0.28 and 0.50 dB.
+Stage 1's own intercept at slow_hot in full gain reads 17.35 dBm against 9.8 to 11.2 dBm
+at the other corners. The cause was not traced; the cascade at that corner is in line with
+the others, since the interaction terms set most of its c3.
 
 Stage 1's own intercept falls by about 6 dB in reduced gain. Its a1 falls by four while
 its a3 moves little (-0.91 against -0.79 per V^2 at typ, extracted), since the
