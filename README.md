@@ -270,38 +270,41 @@ Runs outside CI, each writing its own document:
 
 Each sets up its own virtual environment with pinned packages on first use.
 `bash .ci/run` runs `make test` from a clean clone. Its last run, on a clean clone of
-commit 629bb57 with an empty HOME, passed on 2026-12-25 from 14:04 to 14:25 UTC (21 min
-2 s) on 8 cores with no other runs on the machine, and both of its `signoff run`
-commands ended in SIGNOFF PASS. `time` gave 91.9 CPU-minutes (user plus sys).
-`signoff run signoff/lna.toml` took 19 min 30 s of it and `signoff run
-signoff/lna_core.toml` 33 s; the venv, the Python tests and the rule checks the rest.
-The run on 33464c8 (12:56 to 13:18 UTC) took 21 min 43 s and 96.2 CPU-minutes.
-The run before the power-down mode, on 8eddf08 (10:26 to 10:46 UTC), took 19 min 40 s and
-112.2 CPU-minutes without the wake bench. The machine's speed moved during the day (one
+commit 57e78be with an empty HOME, passed on 2026-12-25 from 19:03 to 19:29 UTC (25 min
+20 s) on 8 cores with no other runs on the machine, and both of its `signoff run`
+commands ended in SIGNOFF PASS. `time` gave 146.6 CPU-minutes (user plus sys). `signoff
+run signoff/lna.toml` took 23 min 22 s of it (17 min 21 s of rows, 6 min 1 s of planted
+faults) and `signoff run signoff/lna_core.toml` about 1 minute; the venv, the Python tests
+and the rule checks the rest. The run before the gain setting, on 629bb57 (14:04 to 14:25
+UTC), took 21 min 2 s and 91.9 CPU-minutes. The machine's speed moved during the day (one
 trim run alone took about 21 s in the morning and 64 s at 10:20 UTC), so these figures
-carry some tens of percent either way. On 2 cores the same work needs about 50 minutes of
-simulation. The CPU-minutes by bench below are summed over the run folders, each from its
-first file to its last, one ngspice thread a run:
+carry some tens of percent either way. On 2 cores the same work needs about 75 minutes
+of simulation. The CPU-minutes by bench below are summed over the run folders, each from
+its first file to its last, one ngspice thread a run; runs that waited for a core count
+their wait too, so the sum exceeds `time`'s:
 
-| Bench | Runs | CPU-minutes (629bb57) | CPU-minutes (8eddf08) |
+| Bench | Runs | CPU-minutes (57e78be) | CPU-minutes (629bb57) |
 |---|---|---|---|
-| trim (4 corners, and 20 mismatch samples at each) | 84 | 25.7 | 59.8 |
-| tone | 9 | 11.7 | 31.3 |
-| wake | 4 | 18.1 | not in that commit |
-| model | 4 | 4.2 | 5.3 |
-| sparam | 64 | 2.8 | 3.1 |
-| power | 1 | 0.2 | 0.4 |
-| planted faults (trim 8 runs, model 4 runs, wake 4 runs) | 16 | 26.5 | 9.8 (no wake runs) |
+| trim (4 corners, 20 mismatch samples at each, and reduced gain at each) | 88 | 21.8 | 25.7 (84 runs) |
+| tone | 9 | 18.9 | 11.7 |
+| wake (to 1120 ns after pd falls) | 4 | 38.9 | 18.1 (to 600 ns) |
+| mode | 4 | 35.1 | not in that commit |
+| off | 4 | 1.2 | not in that commit |
+| model (both settings) | 4 | 5.1 | 4.2 |
+| sparam (both settings) | 128 | 6.6 | 2.8 (64 runs) |
+| power | 1 | 0.3 | 0.2 |
+| planted faults (sparam 64 runs, trim 8, model 4, off 4) | 80 | 27.6 | 26.5 (16 runs, wake 4 of them) |
 
 The trim bench loads its netlist once and moves code, supplies and temperature by
-`alter`. A mismatch sample picks its code from the production reads in one ngspice session
-and reads the corner at that code alone in a second, which first repeats the production
-read to show that it holds the same sample; this took a sample from 49 s to 13 s alone
-(fast_cold sample 1 of the run of 8eddf08, same figures to the last digit). The tone
-transient starts its tone at 1100 ns, 80 ns before its window, and leaves the step to
-ngspice's error control. The wake transient runs its tone for 780 ns with trtol of 25, about
-6 minutes a run with four at once. signoff starts the tone and wake runs last, so they end
-in a second wave.
+`alter`. A mismatch sample, or a run in reduced gain, picks its code from the production
+reads in one ngspice session and reads the corner at that code alone in a second, which
+first repeats the production read to show that it holds the same part; this took a sample
+from 49 s to 13 s alone (fast_cold sample 1 of the run of 8eddf08, same figures to the
+last digit). The tone transient starts its tone at 1100 ns, 80 ns before its window, and
+leaves the step to ngspice's error control. The wake transient runs its tone for 1300 ns
+and the mode transient for 1200 ns, both with trtol of 25, 8 to 10 minutes a run in CI.
+signoff starts the tone, wake and mode runs last, so they end in a second wave, and the
+mode and wake runs set CI's wall time.
 
 `make oppoint` prints every device's operating point at typ and code 8, `make mirrors`
 prints M1 and M3 beside their replicas' currents times their ratios at the four locked
