@@ -1,6 +1,8 @@
 import importlib.util
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("trim_bench_deck", ROOT / "benches" / "trim.py")
 trim_bench = importlib.util.module_from_spec(SPEC)
@@ -59,3 +61,32 @@ def test_sample_session_reads_its_code_again_then_at_the_corner():
                                                ("noise", 11, 1.08, 1.32, -40.0)]
     assert "print read_hz" in lines
     assert trim_bench.value_names([11], [11]) == ["read_hz", "trim_s21_11", "s21_11", "ripple_11", "nf_max_11"]
+
+
+def setting_at_each_analysis(lines):
+    setting, found = None, []
+    for line in lines:
+        if line.startswith("alter vlow_gain dc="):
+            setting = float(line.split("=")[1])
+        elif line.startswith(("sp ", "noise ")):
+            found.append((line == READ, setting))
+    return found
+
+
+def test_production_reads_in_full_gain_and_the_corner_in_the_setting():
+    lines = trim_bench.production_lines([8]) + trim_bench.corner_lines(CORNER, [8], reduced=1)
+    found = setting_at_each_analysis(lines)
+    assert found[0] == (True, 0.0)
+    assert found[1:] and all(not read and setting == 1.08 for read, setting in found[1:])
+    lines = trim_bench.production_lines([8]) + trim_bench.corner_lines(CORNER, [8])
+    assert all(setting == 0.0 for _, setting in setting_at_each_analysis(lines))
+
+
+def test_low_gain_setting_from_the_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_LOW_GAIN", raising=False)
+    assert trim_bench.low_gain() == 0
+    monkeypatch.setenv("SIGNOFF_LOW_GAIN", "1.0")
+    assert trim_bench.low_gain() == 1
+    monkeypatch.setenv("SIGNOFF_LOW_GAIN", "0.5")
+    with pytest.raises(trim_bench.SpiceError):
+        trim_bench.low_gain()
