@@ -32,7 +32,7 @@ XCx g1 dmd cap_cmim w=5u l=5u                           ; 38 fF
 * off M2a's gate.
 XCa ga vss cap_cmim w=14u l=14u                         ; 0.29 pF; 18 um read 0.8 dB less step, 11 um 0.9 dB more (extracted)
 XRa vcas ga vss rppd w=0.5u l=40u                       ; about 20 kohm, its noise filtered by Ca well below the band
-XCb1 gb vss cap_cmim w=35u l=35u                        ; 1.84 pF a half
+XCb1 gb vss cap_cmim w=35u l=35u                        ; 1.84 pF a half; at 49 um full gain rose 1 dB and its S11 lost 0.9 dB
 XCb2 gb vss cap_cmim w=35u l=35u
 XCd1 gd vss cap_cmim w=35u l=35u
 XCd2 gd vss cap_cmim w=35u l=35u
