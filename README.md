@@ -270,30 +270,31 @@ Runs outside CI, each writing its own document:
 
 Each sets up its own virtual environment with pinned packages on first use.
 `bash .ci/run` runs `make test` from a clean clone. Its last run, on a clean clone of
-commit 57e78be with an empty HOME, passed on 2026-12-25 from 19:03 to 19:29 UTC (25 min
-20 s) on 8 cores with no other runs on the machine, and both of its `signoff run`
-commands ended in SIGNOFF PASS. `time` gave 146.6 CPU-minutes (user plus sys). `signoff
-run signoff/lna.toml` took 23 min 22 s of it (17 min 21 s of rows, 6 min 1 s of planted
+commit e6fee47 with an empty HOME, passed on 2026-12-25 from 19:33 to 19:57 UTC (23 min
+47 s) on 8 cores with no other runs on the machine, and both of its `signoff run`
+commands ended in SIGNOFF PASS. `time` gave 135.6 CPU-minutes (user plus sys). `signoff
+run signoff/lna.toml` took 21 min 47 s of it (16 min 8 s of rows, 5 min 39 s of planted
 faults) and `signoff run signoff/lna_core.toml` about 1 minute; the venv, the Python tests
-and the rule checks the rest. The run before the gain setting, on 629bb57 (14:04 to 14:25
-UTC), took 21 min 2 s and 91.9 CPU-minutes. The machine's speed moved during the day (one
+and the rule checks the rest. The run on 57e78be (19:03 to 19:29 UTC) took 25 min 20 s and
+146.6 CPU-minutes, and the run before the gain setting, on 629bb57 (14:04 to 14:25 UTC),
+21 min 2 s and 91.9 CPU-minutes. The machine's speed moved during the day (one
 trim run alone took about 21 s in the morning and 64 s at 10:20 UTC), so these figures
-carry some tens of percent either way. On 2 cores the same work needs about 75 minutes
+carry some tens of percent either way. On 2 cores the same work needs about 70 minutes
 of simulation. The CPU-minutes by bench below are summed over the run folders, each from
 its first file to its last, one ngspice thread a run; runs that waited for a core count
 their wait too, so the sum exceeds `time`'s:
 
-| Bench | Runs | CPU-minutes (57e78be) | CPU-minutes (629bb57) |
+| Bench | Runs | CPU-minutes (e6fee47) | CPU-minutes (629bb57) |
 |---|---|---|---|
-| trim (4 corners, 20 mismatch samples at each, and reduced gain at each) | 88 | 21.8 | 25.7 (84 runs) |
-| tone | 9 | 18.9 | 11.7 |
-| wake (to 1120 ns after pd falls) | 4 | 38.9 | 18.1 (to 600 ns) |
-| mode | 4 | 35.1 | not in that commit |
-| off | 4 | 1.2 | not in that commit |
-| model (both settings) | 4 | 5.1 | 4.2 |
-| sparam (both settings) | 128 | 6.6 | 2.8 (64 runs) |
+| trim (4 corners, 20 mismatch samples at each, and reduced gain at each) | 88 | 23.0 | 25.7 (84 runs) |
+| tone | 9 | 13.2 | 11.7 |
+| wake (to 1120 ns after pd falls) | 4 | 36.1 | 18.1 (to 600 ns) |
+| mode | 4 | 32.4 | not in that commit |
+| off | 4 | 0.9 | not in that commit |
+| model (both settings) | 4 | 5.8 | 4.2 |
+| sparam (both settings) | 128 | 6.3 | 2.8 (64 runs) |
 | power | 1 | 0.3 | 0.2 |
-| planted faults (sparam 64 runs, trim 8, model 4, off 4) | 80 | 27.6 | 26.5 (16 runs, wake 4 of them) |
+| planted faults (sparam 64 runs, trim 8, model 4, off 4) | 80 | 25.7 | 26.5 (16 runs, wake 4 of them) |
 
 The trim bench loads its netlist once and moves code, supplies and temperature by
 `alter`. A mismatch sample, or a run in reduced gain, picks its code from the production
