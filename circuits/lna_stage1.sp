@@ -20,7 +20,7 @@ XMd2 dmd gd mid vss sg13_lv_nmos w=300u l=0.13u ng=40
 * full gain, so M1's Miller capacitance falls and the input ladder detunes (S11 -5.7 dB at
 * typ, schematic). Rd gives Md's drain a load of its own, and Cx adds back Miller capacitance
 * in reduced gain only, since dmd is quiet in full gain.
-XRd vdd dmd vss rppd w=13u l=2.2u                       ; 50 ohm, Md keeps 0.2 V over Vdsat at slow_cold
+XRd vdd dmd vss rppd w=13u l=2.2u                       ; 50 ohm; Md keeps 0.19 V over Vdsat at slow_hot, 0.32 V at slow_cold
 XCx g1 dmd cap_cmim w=5u l=5u                           ; 38 fF
 
 * CASCODE GATE CAPACITORS

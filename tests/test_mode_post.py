@@ -1,14 +1,11 @@
-import importlib.util
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("mode_post", ROOT / "benches" / "mode_post.py")
-mode_post = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(mode_post)
+import post_runs
+
+mode_post = post_runs.load_post("mode_post")
 
 FREQUENCY = 1.6e9
 TONE_START, RISE, FALL, STOP = 1100e-9, 1200e-9, 1750e-9, 2300e-9
@@ -39,19 +36,11 @@ def write_run(folder, down_tau=40e-9, up_tau=20e-9, dip=0.15, stray=0.0, start_h
                "v(xlna.xcore.out1)": flat + stray * (np.abs(time - 1800e-9) < 1e-9),
                "v(xlna.xcore.out2)": flat, "v(vdd)": np.full_like(time, 1.2),
                "v(vddb)": np.full_like(time, 1.2), "v(vss)": np.zeros_like(time), "v(vssb)": np.zeros_like(time)}
-    table = np.column_stack([columns[name] for name in mode_post.COLUMNS])
-    lines = [" ".join(mode_post.COLUMNS)] + [" ".join(f"{value:.12e}" for value in row) for row in table]
-    (folder / "mode_wave.txt").write_text("\n".join(lines) + "\n")
+    post_runs.write_wave(folder / "mode_wave.txt", mode_post.COLUMNS, columns)
 
 
 def figures(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    mode_post.main()
-    values = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
+    return post_runs.printed_figures(mode_post, folder, monkeypatch, capsys)
 
 
 def expected_settle(tau, step_db):

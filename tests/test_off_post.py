@@ -1,14 +1,11 @@
-import importlib.util
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("off_post", ROOT / "benches" / "off_post.py")
-off_post = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(off_post)
+import post_runs
+
+off_post = post_runs.load_post("off_post")
 
 START, RISE, STOP = 880e-9, 1000e-9, 1130e-9
 ON_CURRENT, OFF_CURRENT = 27e-3, 2e-6
@@ -35,20 +32,11 @@ def write_run(folder, on_current=ON_CURRENT, off_current=OFF_CURRENT, cold=False
                "i(vtrim0)": np.full_like(time, 5e-8), "i(vtrim1)": np.zeros_like(time),
                "i(vtrim2)": np.zeros_like(time), "i(vtrim3)": -1e-7 + ripple,
                "@iref[current]": np.full_like(time, 1e-4)}
-    table = np.column_stack([columns[name] for name in off_post.COLUMNS])
-    lines = [" ".join(off_post.COLUMNS)] + [" ".join(f"{value:.12e}" for value in row) for row in table]
-    (folder / "off_wave.txt").write_text("\n".join(lines) + "\n")
+    post_runs.write_wave(folder / "off_wave.txt", off_post.COLUMNS, columns)
 
 
 def figures(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    off_post.main()
-    values = {}
-    for line in capsys.readouterr().out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name] = float(value)
-    return values
+    return post_runs.printed_figures(off_post, folder, monkeypatch, capsys)
 
 
 def failure(folder, monkeypatch):

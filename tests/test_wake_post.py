@@ -1,14 +1,11 @@
-import importlib.util
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("wake_post", ROOT / "benches" / "wake_post.py")
-wake_post = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(wake_post)
+import post_runs
+
+wake_post = post_runs.load_post("wake_post")
 
 FREQUENCY = 1.6e9
 TONE_START, RISE, FALL, STOP = 1120e-9, 1180e-9, 1300e-9, 2420e-9
@@ -49,20 +46,11 @@ def write_run(folder, wake_tau=100e-9, off_tau=5e-9, off_current=OFF_CURRENT, co
                "v(xlna.xcore.out1)": np.full_like(time, 0.9), "v(xlna.xcore.out2)": np.full_like(time, 0.9),
                "v(vdd)": np.full_like(time, 1.2), "v(vddb)": np.full_like(time, 1.2),
                "v(vss)": np.zeros_like(time), "v(vssb)": np.zeros_like(time)}
-    table = np.column_stack([columns[name] for name in wake_post.COLUMNS])
-    lines = [" ".join(wake_post.COLUMNS)] + [" ".join(f"{value:.12e}" for value in row) for row in table]
-    (folder / "wake_wave.txt").write_text("\n".join(lines) + "\n")
+    post_runs.write_wave(folder / "wake_wave.txt", wake_post.COLUMNS, columns)
 
 
 def figures(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    wake_post.main()
-    values = {}
-    for line in capsys.readouterr().out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name] = float(value)
-    return values
+    return post_runs.printed_figures(wake_post, folder, monkeypatch, capsys)
 
 
 def test_known_wake_up_and_turn_off(tmp_path, monkeypatch, capsys):
