@@ -270,13 +270,13 @@ Runs outside CI, each writing its own document:
 
 Each sets up its own virtual environment with pinned packages on first use.
 `bash .ci/run` runs `make test` from a clean clone. Its last run, on a clean clone of
-commit e6fee47 with an empty HOME, passed on 2026-12-25 from 19:33 to 19:57 UTC (23 min
-47 s) on 8 cores with no other runs on the machine, and both of its `signoff run`
-commands ended in SIGNOFF PASS. `time` gave 135.6 CPU-minutes (user plus sys). `signoff
-run signoff/lna.toml` took 21 min 47 s of it (16 min 8 s of rows, 5 min 39 s of planted
+commit 8f40dd8 with an empty HOME, passed on 2026-12-25 from 20:06 to 20:30 UTC (23 min
+39 s) on 8 cores with no other runs on the machine, and both of its `signoff run`
+commands ended in SIGNOFF PASS. `time` gave 134.1 CPU-minutes (user plus sys). `signoff
+run signoff/lna.toml` took 21 min 40 s of it (16 min 0 s of rows, 5 min 40 s of planted
 faults) and `signoff run signoff/lna_core.toml` about 1 minute; the venv, the Python tests
-and the rule checks the rest. The run on 57e78be (19:03 to 19:29 UTC) took 25 min 20 s and
-146.6 CPU-minutes, and the run before the gain setting, on 629bb57 (14:04 to 14:25 UTC),
+and the rule checks the rest. The run on e6fee47 (19:33 to 19:57 UTC) took 23 min 47 s and
+135.6 CPU-minutes, and the run before the gain setting, on 629bb57 (14:04 to 14:25 UTC),
 21 min 2 s and 91.9 CPU-minutes. The machine's speed moved during the day (one
 trim run alone took about 21 s in the morning and 64 s at 10:20 UTC), so these figures
 carry some tens of percent either way. On 2 cores the same work needs about 70 minutes
